@@ -1,0 +1,47 @@
+# ============================================================================
+# Makefile   MINROC build, simulation and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup netlists sim test signoff check clean
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Set-up and generated netlists
+# ----------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the committed string netlist must equal a fresh one (signoff's rebuilt check)
+netlists: build/gen/minroc_trim.spice
+
+build/gen/minroc_trim.spice: scripts/gen_trim.py
+	mkdir -p build/gen
+	$(PYTHON) scripts/gen_trim.py --out $@
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+sim: setup netlists
+	$(PYTHON) scripts/sim.py
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+MINROC jitter: charging-current noise at code 64
+* ============================================================================
+* jitter.sp   Charging-current noise spectrum at code 64
+* ============================================================================
+* ngspice devices are silent in transient, so period_ppm is an estimate from
+* .noise of the charging current, put through sqrt(S_i f_osc / 2) / I by
+* minroc.noise.
+
+.include $ROOT/cells/minroc_iref.spice
+
+* .noise aborts under KLU, so the sparse solver is named here in case the
+* default ever changes. The combined models, which signoff loads, give the
+* poly resistors their full 4kTR noise.
+.option sparse
+
+* ----------------------------------------------------------------------------
+* Supply, reference and enable
+* ----------------------------------------------------------------------------
+vdd     vdd   0     {vdd}
+vrefs   vrefs 0     dc 0.6 ac 1
+rref    vrefs vref  10k
+ven     ens   0     {vdd}
+ren     ens   en    1k
+
+* ----------------------------------------------------------------------------
+* Trim pins at code 64
+* ----------------------------------------------------------------------------
+vlow    lows  0     0
+vhigh   highs 0     {vdd}
+rt0     lows  t0    1k
+rt1     lows  t1    1k
+rt2     lows  t2    1k
+rt3     lows  t3    1k
+rt4     lows  t4    1k
+rt5     lows  t5    1k
+rt6     highs t6    1k
+
+* ----------------------------------------------------------------------------
+* Reference branch with its bias
+* ----------------------------------------------------------------------------
+xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias
+xiref   vref sense force bot iout ib_ref ib_cas en vdd 0 minroc_iref
+xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim
+
+* unused bias outputs into their receivers' diodes
+xlint   ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlc1    ib_c1 ib_c1 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Ramp 1 charging, ramp 2 held in discharge
+* ----------------------------------------------------------------------------
+* vsense carries the whole charging current. hsense turns it into a voltage
+* at 1 V/A because .noise only takes a voltage output, and a sense resistor
+* would add its own noise.
+vsense  iout  iramp 0
+hsense  isense 0    vsense 1
+xramp   iramp r1 r2 st1 st2 dis1 dis2 0 minroc_ramp
+rst1    highs st1   1k
+rst2    lows  st2   1k
+rdis1   lows  dis1  1k
+rdis2   highs dis2  1k
+
+* ramp 1 held at mid swing, so the spectrum is the short-circuit current
+vhold   r1    0     0.35
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point, then spectrum for minroc.noise
+* ----------------------------------------------------------------------------
+op
+set op_plot = $curplot
+noise v(isense) vrefs dec 20 1k 100meg
+setplot noise1
+let charge_current = 0 * onoise_spectrum + {$op_plot}.i(vsense)
+write jitter.raw onoise_spectrum charge_current
+.endc
+.end

@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim.py   Trim search and trimmed frequency over PVT
+# ============================================================================
+"""Find the trim code at 27 C and 1.80 V, then hold it over supply and temperature."""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minroc import meas, rawfile, search  # noqa: E402
+from scripts.gen_trim import RATIO as STRING_RATIO  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.80
+TEMPERATURES = (-40.0, 27.0, 85.0)
+SUPPLIES = (1.62, 1.80, 1.98)
+
+# ----------------------------------------------------------------------------
+# Run and measurement settings
+# ----------------------------------------------------------------------------
+# The period comes within 0.01 % of its final value about 6 periods after
+# ready, so a run lasts until ready plus NEEDED_PERIODS at the frequency that
+# the nearest finished run foretells, and RUN_TIME_MAX (22 periods at 5 MHz)
+# where no run foretells it. A run that still comes out short or unsettled
+# is run again for RUN_TIME_MAX.
+RUN_TIME_MAX = 4.5e-6      # s, whole-oscillator transient
+PRINT_STEP = 0.2e-9        # s
+MEAN_PERIODS = 16
+SETTLE_PERIODS = 8
+SETTLE_LIMIT = 5e-4        # last 8 periods against the 8 before
+NEEDED_PERIODS = MEAN_PERIODS + 8
+FORECAST_MARGIN = 0.9      # the forecast frequency may be this much too high
+READY_SLACK = 0.1e-6       # s, added to the forecast ready time
+STEP_RATIO = STRING_RATIO  # frequency ratio between adjacent codes, the string's
+READY_MARGIN = 0.05        # V, ramp start under the ready trigger
+READY_RUN = 15e-6          # s, bias-only run that finds the trigger
+READY_LIMIT = 0.5e-6       # s, later means the bias restarted from off
+PARALLEL = 3               # ngspice processes at once, one speculative round
+TIMEOUT = 30 * 60          # s, one ngspice run
+
+# bench-only temperature sensor, 1 mA into 1 kOhm at 1 %/K
+SENSE_CURRENT = 1e-3
+SENSE_OHMS = 1e3
+SENSE_TC = 0.01
+SENSE_TNOM = 27.0
+VDD_TOLERANCE = 1e-3       # V
+TEMP_TOLERANCE = 0.1       # C
+
+NEEDED_CELLS = ("minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias",
+                "minroc_trim", "minroc_ramp", "minroc_logic", "minroc_core")
+
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                        r"unable to open|undefined parameter|no such vector|"
+                        r"too (few|many) parameters for subcircuit|unknown subckt|could not find",
+                        re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement did not give a figure that can be trusted."""
+
+
+class ShortRun(BenchError):
+    """The run ended before the clock had settled for long enough."""
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Figure arithmetic
+# ----------------------------------------------------------------------------
+def deviation_pct(frequency):
+    return abs(frequency / search.TARGET_HZ - 1.0) * 100.0
+
+
+def sensed_temperature(volts):
+    """Temperature from the sensor voltage, R = R0 (1 + tc1 (T - Tnom))."""
+    return SENSE_TNOM + (volts / (SENSE_CURRENT * SENSE_OHMS) - 1.0) / SENSE_TC
+
+
+def speculative_batch(code):
+    """The trial and both trials that can follow it, so two search steps share one round."""
+    bit = (code & -code).bit_length() - 1
+    if bit <= 0:
+        return [code]
+    lower = 1 << (bit - 1)
+    return [code, code | lower, (code & ~(1 << bit)) | lower]
+
+
+def settled_mean(spans):
+    """Mean frequency of the last MEAN_PERIODS periods, after the settling check."""
+    spans = np.asarray(spans, dtype=float)
+    if spans.size < MEAN_PERIODS:
+        raise ShortRun(f"{spans.size} periods after ready, {MEAN_PERIODS} needed")
+    last = spans[-SETTLE_PERIODS:].mean()
+    before = spans[-2 * SETTLE_PERIODS:-SETTLE_PERIODS].mean()
+    drift = abs(last / before - 1.0)
+    if drift > SETTLE_LIMIT:
+        raise ShortRun(f"clock not settled: last {SETTLE_PERIODS} periods differ from the "
+                       f"{SETTLE_PERIODS} before by {100 * drift:.3f} %")
+    return 1.0 / spans[-MEAN_PERIODS:].mean()
+
+
+def run_time(forecast):
+    """Length of a run from a forecast {"frequency", "ready"}, or the longest without one."""
+    if forecast is None:
+        return RUN_TIME_MAX
+    length = (forecast["ready"] + READY_SLACK
+              + NEEDED_PERIODS / (FORECAST_MARGIN * forecast["frequency"]))
+    return min(RUN_TIME_MAX, np.ceil(length / 0.1e-6) * 0.1e-6)
+
+
+def forecast_from(results, code, temp, vdd):
+    """Frequency and ready time at `code`, from the finished run nearest in code.
+
+    Only runs at the same temperature and supply count; the frequency moves by
+    STEP_RATIO a code between them.
+    """
+    known = [(abs(each - code), each, result) for (each, t, v), result in results.items()
+             if t == temp and v == vdd and not isinstance(result, Exception)]
+    if not known:
+        return None
+    _, nearest, result = min(known, key=lambda item: (item[0], item[1]))
+    return {"frequency": result["frequency"] * STEP_RATIO ** (code - nearest),
+            "ready": result["ready"]}
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+        self.triggers = {}
+        self.lock = threading.Lock()
+        self.check_netlist()
+
+    def check_netlist(self):
+        text = self.netlist.read_text()
+        missing = [cell for cell in NEEDED_CELLS
+                   if not re.search(rf"(?im)^\.subckt\s+{cell}(\s|$)", text)]
+        if missing:
+            raise BenchError(f"{self.netlist} lacks {', '.join(missing)}")
+
+    def top(self, title, temp, vdd):
+        # The deck's .temp and .param vdd come after the header's, since ngspice
+        # keeps the last of each. A redefined parameter can make ngspice lose a
+        # later one, so tail() closes the deck with spare parameters.
+        return [title, f'.include "{self.header}"', f'.include "{self.netlist}"',
+                f".temp {temp:g}", f".param vdd={vdd:g}"]
+
+    def tail(self):
+        return [".param " + " ".join(f"trim_spare{n}=0" for n in range(16)), ".end", ""]
+
+    def simulate(self, name, lines):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text("\n".join(lines))
+        try:
+            with open(log, "w") as output:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                      stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran over {TIMEOUT / 60:g} minutes") from None
+        text = log.read_text(errors="replace")
+        found = LOG_ERRORS.search(text)
+        if found:
+            line = text[found.start():].split("\n", 1)[0].strip()
+            raise BenchError(f"{name}: ngspice reported '{line}', see {log}")
+        if done.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+        return text
+
+    # ------------------------------------------------------------------------
+    # Ready trigger, from the bias cell alone
+    # ------------------------------------------------------------------------
+    def trigger(self, temp, vdd):
+        key = (temp, vdd)
+        with self.lock:
+            if key in self.triggers:
+                return self.triggers[key]
+        name = f"ready_t{temp:+04.0f}_v{vdd:.2f}"
+        raw = self.folder / f"{name}.raw"
+        lines = self.top(f"MINROC trim: ready trigger at {temp:g} C, {vdd:g} V", temp, vdd) + [
+            "vdd     vdd   0     {vdd}",
+            "ven     ens   0     pwl(0 0 10n 0 11n {vdd})",
+            "ren     ens   en    1k",
+            "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas ip vdd 0 minroc_bias",
+            "crdy    rdy   0     20f",
+            *(f"rload{n}  {node} vdd   100k" for n, node in
+              enumerate(("ib_ref", "ib_int", "ib_c1", "ib_c2", "ib_cas", "ip"))),
+            ".control",
+            "set num_threads=1",
+            "option klu",
+            "save v(rdy) v(xbias.ramp)",
+            f"tran 1n {READY_RUN:g}",
+            f"write {raw.name} v(rdy) v(xbias.ramp)",
+            ".endc",
+        ] + self.tail()
+        self.simulate(name, lines)
+        vectors = read_raw(raw)
+        rising = meas.crossings(vectors["time"], vectors["v(rdy)"], vdd / 2, +1)
+        if rising.size == 0:
+            raise BenchError(f"{name}: ready never rose in {READY_RUN * 1e6:g} us")
+        level = float(np.interp(rising[0], vectors["time"], vectors["v(xbias.ramp)"]))
+        with self.lock:
+            self.triggers[key] = level
+        progress(f"ready trigger at {temp:g} C, {vdd:.2f} V: {level:.3f} V")
+        return level
+
+    # ------------------------------------------------------------------------
+    # Whole oscillator at one code, temperature and supply
+    # ------------------------------------------------------------------------
+    def frequency(self, code, temp, vdd, forecast=None):
+        length = run_time(forecast)
+        try:
+            return self.run(code, temp, vdd, length)
+        except ShortRun as error:
+            if length >= RUN_TIME_MAX:
+                raise
+            progress(f"code {code} at {temp:g} C, {vdd:.2f} V: {error} after "
+                     f"{length * 1e6:.1f} us; run again for {RUN_TIME_MAX * 1e6:g} us")
+            return self.run(code, temp, vdd, RUN_TIME_MAX, suffix="_long")
+
+    def run(self, code, temp, vdd, length, suffix=""):
+        start = self.trigger(temp, vdd) - READY_MARGIN
+        name = f"c{code:03d}_t{temp:+04.0f}_v{vdd:.2f}{suffix}"
+        raw = self.folder / f"{name}.raw"
+        # EN is high at the operating point, and the ready ramp starts just
+        # under its trigger with the Schmitt output pinned high, so ready
+        # rises within a few tens of nanoseconds.
+        lines = self.top(f"MINROC trim: code {code} at {temp:g} C, {vdd:g} V", temp, vdd) + [
+            f".param code={code} t_enable=1n",
+            self.harness,
+            f"isense  0     sense {SENSE_CURRENT:g}",
+            f"rsense  sense 0     {SENSE_OHMS:g} tc1={SENSE_TC:g}",
+            f".ic v(xdut.xbias.ramp)={start:.4f} v(xdut.xbias.late_b)={vdd:g}",
+            ".control",
+            "set num_threads=1",
+            "option klu",
+            f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
+            "save v(clk) v(vdd) v(sense) v(xdut.rdy)",
+            f"tran {PRINT_STEP:g} {length:.3g}",
+            f"write {raw.name} v(clk) v(vdd) v(sense) v(xdut.rdy)",
+            ".endc",
+        ] + self.tail()
+        self.simulate(name, lines)
+        return measure(name, read_raw(raw), temp, vdd, length)
+
+
+def read_raw(path):
+    try:
+        return rawfile.read(path)
+    except rawfile.RawFileError as error:
+        raise BenchError(str(error)) from None
+
+
+def measure(name, vectors, temp, vdd, length):
+    time = vectors["time"]
+    if time[-1] < length * 0.999:
+        raise BenchError(f"{name}: run stopped at {time[-1] * 1e6:.3f} us")
+    supply = float(np.median(vectors["v(vdd)"]))
+    sensed = sensed_temperature(float(np.median(vectors["v(sense)"])))
+    if abs(supply - vdd) > VDD_TOLERANCE:
+        raise BenchError(f"{name}: supply is {supply:.4f} V, not {vdd:g} V")
+    if abs(sensed - temp) > TEMP_TOLERANCE:
+        raise BenchError(f"{name}: sensor reads {sensed:.2f} C, not {temp:g} C")
+    half = supply / 2
+    try:
+        ready = meas.crossings(time, vectors["v(xdut.rdy)"], half, +1)
+        if ready.size == 0:
+            raise BenchError(f"{name}: ready never rose")
+        if ready[0] > READY_LIMIT:
+            raise BenchError(f"{name}: ready rose at {ready[0] * 1e6:.2f} us, so the operating "
+                             f"point did not hold the bias on")
+        _, spans = meas.periods(time, vectors["v(clk)"], half, after=float(ready[0]))
+    except meas.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+    try:
+        frequency = settled_mean(spans)
+    except ShortRun as error:
+        raise ShortRun(f"{name}: {error}") from None
+    return {"frequency": frequency, "vdd": supply, "temp": sensed, "ready": float(ready[0])}
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+def run_all(bench, points, pool, forecasts=None):
+    """Simulate every (code, temp, vdd) point, PARALLEL at a time.
+
+    A failed point holds its BenchError in place of a result, because a
+    speculative search run that is never used must not stop the bench.
+    `forecasts` maps a point to the frequency and ready time expected there.
+    """
+    forecasts = forecasts or {}
+    futures = {point: pool.submit(bench.frequency, *point, forecasts.get(point))
+               for point in points}
+    results = {}
+    for (code, temp, vdd), future in futures.items():
+        try:
+            result = future.result()
+        except (BenchError, meas.MeasureError) as error:
+            results[(code, temp, vdd)] = BenchError(str(error))
+            continue
+        results[(code, temp, vdd)] = result
+        progress(f"code {code:3d} at {temp:+4.0f} C, {vdd:.2f} V: {result['frequency'] / 1e6:.5f} MHz, "
+                 f"ready at {result['ready'] * 1e9:.0f} ns")
+    return results
+
+
+def reading(results, point):
+    result = results[point]
+    if isinstance(result, Exception):
+        raise result
+    return result
+
+
+def search_code(bench, pool):
+    """Seven-step search at 27 C and 1.80 V, two steps to a round of runs."""
+    results = {}
+
+    def trial(code):
+        if (code, TRIM_TEMP, TRIM_VDD) not in results:
+            batch = [(each, TRIM_TEMP, TRIM_VDD) for each in speculative_batch(code)]
+            forecasts = {point: forecast_from(results, *point) for point in batch}
+            results.update(run_all(bench, batch, pool, forecasts))
+        return reading(results, (code, TRIM_TEMP, TRIM_VDD))["frequency"]
+
+    code, trials = search.binary_search(trial)
+    progress("search trials: " + ", ".join(f"{each} {f / 1e6:.4f} MHz" for each, f in trials))
+    unused = sorted(point[0] for point, result in results.items() if isinstance(result, Exception))
+    if unused:
+        progress(f"spare runs without a reading, not needed by the search: codes {unused}")
+    return code, trials, results
+
+
+def trim_ends(bench, pool):
+    """Codes 0 and 127 at the corner's own temperature and supply."""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    points = [(0, temp, vdd), (127, temp, vdd)]
+    results = run_all(bench, points, pool)
+    low, high = (reading(results, point)["frequency"] for point in points)
+    print(f"f_min_mhz = {low / 1e6:.5f}")
+    print(f"f_max_mhz = {high / 1e6:.5f}")
+    print(f"vdd_v = {reading(results, points[0])['vdd']:.4f}")
+    print(f"temp_c = {reading(results, points[0])['temp']:.3f}")
+    return 0
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    progress(f"trim bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+
+    if sys.argv[1:] == ["--ends"]:
+        # find the trigger once, before both runs ask for it at the same time
+        bench.trigger(float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return trim_ends(bench, pool)
+    if sys.argv[1:]:
+        raise BenchError(f"unknown arguments {sys.argv[1:]}")
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        bench.trigger(TRIM_TEMP, TRIM_VDD)
+        code, trials, results = search_code(bench, pool)
+
+        # the code found over supply and temperature
+        points = [(code, temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
+        missing = [point for point in points if point not in results]
+        # the trimmed code holds 10 MHz within a few per cent everywhere
+        nominal = forecast_from(results, code, TRIM_TEMP, TRIM_VDD)
+        results.update(run_all(bench, missing, pool, {point: nominal for point in missing}))
+
+    failures = [str(results[point]) for point in points if isinstance(results[point], Exception)]
+    if failures:
+        raise BenchError("; ".join(failures))
+    nominal = results[(code, TRIM_TEMP, TRIM_VDD)]
+    deviations = {point: deviation_pct(results[point]["frequency"]) for point in points}
+    temp_points = [(code, temp, TRIM_VDD) for temp in TEMPERATURES]
+
+    with open(folder / "trim_points.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["stage", "code", "temp_c", "vdd_v", "freq_hz"])
+        for each, frequency in trials:
+            writer.writerow(["search", each, f"{TRIM_TEMP:g}", f"{TRIM_VDD:.2f}", f"{frequency:.6e}"])
+        for point in points:
+            writer.writerow(["trimmed", point[0], f"{point[1]:g}", f"{point[2]:.2f}",
+                             f"{results[point]['frequency']:.6e}"])
+
+    print(f"code = {code}")
+    print(f"err_27c_pct = {deviation_pct(nominal['frequency']):.4f}")
+    print(f"dev_max_pct = {max(deviations.values()):.4f}")
+    print(f"temp_dev_max_pct = {max(deviations[point] for point in temp_points):.4f}")
+    print(f"vdd_27c_v = {nominal['vdd']:.4f}")
+    print(f"temp_27c_c = {nominal['temp']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError, KeyError) as error:
+        progress(f"trim bench failed: {error}")
+        sys.exit(1)

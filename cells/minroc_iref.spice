@@ -1,0 +1,64 @@
+* ============================================================================
+* minroc_iref.spice   Charging current reference and ramp mirror
+* ============================================================================
+* The op-amp holds the sensed tap at V_REF while the PTAT sink pulls I_P out
+* of node bot, so I = (V_REF + I_P R_P) / R_below(code).
+
+.subckt minroc_iref vref sense force bot iout ib_ref ib_cas en vdd vss
+
+* ----------------------------------------------------------------------------
+* Loop amplifier
+* ----------------------------------------------------------------------------
+* 12.8 pF Miller and the default zero resistor hold 60 degrees with M0 as a
+* third gain stage and the sense tree's pole near 5 MHz
+xamp    sense vref vg ib_ref vdd vss minroc_opamp cw=80 cl=80 lz=16
+
+* ----------------------------------------------------------------------------
+* M0 and the ramp source, 1:1
+* ----------------------------------------------------------------------------
+* Both sources share one switched rail, because with the bias off the op-amp
+* output floats low and would leave M0 fully on. The switch drops 2 mV.
+xeni    enb en vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenp    enb en vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrail   rail enb vdd vdd    sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 36 um2 each, small gate load on the op-amp so its output pole stays high
+xm0     d0 vg rail vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1     d1 vg rail vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascodes keep both drains at one voltage for every code and supply
+xmc0    force ib_cas d0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmc1    iout ib_cas d1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* ----------------------------------------------------------------------------
+* Cascode bias from ib_cas
+* ----------------------------------------------------------------------------
+* narrow diode drops about 0.25 V more than the cascode, which is M0's margin
+xcb     ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* R_P, 18 units of the string's make-up, 41.9 kOhm
+* ----------------------------------------------------------------------------
+xrp1    bot rp1 vss minroc_runit
+xrp2    rp1 rp2 vss minroc_runit
+xrp3    rp2 rp3 vss minroc_runit
+xrp4    rp3 rp4 vss minroc_runit
+xrp5    rp4 rp5 vss minroc_runit
+xrp6    rp5 rp6 vss minroc_runit
+xrp7    rp6 rp7 vss minroc_runit
+xrp8    rp7 rp8 vss minroc_runit
+xrp9    rp8 rp9 vss minroc_runit
+xrp10   rp9 rp10 vss minroc_runit
+xrp11   rp10 rp11 vss minroc_runit
+xrp12   rp11 rp12 vss minroc_runit
+xrp13   rp12 rp13 vss minroc_runit
+xrp14   rp13 rp14 vss minroc_runit
+xrp15   rp14 rp15 vss minroc_runit
+xrp16   rp15 rp16 vss minroc_runit
+xrp17   rp16 rp17 vss minroc_runit
+xrp18   rp17 vss vss minroc_runit
+
+* ----------------------------------------------------------------------------
+* V_REF filter, 2 pF
+* ----------------------------------------------------------------------------
+xcf     vref vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+.ends minroc_iref

@@ -1,0 +1,135 @@
+=================
+MINROC Datasheet
+=================
+
+1 Description
+=============
+
+MINROC is a trimmed 10 MHz RC relaxation oscillator for SKY130 (sky130A,
+1.8 V devices). It is the system clock of a low-power radio transceiver, so
+the crystal can stay off until a link is needed. One trim at 27 C sets the
+frequency, and integrated-error feedback holds every ramp's peak on the
+reference, so the comparator and latch delay and the comparator offset drop
+out of the period.
+
+Two MIM ramp capacitors are charged in turn by one current. A comparator ends
+each ramp against the threshold V_TH, and an SR latch swaps the ramps; the
+latch output is the clock. The peak of every ramp is held on a 0.25 pF
+sampling capacitor and dumped into an op-amp integrator whose output is V_TH,
+so in steady state the two peaks average exactly to V_REF.
+
+The period follows from the ramp charge::
+
+    T   = (C_1 + C_2) V_REF / I
+    I   = (V_REF + I_P R_P) / R_below(code)
+    f   = 1 / T
+
+I_P is a PTAT current from the bias cell, and R_P and the bias resistor share
+one resistor make-up, so I_P R_P is proportional to absolute temperature and
+cancels the positive temperature coefficient of the string.
+
+2 Pins
+======
+
+The pins of the top cell minroc are listed below. Digital pins are 1.8 V
+CMOS.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - VREF
+     - input
+     - 0.600 V reference from a source of up to 10 kOhm; loads only op-amp
+       gates and an internal 2 pF MIM filter
+   * - EN
+     - input
+     - enable, active high; low gives zero bias current, empty ramps and CLK
+       low
+   * - TRIM[6:0]
+     - input
+     - static trim code, 0 slowest, 127 fastest, 64 nominal
+   * - TEST
+     - input
+     - test mode; low holds the counter in reset
+   * - GATE
+     - input
+     - the tester's count window, asynchronous to CLK
+   * - CLK
+     - output
+     - clock, drives 100 fF
+   * - SDO
+     - output
+     - serial count in test mode, drives 100 fF; held low in this release
+
+3 Operation
+===========
+
+3.1 Start-up and shut-down
+--------------------------
+
+While EN is low the bias cell is off and the ramps, the integrator and the
+latch are held in reset. When EN rises the bias cell starts through its own
+start-up branch. Its ready output (rdy) rises about 3 to 8 us later, once the
+currents run: 4.74 us at tt and 3.03 us at fast_hot in the bias block bench
+(signoff sim); at slow_cold rdy comes later than that bench's 6.5 us window,
+and the first CLK edge came 8.22 us after EN in the startup bench of the
+clean-clone CI run of commit 8ba98df (tt 4.80 us, fast_hot 3.08 us). Until rdy rises
+the integrator op-amp is powered with its
+capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch
+is reset. CLK is released by a latch that opens only while the internal clock
+is low, so the first pulse on CLK is a whole one. When EN falls the same latch
+closes while the internal clock is low, and only then is the bias released.
+
+3.2 Switch phases
+-----------------
+
+Every latch flip starts one delay line of seven units of about 1 ns at tt.
+The starting side's sampling capacitor leaves the summing node (unit 0), its
+ramp discharge opens (1), the sampling capacitor joins the empty ramp (2),
+and the current is steered to it (3). The ending side then waits two units
+with no current flowing, opens the sampling capacitor's bottom plate (5) and
+top plate (6), and finally discharges its ramp and returns the sampling
+capacitor to the summing node (7).
+
+3.3 Trim
+--------
+
+The trim is a 128-tap string with geometric steps of 0.54 %, read Kelvin
+fashion: a sense tree carries the selected tap to the op-amp and carries no
+current, and a force tree feeds the current into the group of 16 taps that
+holds it. The code is monotonic by construction.
+
+4 Trim procedure
+================
+
+The tester trims at 27 C and 1.80 V with the counter in test mode. TEST is
+held high and GATE opens a 100 us window; the counter then shifts the count
+of CLK cycles out on SDO. The bits are set from TRIM[6] to TRIM[0]: each bit
+is set, the count is read, and the bit is kept where the count is at most
+1002. After seven steps the frequency lies between -0.27 % and +0.30 % of
+10.0 MHz, before the count's own uncertainty of one cycle. The counter is
+not part of this release, so SDO stays low and the same search must be run
+on a frequency measured at CLK.
+
+The transistor-level trim bench runs the same seven steps on the simulated
+frequency and keeps a bit where the frequency is at most 10.028 MHz.
+
+5 Waveforms
+===========
+
+The figure below shows CLK, both ramps and V_TH in steady state at tt, code
+64, from `scripts/sim.py --code 64 --stop 8u` (the `make sim` script, which
+also writes this file). The ramps start at about 0.12 V, where the sampling
+capacitor's charge lifts them, and end at the reference.
+
+.. image:: minroc_waveforms.png

@@ -1,0 +1,125 @@
+=====================
+MINROC Design Review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the locked limits and the plan. Cases R1 to R10 come from that
+review and were folded into the plan before any circuit was drawn. Cases S1
+and S2 come from a second reading of the plan. Cases N1 and N2 were added when
+later work changed the architecture. Each case is listed with the run that
+covers it; a run that has not been made is said to be open.
+
+.. list-table:: Review cases
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - With the whole string carrying I, M0's drain follows the code up to
+       1.32 V at code 127 on slow_cold, so the copy follows code and supply.
+     - serious
+     - Kelvin trim: the force tree feeds the selected group of 16 taps and the
+       sense tree reads the exact tap; M0 and the ramp source are cascoded.
+     - trim_dc at every corner (m0_vsd_code127_mv, cascode_vsd_code127_mv,
+       step_max_high_codes_pct); trim bench supply points
+   * - R2
+     - One op-amp cannot both settle the integrator in 10 ns and hold 55
+       degrees in the reference loop, where M0 is a third gain stage.
+     - serious
+     - Miller capacitor and zero resistor are instance parameters: 0.5 pF in
+       the integrator, 12.8 pF in the reference loop.
+     - loop_ref at codes 0, 64 and 127; loop_int in both switch phases with
+       the one-transfer residual_mv; startup.settle_us
+   * - R3
+     - Sampling while I still charges the ramp loses charge and leaves a
+       tracking lag and injection of about 1 % of frequency.
+     - serious
+     - Phase order in minroc_logic: steer first, wait two delay units, open
+       the bottom plate, then the top plate; 4 um top-plate switch, bottom
+       switch with a half-size dummy.
+     - loop_int transfer run; startup and trim benches (frequency is read
+       from whole-circuit transients); model_match is open
+   * - R4
+     - pfet_01v8 needs 1.12 to 1.22 V of V_SG at ss, -40 C, so PMOS pairs
+       and stacks do not fit under 1.62 V.
+     - serious
+     - pfet_01v8_lvt for every pair and PMOS stack.
+     - loop_ref and loop_int print pair_margin_mv at every corner
+   * - R5
+     - Node B falls to 0.187 V at code 0 and 85 C, below what the PTAT sink
+       needs.
+     - minor
+     - R_P of 18 units (41.9 kOhm), I_P of 3.2 uA from a cascoded sink that
+       holds within 0.36 % from 0.2 V to 0.8 V.
+     - trim_dc vb_code0_mv and step_max_low_codes_pct at fast_hot
+   * - R6
+     - Heads of res_high_po have no temperature coefficient, so short
+       segments drift from the string's coefficient.
+     - minor
+     - Every segment, R_P and R_B share one make-up (head 0.23, body 0.19,
+       generic 0.58 of the resistance), typed out by scripts/gen_trim.py.
+     - trim bench temperature points at every corner (temp_dev_max_pct)
+   * - R7
+     - A 1002-count search threshold is +0.20 %, not half a step.
+     - minor
+     - Residual budget of 0.36 %; the transistor bench keeps a bit at or
+       under 10.028 MHz.
+     - tests/test_search.py on a geometric table swept across one step;
+       trim.err_27c_pct at tt
+   * - R8
+     - temp_dev_max_pct needs 1.80 V points at -40 C and 85 C.
+     - minor
+     - The trim bench runs nine points a corner.
+     - trim bench at every corner
+   * - R9
+     - EN falling cuts a CLK pulse short.
+     - minor
+     - The CLK gate is a latch that only changes while the internal clock is
+       low, and the bias stays enabled until the gate has closed.
+     - benches/en_fall.sp (recorded, no row): EN falls twice at unrelated
+       phases with a restart between. Its first run at tt (signoff sim), with
+       both falls in a low CLK phase, gave a narrowest pulse of 50.0 ns and
+       no CLK edge after either fall. The second run at tt, with the first
+       fall inside a high pulse, gave 50.0 ns: that pulse ended whole 32.3 ns
+       after EN fell and CLK stayed low. slow_cold and fast_hot have not been
+       run.
+   * - R10
+     - The CI time table assumed a simulation speed that was never measured.
+     - minor
+     - Measured: about 45 s of CPU per simulated microsecond of the whole
+       oscillator with the tolerances the benches need.
+     - CI wall time of each bench in the README
+   * - S1
+     - With EN low the integrator has no bias, so V_TH floats; released by EN
+       alone it can start near 1.09 V and starve the comparator.
+     - serious
+     - minroc_bias supplies rdy 1 to 3 us after its currents start. Until
+       rdy rises the integrator is powered and shorted (V_TH = V_REF), ramp 1
+       is held empty and the latch is reset.
+     - startup at every corner, from EN rising
+   * - S2
+     - A 12 us start-up run cannot fail the 20 us settling limit.
+     - serious
+     - The startup bench runs 40 us after EN at every corner, and settling
+       is judged against the mean of the last eight periods.
+     - startup.settle_us, startup.period_pp_pct
+   * - N1
+     - The force and sense switches were nfet_01v8; at slow_cold the force
+       tree could not pass the current near code 127 and the loop railed.
+     - serious
+     - nfet_01v8_lvt switches in both trees.
+     - trim_dc and loop_ref at slow_cold
+   * - N2
+     - The operating point of the reference branch does not always converge
+       at slow_cold, and ngspice's transient fallback gave a code 3.7 % off.
+     - serious
+     - trim_dc reads every code from one transient that holds each code for
+       1 us and refuses a code whose current still moves.
+     - trim_dc at every corner and in every mismatch sample

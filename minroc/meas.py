@@ -1,0 +1,106 @@
+# ============================================================================
+# meas.py   Clock frequency, period, settling and pulse measurements
+# ============================================================================
+"""Edge-based measurements on a sampled clock waveform."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform does not hold what the measurement needs."""
+
+
+def crossings(time, value, level, direction):
+    """Interpolated times where `value` crosses `level`, rising (+1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal vectors of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    above = value >= level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction < 0:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError("direction must be +1 or -1")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(time, value, level, after=0.0):
+    """Rising-edge times after `after` and the periods between them."""
+    edges = crossings(time, value, level, +1)
+    edges = edges[edges >= after]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising edges after {after:g} s")
+    return edges[1:], np.diff(edges)
+
+
+def frequency(time, value, level, after=0.0, count=None):
+    """Mean frequency over the last `count` periods (all when None)."""
+    _, spans = periods(time, value, level, after)
+    if count is not None:
+        if spans.size < count:
+            raise MeasureError(f"{spans.size} periods, {count} needed")
+        spans = spans[-count:]
+    return 1.0 / spans.mean()
+
+
+def settle_time(time, value, level, start, tolerance, final_count=8):
+    """Time from `start` until every later period lies within `tolerance` of the final one."""
+    ends, spans = periods(time, value, level, start)
+    if spans.size < final_count + 1:
+        raise MeasureError(f"{spans.size} periods are too few to judge settling")
+    final = spans[-final_count:].mean()
+    outside = np.nonzero(np.abs(spans / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        first = ends[0] - spans[0]
+    else:
+        last_bad = outside[-1]
+        if last_bad >= spans.size - final_count:
+            raise MeasureError("the clock had not settled by the end of the run")
+        first = ends[last_bad]
+    return first - start
+
+
+def spread(time, value, level, after, count):
+    """Peak-to-peak spread of the last `count` periods, relative to their mean."""
+    _, spans = periods(time, value, level, after)
+    if spans.size < count:
+        raise MeasureError(f"{spans.size} periods, {count} needed")
+    spans = spans[-count:]
+    return (spans.max() - spans.min()) / spans.mean()
+
+
+def edges(time, value, level):
+    """Interpolated times of every crossing of `level`, both directions, in order."""
+    return np.sort(np.concatenate([crossings(time, value, level, +1),
+                                   crossings(time, value, level, -1)]))
+
+
+def narrowest_pulse(time, value, level, after=0.0):
+    """Narrowest high or low pulse that starts and ends after `after`."""
+    edges_after = edges(time, value, level)
+    edges_after = edges_after[edges_after >= after]
+    if edges_after.size < 2:
+        raise MeasureError("no whole pulse after the start")
+    return np.diff(edges_after).min()
+
+
+def duty(time, value, level, after=0.0):
+    """High time over period, averaged over whole periods after `after`."""
+    rising = crossings(time, value, level, +1)
+    falling = crossings(time, value, level, -1)
+    rising = rising[rising >= after]
+    if rising.size < 2:
+        raise MeasureError("fewer than two rising edges")
+    highs = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > start) & (falling < stop)]
+        if fall.size != 1:
+            raise MeasureError("a period without exactly one falling edge")
+        highs.append((fall[0] - start) / (stop - start))
+    return float(np.mean(highs))

@@ -1,0 +1,134 @@
+# ============================================================================
+# post.py   Figures from the benches' raw files
+# ============================================================================
+"""Print bench figures as 'name = value' from raw files in $SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from minroc import jitter, meas, rawfile
+
+SETTLE_TOLERANCE = 1e-3
+SPREAD_PERIODS = 32
+SETTLED_AFTER = 20e-6
+
+
+def level(vectors):
+    return 0.5 * float(np.median(vectors["v(vdd)"]))
+
+
+def startup(folder):
+    vectors = rawfile.read(folder / "startup.raw")
+    time, clk = vectors["time"], vectors["v(clk)"]
+    half = level(vectors)
+    enable = meas.crossings(time, vectors["v(en)"], half, +1)
+    if enable.size != 1:
+        raise meas.MeasureError(f"expected one enable edge, found {enable.size}")
+    start = float(enable[0])
+    settle = meas.settle_time(time, clk, half, start, SETTLE_TOLERANCE)
+    return {
+        "settle_us": settle * 1e6,
+        "period_pp_pct": 100 * meas.spread(time, clk, half, start, SPREAD_PERIODS),
+        "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, start),
+        "freq_mhz": 1e-6 * meas.frequency(time, clk, half, start, SPREAD_PERIODS),
+    }
+
+
+def supply(folder):
+    vectors = rawfile.read(folder / "supply.raw")
+    time, clk = vectors["time"], vectors["v(clk)"]
+    half = level(vectors)
+    rising = meas.crossings(time, clk, half, +1)
+    rising = rising[rising >= time[-1] - 2e-6]
+    if rising.size < 11:
+        raise meas.MeasureError("fewer than ten settled periods at the end of the run")
+    start, stop = rising[0], rising[-1]
+    keep = (time >= start) & (time <= stop)
+    current = -vectors["i(vdd)"]
+    mean = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    return {"idd_ua": mean * 1e6, "freq_mhz": 1e-6 * (rising.size - 1) / (stop - start)}
+
+
+def en_fall(folder):
+    """EN falls twice at unrelated phases of CLK and rises once between."""
+    vectors = rawfile.read(folder / "en_fall.raw")
+    time, clk = vectors["time"], vectors["v(clk)"]
+    half = level(vectors)
+    rises = meas.crossings(time, vectors["v(en)"], half, +1)
+    falls = meas.crossings(time, vectors["v(en)"], half, -1)
+    if rises.size != 2 or falls.size != 2:
+        raise meas.MeasureError(f"expected two enable rises and two falls, found {rises.size} and {falls.size}")
+    edges = meas.edges(time, clk, half)
+    # the last CLK edge after each fall, measured from the fall
+    stops = []
+    for fall, next_rise in zip(falls, list(rises[1:]) + [time[-1]]):
+        after = edges[(edges >= fall) & (edges < next_rise)]
+        stops.append(float(after[-1] - fall) if after.size else 0.0)
+    ends_low = float(np.interp(falls[1] + 0.5e-6, time, clk)) < half
+    return {
+        "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, float(rises[0])),
+        "stop_after_fall1_ns": 1e9 * stops[0],
+        "stop_after_fall2_ns": 1e9 * stops[1],
+        "clk_low_after_fall": int(ends_low),
+    }
+
+
+CODE_START = 4e-6
+CODE_HOLD = 1e-6
+CODES = 128
+# a code must hold within 1 % of a step over the last 0.3 us of its hold
+SETTLED = 5e-5
+
+
+def trim_dc(folder):
+    vectors = rawfile.read(folder / "trim_dc.raw")
+    time = vectors["time"]
+    if time[-1] < CODE_START + CODES * CODE_HOLD - 1e-9:
+        raise meas.MeasureError("the run ends before the last code was held")
+    ends = CODE_START + (np.arange(CODES) + 1) * CODE_HOLD - 20e-9
+    current = np.interp(ends, time, vectors["i(vramp)"])
+    earlier = np.interp(ends - 0.3e-6, time, vectors["i(vramp)"])
+    drift = np.abs(current / earlier - 1)
+    if drift.max() > SETTLED:
+        worst = int(drift.argmax())
+        raise meas.MeasureError(f"code {worst} still moved by {100 * drift[worst]:.4f} % at the end of its hold")
+    steps = 100 * (current[1:] / current[:-1] - 1)
+    sample = lambda name, code: float(np.interp(ends[code], time, vectors[name]))
+    sense_error = np.interp(ends, time, vectors["v(sense)"] - vectors["v(vref)"])
+    return {
+        "step_max_pct": steps.max(),
+        "reversals": int(np.sum(steps <= 0)),
+        "span_down_pct": 100 * (1 - current[0] / current[64]),
+        "span_up_pct": 100 * (current[127] / current[64] - 1),
+        "step_max_high_codes_pct": steps[100:].max(),
+        "step_max_low_codes_pct": steps[:10].max(),
+        "step_min_pct": steps.min(),
+        "i_code64_ua": 1e6 * current[64],
+        "vb_code0_mv": 1e3 * sample("v(bot)", 0),
+        "m0_vsd_code127_mv": 1e3 * (sample("v(vdd)", 127) - sample("v(xiref.d0)", 127)),
+        "cascode_vsd_code127_mv": 1e3 * (sample("v(xiref.d0)", 127) - sample("v(force)", 127)),
+        "sense_error_max_uv": 1e6 * np.abs(sense_error).max(),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["startup", "supply", "trim_dc", "en_fall"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures = globals()[args.bench](Path(args.folder))
+    except (rawfile.RawFileError, meas.MeasureError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

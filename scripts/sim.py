@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sim.py   Whole oscillator at tt from EN rising
+# ============================================================================
+"""Run the whole oscillator at tt from EN rising and plot CLK and the ramps."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minroc import meas, rawfile  # noqa: E402
+
+CELLS = ["minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias", "minroc_trim",
+         "minroc_ramp", "minroc_logic", "minroc_core", "minroc_iref", "minroc"]
+LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# code found by the trim bench at tt (see the README's results)
+TRIMMED_CODE = 65
+
+
+def deck(code, stop, raw):
+    harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+    harness = "\n".join(line for line in harness.splitlines() if not line.startswith(".include"))
+    includes = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS)
+    return f"""MINROC whole oscillator at tt
+.lib {LIB} tt
+.temp 27
+.param vdd=1.8
+.option reltol=3e-4 chgtol=1e-16
+{includes}
+.param code={code} t_enable=0.5u
+{harness}
+.control
+set num_threads=1
+option klu
+save v(clk) v(en) v(vdd) v(xdut.r1) v(xdut.r2) v(xdut.xcore.vth)
+tran 0.2n {stop}
+write {raw} v(clk) v(en) v(vdd) v(xdut.r1) v(xdut.r2) v(xdut.xcore.vth)
+.endc
+.end
+"""
+
+
+def plot(vectors, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = vectors["time"] * 1e6
+    window = time >= time[-1] - 0.4
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    axes[0].plot(time[window], vectors["v(clk)"][window], color="black")
+    axes[0].set_ylabel("CLK (V)")
+    axes[1].plot(time[window], vectors["v(xdut.r1)"][window], label="ramp 1")
+    axes[1].plot(time[window], vectors["v(xdut.r2)"][window], label="ramp 2")
+    axes[1].plot(time[window], vectors["v(xdut.xcore.vth)"][window], label="V_TH", linestyle="--")
+    axes[1].set_ylabel("V")
+    axes[1].set_xlabel("time (us)")
+    axes[1].legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, default=TRIMMED_CODE)
+    parser.add_argument("--stop", default="6u")
+    parser.add_argument("--out", default=str(ROOT / "build" / "sim"))
+    args = parser.parse_args()
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    raw = out / "minroc_sim.raw"
+    (out / "minroc_sim.sp").write_text(deck(args.code, args.stop, raw))
+    with open(out / "minroc_sim.log", "w") as log:
+        subprocess.run(["ngspice", "-b", str(out / "minroc_sim.sp")], check=True,
+                       stdout=log, stderr=subprocess.STDOUT, cwd=out)
+
+    vectors = rawfile.read(raw)
+    frequency = meas.frequency(vectors["time"], vectors["v(clk)"], 0.9, count=16)
+    print(f"code {args.code}: {frequency / 1e6:.4f} MHz over the last 16 periods")
+    plot(vectors, out / "minroc_sim.png")
+    print(f"plot written to {out / 'minroc_sim.png'}")
+
+
+if __name__ == "__main__":
+    main()
