@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists sim test signoff check clean
+.PHONY: all setup netlists layout sim test signoff check clean
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # Set-up and generated netlists
@@ -24,6 +24,15 @@ build/gen/minroc_trim.spice: scripts/gen_trim.py
 	$(PYTHON) scripts/gen_trim.py --out $@
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+layout: build/layout/minroc_core.gds
+
+build/layout/minroc_core.gds: layout/minroc_core.py
+	mkdir -p build/layout
+	$(PYTHON) layout/minroc_core.py --out $@
+
+# ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 sim: setup netlists
@@ -35,7 +44,7 @@ sim: setup netlists
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \

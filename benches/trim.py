@@ -34,14 +34,14 @@ SUPPLIES = (1.62, 1.80, 1.98)
 # ----------------------------------------------------------------------------
 # The period comes within 0.01 % of its final value about 6 periods after
 # ready, so a run lasts until ready plus NEEDED_PERIODS at the frequency that
-# the nearest finished run foretells, and RUN_TIME_MAX (22 periods at 5 MHz)
+# the nearest finished run foretells, and RUN_TIME_MAX (18 periods at 5 MHz)
 # where no run foretells it. A run that still comes out short or unsettled
 # is run again for RUN_TIME_MAX.
-RUN_TIME_MAX = 4.5e-6      # s, whole-oscillator transient
+RUN_TIME_MAX = 3.8e-6      # s, whole-oscillator transient
 PRINT_STEP = 0.2e-9        # s
-MEAN_PERIODS = 16
-SETTLE_PERIODS = 8
-SETTLE_LIMIT = 5e-4        # last 8 periods against the 8 before
+MEAN_PERIODS = 8
+SETTLE_PERIODS = 4
+SETTLE_LIMIT = 2.5e-4      # last 4 periods against the 4 before
 NEEDED_PERIODS = MEAN_PERIODS + 8
 FORECAST_MARGIN = 0.9      # the forecast frequency may be this much too high
 READY_SLACK = 0.1e-6       # s, added to the forecast ready time

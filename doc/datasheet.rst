@@ -69,7 +69,9 @@ CMOS.
      - clock, drives 100 fF
    * - SDO
      - output
-     - serial count in test mode, drives 100 fF; held low in this release
+     - serial count in test mode, drives 100 fF; the test counter is
+       delivered as RTL for the digital top, and the transistor-level top
+       holds SDO low
 
 3 Operation
 ===========
@@ -113,13 +115,36 @@ holds it. The code is monotonic by construction.
 ================
 
 The tester trims at 27 C and 1.80 V with the counter in test mode. TEST is
-held high and GATE opens a 100 us window; the counter then shifts the count
-of CLK cycles out on SDO. The bits are set from TRIM[6] to TRIM[0]: each bit
-is set, the count is read, and the bit is kept where the count is at most
-1002. After seven steps the frequency lies between -0.27 % and +0.30 % of
-10.0 MHz, before the count's own uncertainty of one cycle. The counter is
-not part of this release, so SDO stays low and the same search must be run
-on a frequency measured at CLK.
+held high and GATE opens a 100 us window; the counter counts the CLK cycles
+that see GATE high and then shifts the count out on SDO. The bits are set
+from TRIM[6] to TRIM[0]: each bit is set, the count is read, and the bit is
+kept where the count is at most 1002. After seven steps the frequency lies
+between -0.27 % and +0.30 % of 10.0 MHz, before the count's own uncertainty
+of one cycle.
+
+The counter (rtl/minroc_counter.sv) runs on CLK. GATE passes a two-flop
+synchroniser, and the 16-bit count holds at all ones rather than wrapping.
+The serial frame is listed below. TEST low clears every flop at once and
+holds SDO low, and the release from reset is synchronised to CLK.
+
+.. list-table:: Serial frame on SDO
+   :header-rows: 1
+   :widths: 30 70
+
+   * - CLK rising edge after GATE falls
+     - SDO
+   * - 1 and 2
+     - low
+   * - 3
+     - start bit, high
+   * - 4 to 19
+     - count bit 15 (MSB) to bit 0, one a cycle
+   * - 20 onwards
+     - low
+
+SDO changes on rising CLK edges, so the tester samples it on falling edges.
+Where GATE falls close to a CLK edge, the frame can start one edge later,
+so the tester waits for the start bit.
 
 The transistor-level trim bench runs the same seven steps on the simulated
 frequency and keeps a bit where the frequency is at most 10.028 MHz.

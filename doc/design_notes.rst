@@ -169,3 +169,31 @@ and fast_hot.
     samples, so those runs gave no figures and the spec check failed. The
     limit was taken out again; trim_dc runs with the 10 ns output step as
     its step limit, as before.
+11. The trim bench took about 57 minutes of the CI run and kept the startup
+    bench from starting until 22 minutes in. A trim-bench run now averages
+    the last 8 periods and checks them for drift against the 4 before
+    (2.5e-4, the same drift per period as before), so a run needs 16
+    periods after ready instead of 24, and 3.8 us where no run foretells
+    the frequency. The trim bench at slow_cold (`signoff sim`, beside
+    other work) then found code 114 again, with dev_max_pct 0.494 % and
+    temp_dev_max_pct 0.380 % against 0.495 % and 0.38 % with the longer
+    runs, in 20 minutes.
+
+1.6 Core layout
+---------------
+
+1. The first drawn core gave a comparator delay of 16.7 ns at slow_cold
+   after extraction, against 6.5 ns on the schematic. Dummies placed beside
+   the comparator pair sat on the first stage's output, and long routes
+   loaded it further. The comparator-pair dummies were removed and the
+   routes shortened, which gave 9.45 ns at slow_cold, 7.99 ns at tt and
+   6.81 ns at fast_hot (`signoff run signoff/minroc_core.toml`). The
+   op-amp pair keeps its dummies.
+2. The extracted core puts 35 fF of wiring on ramp node r1 and 52 fF on r2,
+   where the top level had estimated 12 fF each, so about 3 % more ramp
+   charge and a 1.6 % duty-cycle skew between the ramps. At slow_cold the
+   fastest code gave 10.74 MHz on the schematic, only 1.3 % over the
+   10.6 MHz that trim_reach_high needs, so the extracted core cannot go
+   into the whole-oscillator benches until the ramp capacitors are
+   re-centred and r2's route is shortened. Until then those benches
+   simulate the core's schematic, and the item stays on the pending list.

@@ -89,7 +89,7 @@ def test_settled_clock_gives_mean_of_last_periods():
 
 
 def test_drifting_clock_is_refused():
-    # 0.01 % per period puts 0.08 % between the two halves
+    # 0.01 % per period puts 0.04 % between the two halves
     spans = 100e-9 * (1 + 1e-4 * np.arange(24))
     with pytest.raises(trim.BenchError, match="not settled"):
         trim.settled_mean(spans)

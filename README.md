@@ -7,8 +7,11 @@ frequency, and integrated-error feedback servoes every ramp's sampled peak onto
 the reference, so comparator and latch delay and comparator offset drop out of
 the period instead of being budgeted.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, except the
-trim string, which `scripts/gen_trim.py` types out. The datasheet is
+Every analog block is a hand-written SPICE subcircuit on the kit's devices,
+except the trim string, which `scripts/gen_trim.py` types out. The integrator
+and comparator core is also drawn, by the klayout.db script
+`layout/minroc_core.py`. The test counter is synthesisable SystemVerilog that
+goes through the kit's stock OpenROAD flow. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
@@ -20,7 +23,7 @@ EN ──► bias (PTAT, start-up, rdy) ─► iref ─► I ─► ramp ─► 
         │ bias currents, I_P        op-amp, M0,    C1, C2  integrator,   SR latch,  │
         └─────────────────────────► trim string   steer,  Cs1, Cs2,     phases,    │
 TRIM[6:0] ────────────────────────► and trees     dump    comp1, comp2  CLK gate   │
-TEST, GATE ───────────────────────────────────────────────────── counter (planned) ─► SDO
+TEST, GATE ───────────────────────────────────────────────────── counter (RTL) ─────► SDO
 ```
 
 | Cell | File | Contents |
@@ -35,6 +38,8 @@ TEST, GATE ───────────────────────
 | minroc_comp | cells/minroc_comp.spice | two-stage continuous-time comparator, pfet_01v8_lvt input |
 | minroc_logic | cells/minroc_logic.spice | SR latch, seven-unit phase delay line, break-before-make steering, glitch-free CLK gate, CLK buffer |
 | minroc | cells/minroc.spice | top level with estimated wire loads |
+| minroc_core layout | layout/minroc_core.py | drawn core: common-centroid op-amp pair with dummies, comparators mirrored about one axis, 15,571 um2 |
+| minroc_counter | rtl/minroc_counter.sv | GATE synchroniser, 16-bit cycle counter, serial shifter with a start bit (SystemVerilog, sky130hd) |
 
 ## Results
 
@@ -107,7 +112,10 @@ The project needs these tools, all present on the build machine:
 | `signoff` | the project's sign-off: runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list |
 | ngspice 45 | every simulation |
 | sky130A in `$PDK_ROOT` | device models (libs.tech/combined) |
-| Python 3 with numpy, pytest, matplotlib | measurements, post-processing, tests, plots |
+| Python 3 with numpy, pytest, matplotlib, klayout | measurements, post-processing, tests, plots, the core layout |
+| Magic, Netgen, KLayout | DRC, LVS and extraction of the drawn core (run by `signoff`) |
+| Icarus Verilog 13 | the counter's self-checking testbench and reset test |
+| OpenROAD and its flow scripts in `$FLOW_HOME`, Yosys | the counter from RTL to a routed sky130hd block, timed at slow and fast corners |
 
 ## Use
 
