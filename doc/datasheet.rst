@@ -158,3 +158,22 @@ also writes this file). The ramps start at about 0.12 V, where the sampling
 capacitor's charge lifts them, and end at the reference.
 
 .. image:: minroc_waveforms.png
+
+6 Core layout
+=============
+
+The integrator and comparator core is drawn by `layout/minroc_core.py`, a
+klayout.db script with its own device generators. The integrator op-amp's
+input pair is common-centroid (ABBA, three times, with a dummy at each end),
+and comparator 2 is comparator 1 mirrored about a vertical axis. The core
+measures 15,571 um2. It passes the kit's KLayout DRC deck and Magic's full
+rules with no error, and Magic's extraction matches the schematic in Netgen
+(54 devices, 17 ports). After extraction the worse comparator delay is
+7.99 ns at tt, 9.45 ns at slow_cold and 6.81 ns at fast_hot against the
+10 ns target (`signoff run signoff/minroc_core.toml`). The extracted core is
+not yet used by the whole-oscillator benches, which simulate its schematic.
+
+The figure below is written by `scripts/layout_png.py` from the generated
+GDS.
+
+.. image:: minroc_core_layout.png
