@@ -85,7 +85,7 @@ start-up branch. Its ready output (rdy) rises about 3 to 8 us later, once the
 currents run: 4.74 us at tt and 3.03 us at fast_hot in the bias block bench
 (signoff sim); at slow_cold rdy comes later than that bench's 6.5 us window,
 and the first CLK edge came 8.22 us after EN in the startup bench of the
-clean-clone CI run of commit 8ba98df (tt 4.80 us, fast_hot 3.08 us). Until rdy rises
+clean-clone CI run of commit 999b1a2 (tt 4.80 us, fast_hot 3.08 us). Until rdy rises
 the integrator op-amp is powered with its
 capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch
 is reset. CLK is released by a latch that opens only while the internal clock
@@ -177,3 +177,30 @@ The figure below is written by `scripts/layout_png.py` from the generated
 GDS.
 
 .. image:: minroc_core_layout.png
+
+7 Behavioural model
+===================
+
+`model/minroc_model.sv` is a real-number SystemVerilog model for system
+simulation. Each half period one ramp starts from the charge that its
+sampling capacitor brings from the summing node and rises at I / C_R until the
+comparator trips and the current is steered, and the integrator then moves
+V_TH by -(Cs / Cint)(V_peak - V_sum). Once settled, the delays drop out::
+
+    T = 2 (C_R (V_sum + V_hold) - Cs V_sum - Q_inj) / I
+
+V_sum is V_REF plus the integrator's offset, V_hold is the amount by which
+the held peak rests above the summing node (sampling-switch injection), and
+Q_inj is the switch charge that enters a ramp as it starts. The trim code
+scales I by the string's ratio of 1.0054 a code.
+
+The parameters are read from a file named by the plusarg
+`+minroc_params=FILE` (lines of `name = value` in SI units). Without it the
+model uses the values that the model bench measured at tt. The model bench
+(`benches/model.py`) takes every parameter from block runs at the corner
+being judged: the charging current held at five ramp levels, the ramp,
+sampling and integrating capacitances, the integrator's offset, the
+comparator and steering delays, and two cycled runs of ramp 2, its sampling
+capacitor and the core, switched by the real logic with the loop opened at
+the latch inputs, which give V_hold and Q_inj. It then compares the model
+with one transistor-level transient at code 64.

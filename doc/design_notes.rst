@@ -177,7 +177,11 @@ and fast_hot.
     the frequency. The trim bench at slow_cold (`signoff sim`, beside
     other work) then found code 114 again, with dev_max_pct 0.494 % and
     temp_dev_max_pct 0.380 % against 0.495 % and 0.38 % with the longer
-    runs, in 20 minutes.
+    runs, in 20 minutes. In the clean-clone CI run of commit 999b1a2 the
+    trim bench took 44 minutes and found the same codes at every corner,
+    but the whole run still took 96 minutes, since the startup bench began
+    25 minutes in and took 61 minutes at fast_hot. The startup bench is now
+    the run's critical path.
 
 1.6 Core layout
 ---------------
@@ -192,8 +196,30 @@ and fast_hot.
 2. The extracted core puts 35 fF of wiring on ramp node r1 and 52 fF on r2,
    where the top level had estimated 12 fF each, so about 3 % more ramp
    charge and a 1.6 % duty-cycle skew between the ramps. At slow_cold the
-   fastest code gave 10.74 MHz on the schematic, only 1.3 % over the
-   10.6 MHz that trim_reach_high needs, so the extracted core cannot go
-   into the whole-oscillator benches until the ramp capacitors are
-   re-centred and r2's route is shortened. Until then those benches
-   simulate the core's schematic, and the item stays on the pending list.
+   fastest code gave 10.75 MHz on the schematic, only 1.4 % over the
+   10.6 MHz that trim_reach_high needs. With the extracted core in its
+   place, trim_ends at slow_cold gave 10.31 MHz (`signoff sim` of a scratch
+   copy with the core's layout key), 4.1 % lower, so trim_reach_high would
+   be missed. The extracted core stays out of the whole-oscillator benches
+   until the ramp capacitors are re-centred and r2's route is shortened.
+   Until then those benches simulate the core's schematic, and the item
+   stays on the pending list.
+
+1.7 Behavioural model
+---------------------
+
+1. The first model, with only the charging current, the capacitances and the
+   op-amp offset from block runs, ran 1.7 % fast against the transistors at
+   tt (code 64), over the 1 % that model_match allows. Three causes were
+   found in block runs. The top level's 12 fF wire load on each ramp node
+   was missing, so the bench now reads the wire loads from the top cell.
+   The sampling switches' injection leaves the integrator resting with the
+   held peak about 6.7 mV above the summing node, which is about 1 % of
+   frequency. Switch charge also enters each ramp as it starts. The last two
+   are now measured by two cycled runs of ramp 2, its sampling capacitor and
+   the core, switched by the real logic with the loop opened at the latch
+   inputs. The model then came within 0.33 % at tt, 0.49 % at slow_cold and
+   0.37 % at fast_hot (model bench with `signoff sim`, one corner a run;
+   0.333, 0.491 and 0.371 % in the clean-clone CI run of commit 999b1a2).
+   It still runs slow at every corner, because the cycled runs need 0.3 to
+   0.5 % more charge than the running oscillator.

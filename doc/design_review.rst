@@ -45,7 +45,8 @@ covers it; a run that has not been made is said to be open.
        the bottom plate, then the top plate; 4 um top-plate switch, bottom
        switch with a half-size dummy.
      - loop_int transfer run; startup and trim benches (frequency is read
-       from whole-circuit transients); model_match is open
+       from whole-circuit transients); model_match at every corner, with
+       the planted transfer-phase fault
    * - R4
      - pfet_01v8 needs 1.12 to 1.22 V of V_SG at ss, -40 C, so PMOS pairs
        and stacks do not fit under 1.62 V.

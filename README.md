@@ -43,37 +43,32 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 8ba98df
-(`bash .ci/run`, 2026-12-24, 91 minutes on 8 cores), except the trim_dc rows.
-Every figure is from the schematic netlists with estimated wire loads; no
-block is drawn yet, so no figure comes from an extracted layout, and none from
-the model, which is not built yet. Worst is the worst over the corners tt,
-slow_cold and fast_hot, or over 30 fixed-seed mismatch samples at tt.
-
-That run ended `SIGNOFF FAIL`: its trim_dc deck had a 50 ns step limit, and at
-fast_hot and in 16 of the 30 mismatch samples code 3 was still moving at the
-end of its hold, so those runs gave no figures (MINROC Design Notes,
-section 1.5, item 10). Every other row was met or pending. The limit was taken
-out again in commit ce0bf8d, whose trim_dc deck is the one that the CI run of
-commit f2fc4ab used; the trim_dc rows below are from that earlier run (the
-bias cell has changed since only in its ready-delay source). The clean-clone CI
-run of ce0bf8d then ended `SIGNOFF OPEN` after 97 minutes on 8 cores, with
-every row met or pending; its trim_dc figures match those below to the
-printed digits (largest step 0.552 % at fast_hot, 0.583 % over the mismatch
-samples).
+The figures below come from the clean-clone CI run of commit 999b1a2
+(`bash .ci/run`, 2026-12-25, 96 minutes on 8 cores). Both configurations
+ended `SIGNOFF PASS`: signoff/minroc.toml with every row met, and
+signoff/minroc_core.toml with the drawn core clean in DRC and LVS. The
+transistor figures are from the schematic netlists with estimated wire loads.
+The core is drawn and extracted, but the whole-oscillator benches still
+simulate its schematic, because the extracted core lowers the fastest code's
+frequency at slow_cold under trim_reach_high (MINROC Design Notes, section
+1.6). The specification holds freq_pvt to the extracted core, so that item
+stays open in signoff/pending although signoff passes the row on the
+schematic. The model_match figures compare the real-number model with the
+transistors. Worst is the worst over the corners tt, slow_cold and fast_hot,
+or over 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| freq_trimmed_27c | at most 0.5 % | 0.267 % (code 65) | tt | met |
-| freq_pvt | at most 2.5 % | 0.495 % | slow_cold | met on the schematic; the extracted core is not drawn yet |
+| freq_trimmed_27c | at most 0.5 % | 0.271 % (code 65) | tt | met |
+| freq_pvt | at most 2.5 % | 0.494 % | slow_cold | met on the schematic; open on the extracted core |
 | trim_reach_low | at most 9.4 MHz | 9.20 MHz | fast_hot | met |
-| trim_reach_high | at least 10.6 MHz | 10.74 MHz | slow_cold | met |
-| trim_span_down | at least 20 % | 28.9 % | slow_cold | met (run of f2fc4ab) |
-| trim_span_up | at least 25 % | 39.9 % | slow_cold | met (run of f2fc4ab) |
-| trim_step | at most 0.6 % | 0.552 % | fast_hot | met (run of f2fc4ab) |
-| trim_monotonic | 0 steps | 0 | all | met (run of f2fc4ab) |
-| trim_step_mismatch | at most 0.6 % | 0.583 % | 30 samples | met (run of f2fc4ab) |
-| trim_monotonic_mismatch | 0 steps | 0 | 30 samples | met (run of f2fc4ab) |
+| trim_reach_high | at least 10.6 MHz | 10.75 MHz | slow_cold | met, small margin |
+| trim_span_down | at least 20 % | 28.9 % | slow_cold | met |
+| trim_span_up | at least 25 % | 39.9 % | slow_cold | met |
+| trim_step | at most 0.6 % | 0.552 % | fast_hot | met |
+| trim_monotonic | 0 steps | 0 | all | met |
+| trim_step_mismatch | at most 0.6 % | 0.583 % | 30 samples | met |
+| trim_monotonic_mismatch | 0 steps | 0 | 30 samples | met |
 | mismatch_sigma | sigma at most 1.5 % | 1.43 % | 30 samples | met, small margin |
 | pm_reference | at least 55 deg | 68.3 deg | fast_hot | met |
 | pm_integrator | at least 55 deg | 62.1 deg | fast_hot | met |
@@ -81,27 +76,39 @@ samples).
 | limit_cycle | at most 0.1 % | 0.0107 % | fast_hot | met (tt 0.0068 %, slow_cold 0.0037 %) |
 | glitch_free | at least 20 ns | 38.1 ns | fast_hot | met (tt 50.0 ns, slow_cold 64.8 ns) |
 | idd | at most 350 uA | 181 uA | tt | met |
-| model_match, test_count, counter and flow rows | | | | pending, parts not built |
+| model_match | at most 1 % | 0.491 % | slow_cold | met (tt 0.333 %, fast_hot 0.371 %), model against schematic |
+| test_count | at most 1 count | 0.953 | model | met |
+| counter_bench | 0 failed checks | 0 of 103 | model | met |
+| counter_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
+| flow_setup | at least 0 ns | 21.3 ns | slow, routed | met |
+| flow_hold | at least 0 ns | 0.171 ns | fast, routed | met |
+| flow_violations | 0 | 0 | routed | met |
 | freq_temp_stretch (stretch) | at most 1 % | 0.38 % | slow_cold | met |
 | jitter_stretch (stretch) | at most 200 ppm | 497 ppm | slow_cold | missed, estimate from .noise |
 
 The trim search codes were 65 at tt, 114 at slow_cold and 15 at fast_hot.
-The planted fault (reference Miller capacitor one tenth the size) was caught
-by pm_reference in the same run.
+All three planted faults were caught in the same run: the reference Miller
+capacitor at one tenth by pm_reference, Cs1's summing-node switch on Cs2's
+phase by model_match, and the counter restarting at 0 by the counter bench.
+The layout fault (no via from the MIM top plates) was caught by LVS in
+signoff/minroc_core.toml, whose own row, the worse comparator delay on the
+extracted core, was 9.45 ns at slow_cold against 10 ns.
 
-The wall time of each bench in the run of 8ba98df, with all benches sharing
-8 cores (signoff runs eight at once, and each trim bench three simulations of
-its own):
+The wall time of each bench in that run, with all benches sharing 8 cores
+(signoff runs eight at once, and each trim bench three simulations of its
+own), is listed below.
 
 | Bench | Runs | Wall time |
 |-------|------|-----------|
-| startup | 3 | 65 min (tt 55, slow_cold 47, fast_hot 65); started 22 min into the run |
-| trim | 3 | 57 min |
-| trim_ends | 3 | 23 min |
-| trim_dc | 33 | 22 min (with the 50 ns step limit since taken out) |
-| supply | 1 | 9 min |
-| mismatch | 30 | 2 min |
-| loop_ref, loop_int, jitter | 3 each | 1 min or less |
+| startup | 3 | 61 min (tt 51, slow_cold 40, fast_hot 61); started 25 minutes into the run |
+| trim | 3 | 44 min |
+| trim_ends | 3 | 19 min |
+| model | 3 | 8 min |
+| supply | 1 | 6 min |
+| trim_dc, mismatch, loop_ref, loop_int, jitter | 33, 30, 3, 3, 3 | 25 min for all, most of it waiting for cores |
+| flow, counter | 1 each | 2 min |
+| faults | 3 | 8 min, after the benches |
+| minroc_core.toml | all checks | under 1 min |
 
 ## Tools
 
@@ -126,12 +133,17 @@ make sim      # whole oscillator at tt from EN rising, trimmed; prints its frequ
 make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make check` is what `.ci/run` calls; it took 91 minutes on 8 cores in the run above, against the 30 it should take. While
+`make check` is what `.ci/run` calls; it took 96 minutes on 8 cores in the run above, against the 30 it should take. The startup bench at fast_hot (41 us of the whole oscillator, about 60 minutes of one core) sets that time. While
 designing, one bench at one corner is run with
 `signoff sim signoff/minroc.toml BENCH --corner tt`.
 
 ## Open items
 
 Every row of the specification that is not met yet, and every part that is not
-built yet, stands in [signoff/pending](signoff/pending), which CI prints. Until
-that list is empty the verdict is at best `SIGNOFF OPEN`.
+built yet, stands in [signoff/pending](signoff/pending), which CI prints. It
+holds one item of the project's own: the extracted core is not yet in the
+whole-oscillator benches, so freq_pvt is met on the schematic only. signoff
+does not judge such a key, so the `SIGNOFF PASS` above does not cover it, and
+no release is cut while it stands. The limits of signoff/minroc_core.toml are
+its own, since no locked limits file exists for the core yet. The jitter
+stretch row is missed (497 ppm against 200 ppm) and gates nothing.
