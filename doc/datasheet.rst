@@ -170,7 +170,8 @@ measures 15,571 um2. It passes the kit's KLayout DRC deck and Magic's full
 rules with no error, and Magic's extraction matches the schematic in Netgen
 (54 devices, 17 ports). After extraction the worse comparator delay is
 7.99 ns at tt, 9.45 ns at slow_cold and 6.81 ns at fast_hot against the
-10 ns target (`signoff run signoff/minroc_core.toml`). The extracted core is
+10 ns target (`signoff run signoff/minroc_core.toml` in the clean-clone CI
+run of commit 999b1a2). The extracted core is
 not yet used by the whole-oscillator benches, which simulate its schematic.
 
 The figure below is written by `scripts/layout_png.py` from the generated

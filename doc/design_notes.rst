@@ -191,7 +191,8 @@ and fast_hot.
    the comparator pair sat on the first stage's output, and long routes
    loaded it further. The comparator-pair dummies were removed and the
    routes shortened, which gave 9.45 ns at slow_cold, 7.99 ns at tt and
-   6.81 ns at fast_hot (`signoff run signoff/minroc_core.toml`). The
+   6.81 ns at fast_hot (`signoff run signoff/minroc_core.toml`, the same in
+   the clean-clone CI run of commit 999b1a2). The
    op-amp pair keeps its dummies.
 2. The extracted core puts 35 fF of wiring on ramp node r1 and 52 fF on r2,
    where the top level had estimated 12 fF each, so about 3 % more ramp
