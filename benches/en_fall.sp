@@ -1,22 +1,65 @@
 MINROC en_fall: CLK pulses when EN falls at an unrelated phase
 * ============================================================================
-* en_fall.sp   EN falling at two unrelated phases, with a restart between
+* en_fall.sp   EN falling twice, with a restart between
 * ============================================================================
-* EN rises at 1 us, falls at 7.98 us (inside a high CLK pulse at tt), rises
-* again at 9 us and falls again at 16.0713 us (inside a low pulse at tt). The
-* CLK gate must close only while the internal clock is low, so no CLK pulse
-* is cut short. Recorded, not judged by a row.
+* EN is high from the start, and falls 0.5 us after ready. It rises again
+* 0.3 us later, which restarts the bias from off, and falls a second time
+* 0.37 us after the restart's ready. The CLK gate must close only while the
+* internal clock is low, so no CLK pulse is cut short. Recorded, not judged
+* by a row.
 
 .param code=64 t_enable=1u
 .include $ROOT/benches/harness.spice
 .csparam v_en={vdd}
 
+* Ready shortcut for the first start, as in the startup bench's settled run
+.ic v(xdut.xbias.ramp)={0.6 * vdd} v(xdut.xbias.late_b)={vdd}
+
 .control
 set num_threads=1
 option klu
-alter @ven[pwl] = [ 0 0 1u 0 1.001u $&v_en 7.98u $&v_en 7.981u 0 9u 0 9.001u $&v_en 16.0713u $&v_en 16.0723u 0 ]
-save v(clk) v(en) v(vdd)
-tran 0.2n 17u
-write en_fall.raw v(clk) v(en) v(vdd)
+let level = v_en / 2
+set half = $&level
+set high = $&v_en
+save v(clk) v(en) v(vdd) v(xdut.rdy)
+
+* ----------------------------------------------------------------------------
+* First start, then the first fall and the restart
+* ----------------------------------------------------------------------------
+alter @ven[pwl] = [ 0 $high 1 $high ]
+stop when v(xdut.rdy) > $half
+tran 0.2n 30u 0 0.5n
+let fall = time[length(time) - 1] + 0.5u
+let edge = fall + 1n
+let rise = fall + 0.3u
+let risen = rise + 1n
+let probe = rise + 0.1u
+set fall1 = $&fall
+set fall1_end = $&edge
+set rise = $&rise
+set rise_end = $&risen
+set probe = $&probe
+alter @ven[pwl] = [ 0 $high $fall1 $high $fall1_end 0 $rise 0 $rise_end $high ]
+delete all
+stop when time > $probe
+resume
+
+* ----------------------------------------------------------------------------
+* Second fall, timed from the restart's ready
+* ----------------------------------------------------------------------------
+delete all
+stop when v(xdut.rdy) > $half
+resume
+let fall = time[length(time) - 1] + 0.37u
+let edge = fall + 1n
+let finish = fall + 0.3u
+set fall2 = $&fall
+set fall2_end = $&edge
+set finish = $&finish
+alter @ven[pwl] = [ 0 $high $fall1 $high $fall1_end 0 $rise 0 $rise_end $high $fall2 $high $fall2_end 0 ]
+delete all
+stop when time > $finish
+resume
+write en_fall.raw v(clk) v(en) v(vdd) v(xdut.rdy)
 .endc
 .end

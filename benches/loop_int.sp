@@ -19,6 +19,11 @@ xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias
 vbot    bot   0     0.38
 xlref   ib_ref ib_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcas   ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The core takes a bias cell of its own. Sharing one output between the
+* replica and the core would run each op-amp on half its current.
+xbiasc  en rdyc ib_refc ib_intc ib_c1c ib_c2c ib_casc bot vdd 0 minroc_bias
+xlrefc  ib_refc ib_refc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcasc  ib_casc ib_casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Integrator replica, opened at the op-amp output
@@ -49,7 +54,7 @@ xc2     rampn vth   c2 ib_c2 vdd 0 minroc_comp
 vr1     r1s   0     pwl(0 0.62 60n 0.62)
 rr1     r1s   r1    100
 vr2     r2    0     0
-xcore   r1 r2 vref s1sum s2sum s1ramp s2ramp s1bot s2bot rst ib_int ib_c1 ib_c2
+xcore   r1 r2 vref s1sum s2sum s1ramp s2ramp s1bot s2bot rst ib_intc ib_c1c ib_c2c
 +       k1 k2 vdd 0 minroc_core
 vs1sum  s1sum 0     pwl(0 0 70n 0 70.5n {vdd})
 vs2sum  s2sum 0     0

@@ -46,6 +46,12 @@ xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 xst     iout vdd ramp 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vramp   ramp  0     0.4
 
+* Nodesets from the settled transient operating point at slow_cold, code 0.
+* Newton fails there from its own start (gmin and source stepping too), and
+* ngspice's transient fallback can leave the AC analysis on an unsettled
+* point; with these guesses it converges directly at every corner and code.
+.nodeset v(xiref.vg)=0.709 v(xiref.d0)=1.24 v(force)=0.605 v(sense)=0.6 v(bot)=0.24
+
 .control
 set num_threads=1
 set units=degrees

@@ -32,25 +32,33 @@ SUPPLIES = (1.62, 1.80, 1.98)
 # ----------------------------------------------------------------------------
 # Run and measurement settings
 # ----------------------------------------------------------------------------
-# The period comes within 0.01 % of its final value about 6 periods after
-# ready, so a run lasts until ready plus NEEDED_PERIODS at the frequency that
-# the nearest finished run foretells, and RUN_TIME_MAX (18 periods at 5 MHz)
-# where no run foretells it. A run that still comes out short or unsettled
-# is run again for RUN_TIME_MAX.
+# The period comes within 0.01 % of its final value 6 periods after ready
+# (slow_cold), so a run lasts until ready plus NEEDED_PERIODS at the frequency
+# that the nearest finished run foretells, and its last MEAN_PERIODS are
+# measured, the last DRIFT_PERIODS checked against the ones before. The
+# first search trial and the fastest end code have no such run and are sized
+# from a guess. A run that comes out short or unsettled is run again for
+# RUN_TIME_MAX (18 periods at 5 MHz).
 RUN_TIME_MAX = 3.8e-6      # s, whole-oscillator transient
 PRINT_STEP = 0.2e-9        # s
-MEAN_PERIODS = 8
-SETTLE_PERIODS = 4
-SETTLE_LIMIT = 2.5e-4      # last 4 periods against the 4 before
-NEEDED_PERIODS = MEAN_PERIODS + 8
-FORECAST_MARGIN = 0.9      # the forecast frequency may be this much too high
-READY_SLACK = 0.1e-6       # s, added to the forecast ready time
+MAX_STEP = 0.5e-9          # s, limits the ramps to 80 steps, not 200 at the print step
+MEAN_PERIODS = 4
+DRIFT_PERIODS = 2
+NEEDED_PERIODS = MEAN_PERIODS + 6
+LEAST_PERIODS = MEAN_PERIODS + 4
+FORECAST_MARGIN = 0.95     # the forecast frequency may be this much too high
+READY_SLACK = 0.05e-6      # s, added to the forecast ready time
 STEP_RATIO = STRING_RATIO  # frequency ratio between adjacent codes, the string's
-READY_MARGIN = 0.05        # V, ramp start under the ready trigger
+READY_MARGIN = 0.02        # V, ramp start under the ready trigger
 READY_RUN = 15e-6          # s, bias-only run that finds the trigger
 READY_LIMIT = 0.5e-6       # s, later means the bias restarted from off
-PARALLEL = 3               # ngspice processes at once, one speculative round
+PARALLEL = 4               # ngspice processes at once for the supply and temperature points
 TIMEOUT = 30 * 60          # s, one ngspice run
+
+# code 64 runs at 7.7 MHz at slow_cold and code 127 at no less than 10.6 MHz
+# where trim_reach_high holds, so these guesses leave each run long enough
+FIRST_GUESS = {"frequency": 7.0e6, "ready": 0.1e-6}
+FASTEST_GUESS = {"frequency": 10.0e6, "ready": 0.1e-6}
 
 # bench-only temperature sensor, 1 mA into 1 kOhm at 1 %/K
 SENSE_CURRENT = 1e-3
@@ -93,27 +101,14 @@ def sensed_temperature(volts):
     return SENSE_TNOM + (volts / (SENSE_CURRENT * SENSE_OHMS) - 1.0) / SENSE_TC
 
 
-def speculative_batch(code):
-    """The trial and both trials that can follow it, so two search steps share one round."""
-    bit = (code & -code).bit_length() - 1
-    if bit <= 0:
-        return [code]
-    lower = 1 << (bit - 1)
-    return [code, code | lower, (code & ~(1 << bit)) | lower]
-
-
 def settled_mean(spans):
-    """Mean frequency of the last MEAN_PERIODS periods, after the settling check."""
-    spans = np.asarray(spans, dtype=float)
-    if spans.size < MEAN_PERIODS:
-        raise ShortRun(f"{spans.size} periods after ready, {MEAN_PERIODS} needed")
-    last = spans[-SETTLE_PERIODS:].mean()
-    before = spans[-2 * SETTLE_PERIODS:-SETTLE_PERIODS].mean()
-    drift = abs(last / before - 1.0)
-    if drift > SETTLE_LIMIT:
-        raise ShortRun(f"clock not settled: last {SETTLE_PERIODS} periods differ from the "
-                       f"{SETTLE_PERIODS} before by {100 * drift:.3f} %")
-    return 1.0 / spans[-MEAN_PERIODS:].mean()
+    """Mean frequency of the last periods, after the settling check."""
+    if len(spans) < LEAST_PERIODS:
+        raise ShortRun(f"{len(spans)} periods after ready, {LEAST_PERIODS} needed")
+    try:
+        return 1.0 / meas.settled_period(spans, MEAN_PERIODS, DRIFT_PERIODS)
+    except meas.MeasureError as error:
+        raise ShortRun(str(error)) from None
 
 
 def run_time(forecast):
@@ -125,16 +120,16 @@ def run_time(forecast):
     return min(RUN_TIME_MAX, np.ceil(length / 0.1e-6) * 0.1e-6)
 
 
-def forecast_from(results, code, temp, vdd):
+def forecast_from(results, code, temp, vdd, default=None):
     """Frequency and ready time at `code`, from the finished run nearest in code.
 
     Only runs at the same temperature and supply count; the frequency moves by
-    STEP_RATIO a code between them.
+    STEP_RATIO a code between them. Without such a run, `default` is returned.
     """
     known = [(abs(each - code), each, result) for (each, t, v), result in results.items()
              if t == temp and v == vdd and not isinstance(result, Exception)]
     if not known:
-        return None
+        return default
     _, nearest, result = min(known, key=lambda item: (item[0], item[1]))
     return {"frequency": result["frequency"] * STEP_RATIO ** (code - nearest),
             "ready": result["ready"]}
@@ -258,7 +253,7 @@ class Bench:
             "option klu",
             f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
             "save v(clk) v(vdd) v(sense) v(xdut.rdy)",
-            f"tran {PRINT_STEP:g} {length:.3g}",
+            f"tran {PRINT_STEP:g} {length:.3g} 0 {MAX_STEP:g}",
             f"write {raw.name} v(clk) v(vdd) v(sense) v(xdut.rdy)",
             ".endc",
         ] + self.tail()
@@ -304,66 +299,64 @@ def measure(name, vectors, temp, vdd, length):
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
-def run_all(bench, points, pool, forecasts=None):
-    """Simulate every (code, temp, vdd) point, PARALLEL at a time.
-
-    A failed point holds its BenchError in place of a result, because a
-    speculative search run that is never used must not stop the bench.
-    `forecasts` maps a point to the frequency and ready time expected there.
-    """
-    forecasts = forecasts or {}
-    futures = {point: pool.submit(bench.frequency, *point, forecasts.get(point))
-               for point in points}
-    results = {}
-    for (code, temp, vdd), future in futures.items():
-        try:
-            result = future.result()
-        except (BenchError, meas.MeasureError) as error:
-            results[(code, temp, vdd)] = BenchError(str(error))
-            continue
-        results[(code, temp, vdd)] = result
-        progress(f"code {code:3d} at {temp:+4.0f} C, {vdd:.2f} V: {result['frequency'] / 1e6:.5f} MHz, "
-                 f"ready at {result['ready'] * 1e9:.0f} ns")
-    return results
+def report(point, result):
+    code, temp, vdd = point
+    progress(f"code {code:3d} at {temp:+4.0f} C, {vdd:.2f} V: {result['frequency'] / 1e6:.5f} MHz, "
+             f"ready at {result['ready'] * 1e9:.0f} ns")
 
 
-def reading(results, point):
-    result = results[point]
-    if isinstance(result, Exception):
-        raise result
+def run_one(bench, point, forecast):
+    result = bench.frequency(*point, forecast)
+    report(point, result)
     return result
 
 
-def search_code(bench, pool):
-    """Seven-step search at 27 C and 1.80 V, two steps to a round of runs."""
+def run_all(bench, points, pool, forecasts):
+    """Simulate every (code, temp, vdd) point, PARALLEL at a time.
+
+    A failed point holds its BenchError in place of a result, so that every
+    failure is reported together. `forecasts` maps a point to the frequency
+    and ready time expected there.
+    """
+    futures = {point: pool.submit(bench.frequency, *point, forecasts[point]) for point in points}
+    results = {}
+    for point, future in futures.items():
+        try:
+            results[point] = future.result()
+        except (BenchError, meas.MeasureError) as error:
+            results[point] = BenchError(str(error))
+            continue
+        report(point, results[point])
+    return results
+
+
+def search_code(bench):
+    """Seven-step search at 27 C and 1.80 V, one run a step."""
     results = {}
 
     def trial(code):
-        if (code, TRIM_TEMP, TRIM_VDD) not in results:
-            batch = [(each, TRIM_TEMP, TRIM_VDD) for each in speculative_batch(code)]
-            forecasts = {point: forecast_from(results, *point) for point in batch}
-            results.update(run_all(bench, batch, pool, forecasts))
-        return reading(results, (code, TRIM_TEMP, TRIM_VDD))["frequency"]
+        point = (code, TRIM_TEMP, TRIM_VDD)
+        results[point] = run_one(bench, point, forecast_from(results, *point, FIRST_GUESS))
+        return results[point]["frequency"]
 
     code, trials = search.binary_search(trial)
     progress("search trials: " + ", ".join(f"{each} {f / 1e6:.4f} MHz" for each, f in trials))
-    unused = sorted(point[0] for point, result in results.items() if isinstance(result, Exception))
-    if unused:
-        progress(f"spare runs without a reading, not needed by the search: codes {unused}")
     return code, trials, results
 
 
-def trim_ends(bench, pool):
-    """Codes 0 and 127 at the corner's own temperature and supply."""
+def trim_ends(bench):
+    """Codes 127 and 0 at the corner's own temperature and supply, one after the other."""
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    points = [(0, temp, vdd), (127, temp, vdd)]
-    results = run_all(bench, points, pool)
-    low, high = (reading(results, point)["frequency"] for point in points)
-    print(f"f_min_mhz = {low / 1e6:.5f}")
-    print(f"f_max_mhz = {high / 1e6:.5f}")
-    print(f"vdd_v = {reading(results, points[0])['vdd']:.4f}")
-    print(f"temp_c = {reading(results, points[0])['temp']:.3f}")
+    results = {}
+    for code, guess in ((127, FASTEST_GUESS), (0, None)):
+        point = (code, temp, vdd)
+        results[point] = run_one(bench, point, forecast_from(results, *point, guess))
+    low, high = results[(0, temp, vdd)], results[(127, temp, vdd)]
+    print(f"f_min_mhz = {low['frequency'] / 1e6:.5f}")
+    print(f"f_max_mhz = {high['frequency'] / 1e6:.5f}")
+    print(f"vdd_v = {low['vdd']:.4f}")
+    print(f"temp_c = {low['temp']:.3f}")
     return 0
 
 
@@ -373,22 +366,20 @@ def main():
     progress(f"trim bench at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
 
     if sys.argv[1:] == ["--ends"]:
-        # find the trigger once, before both runs ask for it at the same time
-        bench.trigger(float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            return trim_ends(bench, pool)
+        return trim_ends(bench)
     if sys.argv[1:]:
         raise BenchError(f"unknown arguments {sys.argv[1:]}")
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        bench.trigger(TRIM_TEMP, TRIM_VDD)
-        code, trials, results = search_code(bench, pool)
+    code, trials, results = search_code(bench)
 
-        # the code found over supply and temperature
-        points = [(code, temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
-        missing = [point for point in points if point not in results]
-        # the trimmed code holds 10 MHz within a few per cent everywhere
-        nominal = forecast_from(results, code, TRIM_TEMP, TRIM_VDD)
+    # the code found over supply and temperature
+    points = [(code, temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
+    missing = [point for point in points if point not in results]
+    # the trimmed code holds 10 MHz within a few per cent everywhere
+    nominal = forecast_from(results, code, TRIM_TEMP, TRIM_VDD)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        # each trigger once, before the runs ask for it
+        list(pool.map(lambda point: bench.trigger(*point), sorted({point[1:] for point in missing})))
         results.update(run_all(bench, missing, pool, {point: nominal for point in missing}))
 
     failures = [str(results[point]) for point in points if isinstance(results[point], Exception)]

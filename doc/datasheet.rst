@@ -153,8 +153,8 @@ frequency and keeps a bit where the frequency is at most 10.028 MHz.
 ===========
 
 The figure below shows CLK, both ramps and V_TH in steady state at tt, code
-64, from `scripts/sim.py --code 64 --stop 8u` (the `make sim` script, which
-also writes this file). The ramps start at about 0.12 V, where the sampling
+64, from `scripts/sim.py --code 64`, the `make sim` script at code 64, which
+writes it as build/sim/minroc_sim.png. The ramps start at about 0.12 V, where the sampling
 capacitor's charge lifts them, and end at the reference.
 
 .. image:: minroc_waveforms.png

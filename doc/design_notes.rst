@@ -78,6 +78,17 @@ and fast_hot.
    a transient fallback whose answer was 3.7 % off at one code, giving a
    reversal. The trim_dc bench now holds each code for 1 us in one
    transient and refuses a code whose current still moves.
+5. signoff noted that loop_ref's operating point came from ngspice's
+   transient fallback. At slow_cold, Newton, gmin stepping and source
+   stepping all failed at every code, so the AC analysis linearised about
+   the end of a transient. The deck now sets nodesets on the reference branch
+   (op-amp output 0.709 V, M0's drain 1.24 V, force 0.605 V, sense 0.6 V and
+   node B 0.24 V), read from that fallback's answer at slow_cold, code 0, and
+   Newton converges directly at every corner and code (no fallback in the
+   logs of `signoff sim` at tt, slow_cold and fast_hot). The answer had
+   settled: the sense node moved by under 1 uV, and pm_reference by under
+   0.01 degree (tt 70.573 to 70.571 degrees, slow_cold 69.556 both ways,
+   fast_hot 68.291 both ways).
 
 1.5 Whole oscillator
 --------------------
@@ -182,6 +193,21 @@ and fast_hot.
     but the whole run still took 96 minutes, since the startup bench began
     25 minutes in and took 61 minutes at fast_hot. The startup bench is now
     the run's critical path.
+12. `make sim` failed on a fresh clone with "6 periods, 16 needed": EN
+    rose at 0.5 us and ready about 4.7 us later, so the 6 us run held only
+    6 periods after ready. The main job now runs 8 us (28 periods after
+    ready) with the benches' 0.5 ns step limit (section 1.8) and finds the
+    kit under $PDK_ROOT. It gave 10.0257 MHz at code 65 over the last
+    16 periods in 3.0 minutes of one core (`make sim`).
+13. loop_int's replica op-amp and comparators were wired to the same bias
+    outputs as the core that the bench also holds, so every op-amp and
+    comparator in that bench ran on half its current. It came to light when
+    core_loop was checked against loop_int (section 1.6). The core in
+    loop_int now takes a bias cell of its own. pm_integrator rose from
+    65.6 to 76.1 degrees at tt, with the crossing at 20.7 MHz instead of
+    11.1 MHz (`signoff sim` of loop_int before and after), and was
+    78.7 degrees at slow_cold and 71.7 degrees at fast_hot after the change,
+    where the CI run of commit 999b1a2 had given 62.1 degrees at fast_hot.
 
 1.6 Core layout
 ---------------
@@ -206,6 +232,61 @@ and fast_hot.
    Until then those benches simulate the core's schematic, and the item
    stays on the pending list.
 
+3. The integrator loop is judged on the core as drawn by core_loop, in
+   signoff/minroc_core.toml, because loop_int's replica is a schematic.
+   The bench drives the core's vref pin with AC and reads V_TH, and since
+   the feedback network is capacitive the loop gain is T = H / (H0 - H),
+   with H = V_TH / V_REF and H0 its value at 10 kHz. A 10 GOhm resistor from
+   V_TH to the summing node gives the open reset switch's node a DC level
+   (without it the summing node sat 567 mV under V_REF and the op-amp was
+   saturated). The bench takes the worst of three states: Cs1 on the
+   summing node, Cs2 on it, and neither. On the extracted core it gave the
+   values below (`signoff sim signoff/minroc_core.toml core_loop` at each
+   corner, about 3.4 s of CPU each).
+
+   .. list-table:: Integrator loop on the extracted core
+      :header-rows: 1
+
+      * - Corner
+        - Cs1 on
+        - Cs2 on
+        - Neither
+        - pm_deg
+      * - tt
+        - 74.86 deg at 17.38 MHz
+        - 74.86 deg at 17.38 MHz
+        - 75.06 deg at 22.57 MHz
+        - 74.86
+      * - slow_cold
+        - 82.53 deg at 16.31 MHz
+        - 82.53 deg at 16.30 MHz
+        - 83.36 deg at 22.64 MHz
+        - 82.53
+      * - fast_hot
+        - 67.61 deg at 18.16 MHz
+        - 67.60 deg at 18.15 MHz
+        - 66.58 deg at 22.77 MHz
+        - 66.58
+
+   On the schematic at tt the same bench gave 79.17 degrees at 18.95 MHz
+   (Cs on) and 80.82 degrees at 24.83 MHz (neither), so the drawn core's
+   wiring costs 4.3 degrees: V_TH carries about 41 fF to vss, 28 fF to vdd
+   and 14 fF to ib_int, and the summing node 38 fF to V_TH and 29 fF to vss.
+   The method was checked against loop_int on the schematic at tt. Before
+   loop_int's bias was mended (section 1.5, item 13) it gave 65.6 degrees at
+   11.1 MHz, and with core_loop's bias set to the same 2.55 uA an op-amp,
+   core_loop gave 70.9 degrees at 11.1 MHz (Cs on) and 69.9 degrees at
+   14.2 MHz (neither), against loop_int's 68.4 and 65.6 degrees at 11.1 and
+   14.0 MHz. After the mend, loop_int gave 77.6 degrees at 20.7 MHz (Cs on)
+   and 76.1 degrees at 26.5 MHz (neither), against core_loop's 79.2 and
+   80.8 degrees at 18.9 and 24.8 MHz. The crossings agree within 9 % and the
+   margins within 1.6 to 4.7 degrees, core_loop reading higher. Two
+   differences remain and were not separated: core_loop's bias comes from a
+   fixed 15 uA mirror (4.68 uA a pin at tt) where loop_int has the PTAT
+   bias cell's 5 uA, and a closed-loop reading counts the coupling from
+   V_REF through the input pair to the summing node as loop gain, which a
+   break at the op-amp output does not.
+
 1.7 Behavioural model
 ---------------------
 
@@ -224,3 +305,229 @@ and fast_hot.
    0.333, 0.491 and 0.371 % in the clean-clone CI run of commit 999b1a2).
    It still runs slow at every corner, because the cycled runs need 0.3 to
    0.5 % more charge than the running oscillator.
+
+1.8 Sign-off time
+-----------------
+
+1. A clean-clone CI run of commit 5687664 on 8 cores took 94 minutes and
+   about 457 core-minutes, so a 2-core machine would have needed some
+   230 minutes against CI's 120. The startup bench alone took about 145
+   core-minutes (41 us of the whole oscillator at each corner, run that long
+   only because its final period came from its own tail), and the trim
+   bench ran 27 transients a corner, some of them speculative search runs
+   whose figures were never used.
+2. Where the time points go. The trim bench's deck at tt, code 65, run for
+   2.5 us from ready (ngspice rusage, one run outside signoff), took
+   26,680 accepted and 7,396 rejected time points and 109,533 Newton
+   iterations at 1.09 ms of matrix load each. Its 36 half periods are
+   split below by the time since the latch flipped.
+
+   .. list-table:: Accepted time points a half period (about 50 ns)
+      :header-rows: 1
+
+      * - Window after the latch flip
+        - Points
+        - Median step
+      * - 0 to 2 ns (comparator, latch, CLK buffer, unit 1)
+        - 87
+        - 13 ps
+      * - 2 to 5 ns (units 2 and 3: Cs joins the ramp, steering)
+        - 111
+        - 14 ps
+      * - 5 to 10 ns (units 5 to 7: Cs plates open, discharge, dump)
+        - 136
+        - 22 ps
+      * - 10 to 15 ns (integrator settling)
+        - 42
+        - 194 ps
+      * - 15 ns to the next flip (ramp)
+        - 199
+        - 200 ps
+
+   The ramp ran at the 0.2 ns print step, which ngspice takes as its step
+   limit when none is given. The switching windows hold a burst of 20 to
+   50 points at each edge of the phase sequence (latch and comparator,
+   units 1, 2, 3, 5, 6 and 7), each with the charge sharing or switch
+   transient that the edge starts, and no edge dominates. Every rejection
+   came from the truncation-error test, since raising the Newton limit
+   (itl4 of 40 and 100) changed no count.
+3. The same deck was run with one change each. A step limit is the only
+   change that kept the settled spread under 0.02 % and the frequency
+   within 0.02 %.
+
+   .. list-table:: Tolerance and integration tries, trim deck at tt, 2.5 us
+      :header-rows: 1
+
+      * - Change
+        - Iterations
+        - Frequency
+        - Spread of 16 periods
+      * - none (0.2 ns step limit)
+        - 109,533
+        - 10.02704 MHz
+        - 0.0087 %
+      * - step limit 0.5 ns
+        - 98,328
+        - -0.013 %
+        - 0.0096 %
+      * - step limit 1 ns
+        - 95,336
+        - -0.020 %
+        - 0.0102 %
+      * - step limit 2 ns
+        - 93,780
+        - -0.009 %
+        - 0.0194 %
+      * - gear, 1 ns
+        - 141,013
+        - -0.019 %
+        - 0.0090 %
+      * - chgtol 1e-15, 1 ns
+        - 74,147
+        - -0.013 %
+        - 0.085 %
+      * - reltol 1e-3, 1 ns
+        - 44,130
+        - -0.52 %
+        - 1.59 %
+      * - trtol 14, 1 ns
+        - 64,127
+        - +0.082 %
+        - 0.72 %
+      * - xmu 0.45 or 0.4, 0.5 ns
+        - 100,986 and 100,973
+        - -0.019 % and -0.027 %
+        - 0.0126 % and 0.0094 %
+      * - itl4 40 or 100
+        - unchanged
+        - unchanged
+        - unchanged
+
+   Every whole-oscillator transient (startup, supply, en_fall, trim,
+   trim_ends, the model bench's transient and `make sim`) now has a 0.5 ns
+   step limit, which cuts the ramp to about 80 steps and lets the quiet time
+   before ready run at 0.5 ns instead of 0.2 ns. freq_trimmed_27c moved from
+   0.271 % (CI run of commit 999b1a2) to 0.258 % at tt (trim bench with
+   `signoff sim`, search and supply points as before), 0.013 % in all. Fewer
+   or slower edges in the phase logic were not tried: the cost is spread
+   over some 40 edges, and the edge order of section 3.2 of the datasheet
+   needs every one of them.
+4. The startup bench now runs twice in one deck. A settled run starts with
+   EN high, the bias and reference loop at their operating point and the
+   ready capacitor just under its trigger, and gives the final period as
+   the mean of its last 8 periods (15 periods after ready, refused if the
+   last 4 drift from the 4 before by more than 2.5e-4). The start-up run
+   then starts from EN rising and stops, by ngspice's stop and resume, at
+   ready plus 44 periods. Settling is judged against the settled run's
+   period, and 32 periods within 0.1 % must follow the settling point, so a
+   slow tail fails (tests/test_meas.py: a 1 % tail with a 20 us time
+   constant fails a run that ends at 11 us, and settles at 46 us in a 52 us
+   run). The figures before and after are listed below (before: the
+   clean-clone CI run of commit 999b1a2; after: `signoff sim` of the
+   startup bench at each corner).
+
+   .. list-table:: Startup bench before and after
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - settle_us
+        - 5.11, 5.107
+        - 8.62, 8.622
+        - 3.31, 3.311
+      * - period_pp_pct
+        - 0.0068, 0.0150
+        - 0.0037, 0.0091
+        - 0.0107, 0.0234
+      * - min_pulse_ns
+        - 50.0, 49.99
+        - 64.8, 64.79
+        - 38.1, 38.10
+      * - CPU of the bench
+        - about 45 min, 6.5 min
+        - about 38 min, 7.4 min
+        - about 62 min, 6.1 min
+
+   The last 32 periods now start about 12 periods after ready, where the
+   bias still moves the period by up to 0.005 %, so period_pp_pct reads two
+   to three times higher than in the 41 us run, all under the 0.1 % limit.
+5. The trim search runs one trial a step, each sized from the trial before,
+   so every run's figure is used (15 or 16 transients a corner instead of
+   27). A run lasts until ready plus 10 periods at the foretold frequency
+   (with 5 % margin) and takes the mean of its last 4 periods, refused if
+   the last 2 drift from the 2 before by more than 1.25e-4, the same drift
+   a period as before. The period is within 0.01 % of its final value
+   6 periods after ready at slow_cold (settled run of the startup bench:
+   +6.5, +1.6, +0.36, +0.08, +0.016 and +0.006 % over the first six
+   periods). trim_ends runs code 127 first and sizes code 0 from it, and
+   the supply bench takes the ready shortcut (3.5 us instead of 7.5 us).
+   The changed benches' figures are listed below (before: the clean-clone
+   CI run of commit 999b1a2, which the README recorded as the worst over the
+   corners only, so "(none)" marks a corner that run did not record; after:
+   `signoff sim` of each bench at each corner).
+
+   .. list-table:: Trim, end-code, model and supply benches before and after
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - trim code
+        - 65, 65
+        - 114, 114
+        - 15, 15
+      * - trim.err_27c_pct
+        - 0.271, 0.2606
+        - (none), 0.1335
+        - (none), 0.1195
+      * - trim.dev_max_pct
+        - (none), 0.4224
+        - 0.494, 0.5047
+        - (none), 0.4816
+      * - trim.temp_dev_max_pct
+        - (none), 0.2867
+        - 0.380, 0.3904
+        - (none), 0.3465
+      * - trim CPU
+        - (none), 17.6 min
+        - (none), 18.5 min
+        - (none), 17.6 min
+      * - trim_ends.f_min_mhz
+        - (none), 7.0545
+        - (none), 5.4431
+        - 9.20, 9.1968
+      * - trim_ends.f_max_mhz
+        - (none), 14.032
+        - 10.75, 10.745
+        - (none), 18.436
+      * - trim_ends CPU
+        - (none), 2.8 min
+        - (none), 2.5 min
+        - (none), 3.0 min
+      * - model.freq_error_pct
+        - 0.333, 0.3247
+        - 0.491, 0.4811
+        - 0.371, 0.3643
+      * - model CPU
+        - (none), 3.0 min
+        - (none), 3.3 min
+        - (none), 2.7 min
+      * - supply.idd_ua
+        - 181, 181.3
+        -
+        -
+      * - supply CPU
+        - (none), 3.2 min
+        -
+        -
+6. The en_fall bench had EN fall at fixed times (7.98 and 16.07 us), which
+   at slow_cold came before the first CLK edge of either start (8.2 us
+   after EN), so that corner showed nothing. It now starts by the ready
+   shortcut and times each fall from a ready edge by ngspice's stop and
+   resume (0.5 us after the first ready, 0.37 us after the restart's), so
+   CLK runs at both falls at every corner. It takes 93 to 99 s of CPU a
+   corner instead of 372 s at tt (`signoff sim` of en_fall at each corner;
+   design review row R9 has its figures).

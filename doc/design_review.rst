@@ -9,7 +9,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. Cases R1 to R10 come from that
 review and were folded into the plan before any circuit was drawn. Cases S1
 and S2 come from a second reading of the plan. Cases N1 and N2 were added when
-later work changed the architecture. Each case is listed with the run that
+later work changed the architecture, and N3 to N7 when the project was run
+from a fresh clone and its sign-off was fitted to CI. Each case is listed with the run that
 covers it; a run that has not been made is said to be open.
 
 .. list-table:: Review cases
@@ -84,13 +85,15 @@ covers it; a run that has not been made is said to be open.
      - minor
      - The CLK gate is a latch that only changes while the internal clock is
        low, and the bias stays enabled until the gate has closed.
-     - benches/en_fall.sp (recorded, no row): EN falls twice at unrelated
-       phases with a restart between. Its first run at tt (signoff sim), with
-       both falls in a low CLK phase, gave a narrowest pulse of 50.0 ns and
-       no CLK edge after either fall. The second run at tt, with the first
-       fall inside a high pulse, gave 50.0 ns: that pulse ended whole 32.3 ns
-       after EN fell and CLK stayed low. slow_cold and fast_hot have not been
-       run.
+     - benches/en_fall.sp (recorded, no row): EN falls 0.5 us after ready,
+       rises 0.3 us later and falls again 0.37 us after the restart's ready.
+       `signoff sim` at every corner: at tt the first fall came inside a high
+       pulse, which ended whole 27.9 ns later, and the second in a low phase;
+       at slow_cold both came inside high pulses (57.9 and 57.3 ns); at
+       fast_hot the first in a low phase and the second inside a high pulse
+       (32.6 ns). The narrowest pulse was 50.0, 64.9 and 38.1 ns, CLK stayed
+       low after each fall, and the restart gave 3, 3 and 5 periods before
+       the second fall.
    * - R10
      - The CI time table assumed a simulation speed that was never measured.
      - minor
@@ -108,9 +111,14 @@ covers it; a run that has not been made is said to be open.
    * - S2
      - A 12 us start-up run cannot fail the 20 us settling limit.
      - serious
-     - The startup bench runs 40 us after EN at every corner, and settling
-       is judged against the mean of the last eight periods.
-     - startup.settle_us, startup.period_pp_pct
+     - Settling is judged against the final period of a second run in the
+       same deck, which starts with the bias and reference loop at their
+       operating point, so a slow tail in the start-up run stays outside
+       0.1 % and fails. The start-up run lasts until ready plus 44 periods,
+       and 32 periods within 0.1 % must follow the settling point.
+     - startup.settle_us, startup.period_pp_pct at every corner;
+       tests/test_meas.py with a 1 % tail of 20 us time constant, which
+       fails a run that ends at 11 us and settles at 46 us in a long one
    * - N1
      - The force and sense switches were nfet_01v8; at slow_cold the force
        tree could not pass the current near code 127 and the loop railed.
@@ -124,3 +132,41 @@ covers it; a run that has not been made is said to be open.
      - trim_dc reads every code from one transient that holds each code for
        1 us and refuses a code whose current still moves.
      - trim_dc at every corner and in every mismatch sample
+   * - N3
+     - `make sim`, the main job, failed on a fresh clone: the 6 us run held
+       only 6 periods after ready, where 16 are measured.
+     - serious
+     - The run lasts 8 us from t = 0 (28 periods after ready), the kit is
+       taken from $PDK_ROOT, and CI runs `make sim` before `make check`.
+     - `make sim` in .ci/run on a clean clone
+   * - N4
+     - One sign-off took about 457 core-minutes, so a 2-core machine could
+       not finish CI in its 120 minutes.
+     - serious
+     - The startup bench takes its final period from a settled run, the trim
+       search runs one trial a step, runs are sized by period count, and
+       every whole-oscillator transient has a 0.5 ns step limit.
+     - CPU and wall time of the clean-clone CI run, whole and by bench, in
+       the README
+   * - N5
+     - loop_ref's operating point came from ngspice's transient fallback at
+       slow_cold, so its AC analysis could linearise about an unsettled
+       point.
+     - minor
+     - Nodesets on the reference branch from the settled fallback answer;
+       Newton converges directly at every corner and code.
+     - loop_ref at every corner (pm_reference moved by under 0.01 degree)
+   * - N6
+     - loop_int's replica is a schematic, so the integrator loop was never
+       judged with the drawn core's wiring.
+     - serious
+     - core_loop drives the extracted core's vref pin with AC and reads V_TH;
+       the loop gain is H / (H0 - H) because the feedback is capacitive.
+     - core_loop at every corner on the extracted core (pm_integrator_drawn);
+       the method checked against loop_int on the schematic at tt
+   * - N7
+     - loop_int's replica op-amp and comparators shared the core's bias
+       outputs, so every op-amp in that bench ran on half its current.
+     - minor
+     - The core in loop_int takes a bias cell of its own.
+     - loop_int at every corner (pm_integrator)

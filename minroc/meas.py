@@ -49,20 +49,46 @@ def frequency(time, value, level, after=0.0, count=None):
     return 1.0 / spans.mean()
 
 
-def settle_time(time, value, level, start, tolerance, final_count=8):
-    """Time from `start` until every later period lies within `tolerance` of the final one."""
+SETTLED_MEAN_PERIODS = 8
+SETTLED_DRIFT_PERIODS = 4
+# 2.5e-4 between the means of 4 periods and the 4 before
+SETTLED_DRIFT_PER_PERIOD = 6.25e-5
+
+
+def settled_period(spans, mean_count=SETTLED_MEAN_PERIODS, drift_count=SETTLED_DRIFT_PERIODS):
+    """Mean of the last `mean_count` periods, refused while they still drift.
+
+    The mean of the last `drift_count` periods must lie within
+    `drift_count` times SETTLED_DRIFT_PER_PERIOD of the mean of the ones
+    before them.
+    """
+    spans = np.asarray(spans, dtype=float)
+    if spans.size < max(mean_count, 2 * drift_count):
+        raise MeasureError(f"{spans.size} periods, {max(mean_count, 2 * drift_count)} needed")
+    last = spans[-drift_count:].mean()
+    before = spans[-2 * drift_count:-drift_count].mean()
+    drift = abs(last / before - 1.0)
+    if drift > drift_count * SETTLED_DRIFT_PER_PERIOD:
+        raise MeasureError(f"clock not settled: last {drift_count} periods differ from "
+                           f"the {drift_count} before by {100 * drift:.3f} %")
+    return spans[-mean_count:].mean()
+
+
+def settle_time(time, value, level, start, final, tolerance, judged):
+    """Time from `start` until every later period lies within `tolerance` of `final`.
+
+    `final` is the settled period from another run. At least `judged` periods
+    must follow the last one outside the tolerance, or the run is refused.
+    """
+    if not final > 0:
+        raise MeasureError(f"final period {final!r} is not positive")
     ends, spans = periods(time, value, level, start)
-    if spans.size < final_count + 1:
-        raise MeasureError(f"{spans.size} periods are too few to judge settling")
-    final = spans[-final_count:].mean()
     outside = np.nonzero(np.abs(spans / final - 1.0) > tolerance)[0]
-    if outside.size == 0:
-        first = ends[0] - spans[0]
-    else:
-        last_bad = outside[-1]
-        if last_bad >= spans.size - final_count:
-            raise MeasureError("the clock had not settled by the end of the run")
-        first = ends[last_bad]
+    after = spans.size if outside.size == 0 else spans.size - 1 - outside[-1]
+    if after < judged:
+        raise MeasureError(f"only {after} periods within {100 * tolerance:g} % of the final "
+                           f"period at the end of the run, {judged} needed")
+    first = ends[0] - spans[0] if outside.size == 0 else ends[outside[-1]]
     return first - start
 
 

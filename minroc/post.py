@@ -14,27 +14,41 @@ from minroc import jitter, meas, rawfile
 
 SETTLE_TOLERANCE = 1e-3
 SPREAD_PERIODS = 32
-SETTLED_AFTER = 20e-6
 
 
 def level(vectors):
     return 0.5 * float(np.median(vectors["v(vdd)"]))
 
 
+def ready_time(vectors, half):
+    rising = meas.crossings(vectors["time"], vectors["v(xdut.rdy)"], half, +1)
+    if rising.size == 0:
+        raise meas.MeasureError("ready never rose")
+    return float(rising[0])
+
+
 def startup(folder):
+    """Settling of the start-up run against the final period of the settled run."""
+    settled = rawfile.read(folder / "settled.raw")
+    half = level(settled)
+    _, spans = meas.periods(settled["time"], settled["v(clk)"], half, ready_time(settled, half))
+    final = meas.settled_period(spans)
+
     vectors = rawfile.read(folder / "startup.raw")
     time, clk = vectors["time"], vectors["v(clk)"]
-    half = level(vectors)
     enable = meas.crossings(time, vectors["v(en)"], half, +1)
     if enable.size != 1:
         raise meas.MeasureError(f"expected one enable edge, found {enable.size}")
     start = float(enable[0])
-    settle = meas.settle_time(time, clk, half, start, SETTLE_TOLERANCE)
+    settle = meas.settle_time(time, clk, half, start, final, SETTLE_TOLERANCE, SPREAD_PERIODS)
+    first_edge = meas.crossings(time, clk, half, +1)[0]
     return {
         "settle_us": settle * 1e6,
         "period_pp_pct": 100 * meas.spread(time, clk, half, start, SPREAD_PERIODS),
         "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, start),
-        "freq_mhz": 1e-6 * meas.frequency(time, clk, half, start, SPREAD_PERIODS),
+        "freq_mhz": 1e-6 / final,
+        "ready_us": 1e6 * (ready_time(vectors, half) - start),
+        "first_edge_us": 1e6 * (first_edge - start),
     }
 
 
@@ -54,25 +68,29 @@ def supply(folder):
 
 
 def en_fall(folder):
-    """EN falls twice at unrelated phases of CLK and rises once between."""
+    """EN falls twice at unrelated phases of CLK, with a restart between."""
     vectors = rawfile.read(folder / "en_fall.raw")
     time, clk = vectors["time"], vectors["v(clk)"]
     half = level(vectors)
     rises = meas.crossings(time, vectors["v(en)"], half, +1)
     falls = meas.crossings(time, vectors["v(en)"], half, -1)
-    if rises.size != 2 or falls.size != 2:
-        raise meas.MeasureError(f"expected two enable rises and two falls, found {rises.size} and {falls.size}")
+    if rises.size != 1 or falls.size != 2 or not falls[0] < rises[0] < falls[1]:
+        raise meas.MeasureError(f"expected a fall, a rise and a fall of enable, found "
+                                f"{falls.size} falls and {rises.size} rises")
     edges = meas.edges(time, clk, half)
     # the last CLK edge after each fall, measured from the fall
     stops = []
-    for fall, next_rise in zip(falls, list(rises[1:]) + [time[-1]]):
+    for fall, next_rise in zip(falls, [rises[0], time[-1]]):
         after = edges[(edges >= fall) & (edges < next_rise)]
         stops.append(float(after[-1] - fall) if after.size else 0.0)
-    ends_low = float(np.interp(falls[1] + 0.5e-6, time, clk)) < half
+    restarted = meas.crossings(time, clk, half, +1)
+    restarted = restarted[(restarted > rises[0]) & (restarted < falls[1])]
+    ends_low = float(np.interp(falls[1] + 0.2e-6, time, clk)) < half
     return {
-        "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, float(rises[0])),
+        "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, 0.0),
         "stop_after_fall1_ns": 1e9 * stops[0],
         "stop_after_fall2_ns": 1e9 * stops[1],
+        "restart_periods": int(restarted.size),
         "clk_low_after_fall": int(ends_low),
     }
 

@@ -5,6 +5,7 @@
 """Run the whole oscillator at tt from EN rising and plot CLK and the ramps."""
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,29 +17,44 @@ from minroc import meas, rawfile  # noqa: E402
 
 CELLS = ["minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias", "minroc_trim",
          "minroc_ramp", "minroc_logic", "minroc_core", "minroc_iref", "minroc"]
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # code found by the trim bench at tt (see the README's results)
 TRIMMED_CODE = 65
+ENABLE = 0.5e-6            # s
+# ready rises about 4.7 us after EN at tt, so the run holds some 28 periods,
+# of which the last 16 are measured
+STOP = 8e-6                # s
+PERIODS = 16
 
 
-def deck(code, stop, raw):
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    library = Path(root) / LIB
+    if not library.is_file():
+        sys.exit(f"{library} does not exist")
+    return library
+
+
+def deck(code, stop, raw, library):
     harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
     harness = "\n".join(line for line in harness.splitlines() if not line.startswith(".include"))
     includes = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS)
     return f"""MINROC whole oscillator at tt
-.lib {LIB} tt
+.lib {library} tt
 .temp 27
 .param vdd=1.8
 .option reltol=3e-4 chgtol=1e-16
 {includes}
-.param code={code} t_enable=0.5u
+.param code={code} t_enable={ENABLE:g}
 {harness}
 .control
 set num_threads=1
 option klu
 save v(clk) v(en) v(vdd) v(xdut.r1) v(xdut.r2) v(xdut.xcore.vth)
-tran 0.2n {stop}
+tran 0.2n {stop:g} 0 0.5n
 write {raw} v(clk) v(en) v(vdd) v(xdut.r1) v(xdut.r2) v(xdut.xcore.vth)
 .endc
 .end
@@ -68,21 +84,21 @@ def plot(vectors, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=TRIMMED_CODE)
-    parser.add_argument("--stop", default="6u")
+    parser.add_argument("--stop", type=float, default=STOP, help="run length in seconds")
     parser.add_argument("--out", default=str(ROOT / "build" / "sim"))
     args = parser.parse_args()
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     raw = out / "minroc_sim.raw"
-    (out / "minroc_sim.sp").write_text(deck(args.code, args.stop, raw))
+    (out / "minroc_sim.sp").write_text(deck(args.code, args.stop, raw, kit_library()))
     with open(out / "minroc_sim.log", "w") as log:
         subprocess.run(["ngspice", "-b", str(out / "minroc_sim.sp")], check=True,
                        stdout=log, stderr=subprocess.STDOUT, cwd=out)
 
     vectors = rawfile.read(raw)
-    frequency = meas.frequency(vectors["time"], vectors["v(clk)"], 0.9, count=16)
-    print(f"code {args.code}: {frequency / 1e6:.4f} MHz over the last 16 periods")
+    frequency = meas.frequency(vectors["time"], vectors["v(clk)"], 0.9, count=PERIODS)
+    print(f"code {args.code}: {frequency / 1e6:.4f} MHz over the last {PERIODS} periods")
     plot(vectors, out / "minroc_sim.png")
     print(f"plot written to {out / 'minroc_sim.png'}")
 

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import importlib.util
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,52 +16,6 @@ trim = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(trim)
 
 STEP = 1.0056
-
-
-# ----------------------------------------------------------------------------
-# Speculative search rounds
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("code, batch", [
-    (64, [64, 96, 32]),
-    (96, [96, 112, 80]),
-    (20, [20, 22, 18]),
-    (6, [6, 7, 5]),
-    (5, [5]),
-    (1, [1]),
-])
-def test_batch_holds_the_trial_and_both_successors(code, batch):
-    assert trim.speculative_batch(code) == batch
-
-
-@pytest.mark.parametrize("shift", np.linspace(0.0, 1.0, 7))
-def test_speculation_keeps_the_search_result_in_four_rounds(shift):
-    table = 7.0e6 * STEP ** (np.arange(128) + shift)
-    plain, plain_trials = search.binary_search(lambda code: table[code])
-
-    measured, rounds = {}, []
-
-    def trial(code):
-        if code not in measured:
-            batch = trim.speculative_batch(code)
-            rounds.append(batch)
-            measured.update({each: table[each] for each in batch})
-        return measured[code]
-
-    code, trials = search.binary_search(trial)
-    assert (code, trials) == (plain, plain_trials)
-    assert len(rounds) == 4
-    assert max(len(set(batch)) for batch in rounds) <= trim.PARALLEL
-
-
-def test_every_successor_is_a_later_trial():
-    # both outcomes of each trial must be among the runs of its round
-    for code in range(2, 128):
-        bit = (code & -code).bit_length() - 1
-        if bit < 1:
-            continue
-        keep = code | (1 << (bit - 1))
-        drop = (code & ~(1 << bit)) | (1 << (bit - 1))
-        assert {keep, drop} <= set(trim.speculative_batch(code))
 
 
 # ----------------------------------------------------------------------------
@@ -151,33 +104,54 @@ def test_short_run_is_run_again_at_full_length():
 
 
 # ----------------------------------------------------------------------------
-# Failed runs in the search
+# Search and end codes, one run a step
 # ----------------------------------------------------------------------------
 class TableBench:
     """Stands in for the simulator: a geometric code table, some codes failing."""
 
-    def __init__(self, failing):
+    def __init__(self, failing=()):
         self.failing = set(failing)
         self.table = 6.5e6 * STEP ** (np.arange(128) + 0.5)
+        self.runs = []
 
     def frequency(self, code, temp, vdd, forecast=None):
+        self.runs.append((code, forecast))
         if code in self.failing:
             raise trim.BenchError(f"code {code} failed")
-        return {"frequency": self.table[code], "ready": 60e-9}
+        return {"frequency": self.table[code], "ready": 60e-9, "vdd": vdd, "temp": temp}
 
 
-def test_failed_spare_run_does_not_stop_the_search():
-    # code 32 is run beside trial 64 but never asked for, since 64 is kept
-    bench = TableBench([32])
-    with ThreadPoolExecutor(max_workers=trim.PARALLEL) as pool:
-        code, trials, results = trim.search_code(bench, pool)
-    assert code == search.binary_search(lambda each: bench.table[each])[0]
-    assert isinstance(results[(32, trim.TRIM_TEMP, trim.TRIM_VDD)], trim.BenchError)
-    assert 32 not in [each for each, _ in trials]
+def test_search_runs_only_the_trials():
+    bench = TableBench()
+    code, trials, results = trim.search_code(bench)
+    assert (code, trials) == search.binary_search(lambda each: bench.table[each])
+    assert [each for each, _ in bench.runs] == [each for each, _ in trials]
+    assert len(results) == 7
+
+
+def test_search_forecasts_from_the_previous_trial():
+    bench = TableBench()
+    trim.search_code(bench)
+    assert bench.runs[0] == (64, trim.FIRST_GUESS)
+    second, forecast = bench.runs[1]
+    expected = bench.table[64] * trim.STEP_RATIO ** (second - 64)
+    assert forecast["frequency"] == pytest.approx(expected)
 
 
 def test_failed_trial_stops_the_search():
     bench = TableBench([96])
-    with ThreadPoolExecutor(max_workers=trim.PARALLEL) as pool:
-        with pytest.raises(trim.BenchError, match="code 96"):
-            trim.search_code(bench, pool)
+    with pytest.raises(trim.BenchError, match="code 96"):
+        trim.search_code(bench)
+
+
+def test_end_codes_run_fastest_first_and_forecast_the_slowest(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    bench = TableBench()
+    assert trim.trim_ends(bench) == 0
+    (first, guess), (second, forecast) = bench.runs
+    assert (first, guess, second) == (127, trim.FASTEST_GUESS, 0)
+    assert forecast["frequency"] == pytest.approx(bench.table[127] * trim.STEP_RATIO ** -127)
+    printed = capsys.readouterr().out
+    assert f"f_min_mhz = {bench.table[0] / 1e6:.5f}" in printed
+    assert f"f_max_mhz = {bench.table[127] / 1e6:.5f}" in printed
