@@ -83,11 +83,11 @@ While EN is low the bias cell is off and the ramps, the integrator and the
 latch are held in reset. When EN rises the bias cell starts through its own
 start-up branch. Its ready output (rdy) rises about 3 to 8 us later, once the
 currents run: 4.74 us at tt and 3.03 us at fast_hot in the bias block bench
-(signoff sim); at slow_cold rdy comes later than that bench's 6.5 us window,
-and the first CLK edge came 8.22 us after EN in the startup bench of the
-clean-clone CI run of commit 999b1a2 (tt 4.80 us, fast_hot 3.08 us). Until rdy rises
-the integrator op-amp is powered with its
-capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch
+(signoff sim); at slow_cold rdy comes later than that bench's 6.5 us window.
+In the startup bench of the clean-clone CI run of commit eba4ad4 rdy rose
+8.13 us after EN at slow_cold and the first CLK edge came 8.22 us after EN
+(tt 4.73 and 4.80 us, fast_hot 3.02 and 3.08 us). Until rdy rises the
+integrator op-amp is powered with its capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch
 is reset. CLK is released by a latch that opens only while the internal clock
 is low, so the first pulse on CLK is a whole one. When EN falls the same latch
 closes while the internal clock is low, and only then is the bias released.
@@ -171,8 +171,12 @@ rules with no error, and Magic's extraction matches the schematic in Netgen
 (54 devices, 17 ports). After extraction the worse comparator delay is
 7.99 ns at tt, 9.45 ns at slow_cold and 6.81 ns at fast_hot against the
 10 ns target (`signoff run signoff/minroc_core.toml` in the clean-clone CI
-run of commit 999b1a2). The extracted core is
-not yet used by the whole-oscillator benches, which simulate its schematic.
+run of commit 999b1a2; the run of commit eba4ad4 gave the same 9.45 and
+6.81 ns). The integrator loop on the extracted core, driven at the vref pin,
+keeps a phase margin of 74.9 degrees at tt, 82.5 at slow_cold and 66.6 at
+fast_hot against the 55 degrees that the specification asks (core_loop,
+same run). The extracted core is not yet used by the whole-oscillator
+benches, which simulate its schematic.
 
 The figure below is written by `scripts/layout_png.py` from the generated
 GDS.

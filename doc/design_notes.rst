@@ -531,3 +531,13 @@ and fast_hot.
    CLK runs at both falls at every corner. It takes 93 to 99 s of CPU a
    corner instead of 372 s at tt (`signoff sim` of en_fall at each corner;
    design review row R9 has its figures).
+7. The clean-clone CI run of commit eba4ad4 (`bash .ci/run` with an empty
+   HOME, 8 cores, under GNU time) ended `SIGNOFF PASS` on both
+   configurations in 26.7 minutes and 146.8 core-minutes, where the run of
+   commit 5687664 had taken 94 minutes and about 457 core-minutes. The trim
+   bench is now the largest share (59.5 core-minutes) and the run's
+   critical path (14.7 minutes), ahead of trim_dc (24.6) and the startup
+   bench (20.0); the README lists every bench. Note that `signoff run`
+   simulates only the benches that a row names, so the block benches
+   (opamp, comp, bias) and en_fall are run with `signoff sim` and recorded,
+   not run in CI.

@@ -99,7 +99,8 @@ covers it; a run that has not been made is said to be open.
      - minor
      - Measured: about 45 s of CPU per simulated microsecond of the whole
        oscillator with the tolerances the benches need.
-     - CI wall time of each bench in the README
+     - CPU and wall time of each bench in the README, from the clean-clone
+       CI run of commit eba4ad4
    * - S1
      - With EN low the integrator has no bias, so V_TH floats; released by EN
        alone it can start near 1.09 V and starve the comparator.

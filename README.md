@@ -43,72 +43,93 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 999b1a2
-(`bash .ci/run`, 2026-12-25, 96 minutes on 8 cores). Both configurations
-ended `SIGNOFF PASS`: signoff/minroc.toml with every row met, and
-signoff/minroc_core.toml with the drawn core clean in DRC and LVS. The
-transistor figures are from the schematic netlists with estimated wire loads.
-The core is drawn and extracted, but the whole-oscillator benches still
-simulate its schematic, because the extracted core lowers the fastest code's
-frequency at slow_cold under trim_reach_high (MINROC Design Notes, section
-1.6). The specification holds freq_pvt to the extracted core, so that item
-stays open in signoff/pending although signoff passes the row on the
-schematic. The model_match figures compare the real-number model with the
-transistors. Worst is the worst over the corners tt, slow_cold and fast_hot,
-or over 30 fixed-seed mismatch samples at tt.
+The figures below come from the clean-clone CI run of commit eba4ad4
+(`bash .ci/run` with an empty HOME, 2026-12-25, 8 cores). Both
+configurations ended `SIGNOFF PASS`: signoff/minroc.toml with every row met
+and all three planted faults caught, and signoff/minroc_core.toml with the
+drawn core clean in DRC and LVS, its two rows met and its layout fault
+caught. The whole-oscillator figures are from the schematic netlists with
+estimated wire loads. The core is drawn and extracted, but the
+whole-oscillator benches still simulate its schematic, because the
+extracted core lowers the fastest code's frequency at slow_cold under
+trim_reach_high (MINROC Design Notes, section 1.6). The specification holds
+freq_pvt to the extracted core, so that item stays open in signoff/pending
+although signoff passes the row on the schematic. model_match compares the
+real-number model with the schematic transistors. Worst is the worst over
+the corners tt, slow_cold and fast_hot, or over 30 fixed-seed mismatch
+samples at tt.
 
-| Row | Limit | Worst | Where | Status |
-|-----|-------|-------|-------|--------|
-| freq_trimmed_27c | at most 0.5 % | 0.271 % (code 65) | tt | met |
-| freq_pvt | at most 2.5 % | 0.494 % | slow_cold | met on the schematic; open on the extracted core |
-| trim_reach_low | at most 9.4 MHz | 9.20 MHz | fast_hot | met |
-| trim_reach_high | at least 10.6 MHz | 10.75 MHz | slow_cold | met, small margin |
-| trim_span_down | at least 20 % | 28.9 % | slow_cold | met |
-| trim_span_up | at least 25 % | 39.9 % | slow_cold | met |
-| trim_step | at most 0.6 % | 0.552 % | fast_hot | met |
-| trim_monotonic | 0 steps | 0 | all | met |
-| trim_step_mismatch | at most 0.6 % | 0.583 % | 30 samples | met |
-| trim_monotonic_mismatch | 0 steps | 0 | 30 samples | met |
-| mismatch_sigma | sigma at most 1.5 % | 1.43 % | 30 samples | met, small margin |
-| pm_reference | at least 55 deg | 68.3 deg | fast_hot | met |
-| pm_integrator | at least 55 deg | 62.1 deg | fast_hot | met |
-| settle | at most 20 us | 8.62 us | slow_cold | met (tt 5.11 us, fast_hot 3.31 us) |
-| limit_cycle | at most 0.1 % | 0.0107 % | fast_hot | met (tt 0.0068 %, slow_cold 0.0037 %) |
-| glitch_free | at least 20 ns | 38.1 ns | fast_hot | met (tt 50.0 ns, slow_cold 64.8 ns) |
-| idd | at most 350 uA | 181 uA | tt | met |
-| model_match | at most 1 % | 0.491 % | slow_cold | met (tt 0.333 %, fast_hot 0.371 %), model against schematic |
-| test_count | at most 1 count | 0.953 | model | met |
-| counter_bench | 0 failed checks | 0 of 103 | model | met |
-| counter_reset | 0 unknown outputs | 0 | Icarus, RTL | met |
-| flow_setup | at least 0 ns | 21.3 ns | slow, routed | met |
-| flow_hold | at least 0 ns | 0.171 ns | fast, routed | met |
-| flow_violations | 0 | 0 | routed | met |
-| freq_temp_stretch (stretch) | at most 1 % | 0.38 % | slow_cold | met |
-| jitter_stretch (stretch) | at most 200 ppm | 497 ppm | slow_cold | missed, estimate from .noise |
+| Row | Limit | Worst | Where | Netlist | Status |
+|-----|-------|-------|-------|---------|--------|
+| freq_trimmed_27c | at most 0.5 % | 0.261 % (code 65) | tt | schematic | met |
+| freq_pvt | at most 2.5 % | 0.505 % | slow_cold | schematic | met on the schematic; open on the extracted core |
+| trim_reach_low | at most 9.4 MHz | 9.197 MHz | fast_hot | schematic | met |
+| trim_reach_high | at least 10.6 MHz | 10.745 MHz | slow_cold | schematic | met, small margin |
+| trim_span_down | at least 20 % | 28.9 % | slow_cold | schematic | met |
+| trim_span_up | at least 25 % | 39.9 % | slow_cold | schematic | met |
+| trim_step | at most 0.6 % | 0.552 % | fast_hot | schematic | met |
+| trim_monotonic | 0 steps | 0 | all | schematic | met |
+| trim_step_mismatch | at most 0.6 % | 0.583 % | 30 samples | schematic | met |
+| trim_monotonic_mismatch | 0 steps | 0 | 30 samples | schematic | met |
+| mismatch_sigma | sigma at most 1.5 % | 1.43 % | 30 samples | schematic | met, small margin |
+| pm_reference | at least 55 deg | 68.3 deg | fast_hot | schematic | met |
+| pm_integrator | at least 55 deg | 71.7 deg | fast_hot | schematic | met |
+| pm_integrator_drawn | at least 55 deg | 66.6 deg | fast_hot | extracted core | met (tt 74.9, slow_cold 82.5 deg) |
+| settle | at most 20 us | 8.62 us | slow_cold | schematic | met (tt 5.11 us, fast_hot 3.31 us) |
+| limit_cycle | at most 0.1 % | 0.0234 % | fast_hot | schematic | met (tt 0.0150 %, slow_cold 0.0091 %) |
+| glitch_free | at least 20 ns | 38.1 ns | fast_hot | schematic | met (tt 50.0 ns, slow_cold 64.8 ns) |
+| idd | at most 350 uA | 181 uA | tt | schematic | met |
+| model_match | at most 1 % | 0.481 % | slow_cold | model against schematic | met (tt 0.325 %, fast_hot 0.364 %) |
+| test_count | at most 1 count | 0.953 | tt | model | met |
+| counter_bench | 0 failed checks | 0 | tt | model | met |
+| counter_reset | 0 unknown outputs | 0 | tt | Icarus, RTL | met |
+| flow_setup | at least 0 ns | 21.3 ns | slow, routed | routed counter | met |
+| flow_hold | at least 0 ns | 0.171 ns | fast, routed | routed counter | met |
+| flow_violations | 0 | 0 | routed | routed counter | met |
+| freq_temp_stretch (stretch) | at most 1 % | 0.390 % | slow_cold | schematic | met |
+| jitter_stretch (stretch) | at most 200 ppm | 497 ppm | slow_cold | schematic | missed, estimate from .noise |
 
 The trim search codes were 65 at tt, 114 at slow_cold and 15 at fast_hot.
-All three planted faults were caught in the same run: the reference Miller
+The planted faults were each caught in the same run: the reference Miller
 capacitor at one tenth by pm_reference, Cs1's summing-node switch on Cs2's
-phase by model_match, and the counter restarting at 0 by the counter bench.
-The layout fault (no via from the MIM top plates) was caught by LVS in
-signoff/minroc_core.toml, whose own row, the worse comparator delay on the
-extracted core, was 9.45 ns at slow_cold against 10 ns.
+phase by model_match, the counter restarting at 0 by the counter bench, and
+the missing via from the MIM top plates by LVS in signoff/minroc_core.toml.
+That configuration's own row, the worse comparator delay on the extracted
+core, was 9.45 ns at slow_cold against 10 ns.
 
-The wall time of each bench in that run, with all benches sharing 8 cores
-(signoff runs eight at once, and each trim bench three simulations of its
-own), is listed below.
+## CI time
 
-| Bench | Runs | Wall time |
-|-------|------|-----------|
-| startup | 3 | 61 min (tt 51, slow_cold 40, fast_hot 61); started 25 minutes into the run |
-| trim | 3 | 44 min |
-| trim_ends | 3 | 19 min |
-| model | 3 | 8 min |
-| supply | 1 | 6 min |
-| trim_dc, mismatch, loop_ref, loop_int, jitter | 33, 30, 3, 3, 3 | 25 min for all, most of it waiting for cores |
-| flow, counter | 1 each | 2 min |
-| faults | 3 | 8 min, after the benches |
-| minroc_core.toml | all checks | under 1 min |
+`bash .ci/run` of that clean clone, measured with GNU time, took
+26.7 minutes of wall time and 146.8 core-minutes of CPU (8731.9 s user and
+75.5 s system) on 8 cores, against targets of 40 minutes and 200
+core-minutes. `make sim` took the first 3 minutes, the spec check of
+signoff/minroc.toml 18.3 minutes, its faults 4.9 minutes, and
+signoff/minroc_core.toml under half a minute. The CPU of each bench below
+was sampled once a second from /proc by `scripts/ci_cpu.py`, which wrapped
+the same run and accounts for 143.2 of the 146.8 core-minutes (the flow
+works outside the run folders, and processes shorter than a second are
+missed). The wall time is from the first to the last file of the bench's
+run folders, while signoff ran eight benches at once and each trim bench
+up to four simulations of its own.
+
+| Bench | Runs | CPU | Wall time |
+|-------|------|-----|-----------|
+| trim | 3 corners | 59.5 core-min (tt 20.3, slow_cold 19.8, fast_hot 19.4) | 14.7 min |
+| trim_dc | 3 corners, 30 samples | 24.6 core-min | 6.9 min, about 1 min a run |
+| startup | 3 corners | 20.0 core-min (tt 6.6, slow_cold 7.5, fast_hot 5.9) | 10.8 min at slow_cold, started 7.5 min in |
+| faults (three planted faults) | 3 corners each | 10.0 core-min | 4.9 min, after the benches |
+| model | 3 corners | 9.0 core-min | 6.6 min at slow_cold |
+| trim_ends | 3 corners | 8.4 core-min | 3.1 min |
+| supply | tt | 3.4 core-min | 6.4 min |
+| mismatch | 30 samples | 3.1 core-min | 1.1 min |
+| make sim, pytest, layout and set-up | once each | 3.5 core-min | 3.3 min |
+| loop_ref, loop_int, jitter, flow, counter | 3 corners, or once | 1.0 core-min sampled, without the flow (1.9 core-min in a `signoff sim` of it) | 1.3 min for the flow |
+| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, fault) | 3 corners | 0.6 core-min | under 0.5 min |
+
+On a 2-core machine the same work needs at least 74 minutes of wall time,
+since the CPU is what counts there; that has not been run. The clean-clone
+run of commit 5687664, before the benches were sized by period count, took
+94 minutes and some 457 core-minutes (MINROC Design Notes, section 1.8).
 
 ## Tools
 
@@ -133,8 +154,13 @@ make sim      # whole oscillator at tt from EN rising, trimmed; prints its frequ
 make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
-`make check` is what `.ci/run` calls; it took 96 minutes on 8 cores in the run above, against the 30 it should take. The startup bench at fast_hot (41 us of the whole oscillator, about 60 minutes of one core) sets that time. While
-designing, one bench at one corner is run with
+`make sim` runs 8 us of the whole oscillator at tt, 27 C and 1.80 V with EN
+rising at 0.5 us, at trim code 65, the code that the trim bench found at tt
+in the clean-clone CI run of commit eba4ad4. It printed
+`code 65: 10.0257 MHz over the last 16 periods` in that run, after about
+3 minutes of one core. It needs `PDK_ROOT` to name the folder that holds
+sky130A. `.ci/run` runs `make sim` and then `make check`. While designing,
+one bench at one corner is run with
 `signoff sim signoff/minroc.toml BENCH --corner tt`.
 
 ## Open items
@@ -144,6 +170,5 @@ built yet, stands in [signoff/pending](signoff/pending), which CI prints. It
 holds one item of the project's own: the extracted core is not yet in the
 whole-oscillator benches, so freq_pvt is met on the schematic only. signoff
 does not judge such a key, so the `SIGNOFF PASS` above does not cover it, and
-no release is cut while it stands. The limits of signoff/minroc_core.toml are
-its own, since no locked limits file exists for the core yet. The jitter
-stretch row is missed (497 ppm against 200 ppm) and gates nothing.
+no release is cut while it stands. The jitter stretch row is missed (497 ppm
+against 200 ppm) and gates nothing.
