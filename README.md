@@ -102,7 +102,11 @@ core, was 9.45 ns at slow_cold against 10 ns.
 `bash .ci/run` of that clean clone, measured with GNU time, took
 26.7 minutes of wall time and 146.8 core-minutes of CPU (8731.9 s user and
 75.5 s system) on 8 cores, against targets of 40 minutes and 200
-core-minutes. `make sim` took the first 3 minutes, the spec check of
+core-minutes. A second clean-clone run, of commit ce67723 (the same
+benches, with this document and the other documents updated), ended
+`SIGNOFF PASS` on both configurations in 25.2 minutes and 135.0
+core-minutes (8027.5 s user, 73.5 s system). In the first run `make sim`
+took the first 3 minutes, the spec check of
 signoff/minroc.toml 18.3 minutes, its faults 4.9 minutes, and
 signoff/minroc_core.toml under half a minute. The CPU of each bench below
 was sampled once a second from /proc by `scripts/ci_cpu.py`, which wrapped
