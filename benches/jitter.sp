@@ -39,7 +39,7 @@ rt6     highs t6    1k
 * Reference branch with its bias
 * ----------------------------------------------------------------------------
 xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias
-xiref   vref sense force bot iout ib_ref ib_cas en vdd 0 minroc_iref
+xiref   vref sense force bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref
 xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim
 
 * unused bias outputs into their receivers' diodes
@@ -72,9 +72,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 op
 set op_plot = $curplot
-noise v(isense) vrefs dec 20 1k 100meg
+noise v(isense) vrefs dec 20 1k 100meg 1
 setplot noise1
 let charge_current = 0 * onoise_spectrum + {$op_plot}.i(vsense)
-write jitter.raw onoise_spectrum charge_current
+write jitter.raw
 .endc
 .end

@@ -34,10 +34,13 @@ rt6     ts6   t6    1k
 * vprobe and iprobe inject a voltage, then a current, between the sense tree
 * and the op-amp input (Middlebrook), so both sides keep their real loads.
 xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias
-xiref   vref sense_amp force bot iout ib_ref ib_cas en vdd 0 minroc_iref
+xiref   vref sense_amp force bot iout ib_ref ib_cas en rdy_in vdd 0 minroc_iref
 xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim
 vprobe  sense_amp sense dc 0 ac 1
 iprobe  0 sense_amp dc 0 ac 0
+* rdy_in selects the loop before ready (gate filter shorted) or after it
+vrdy    rdys  0     {vdd}
+rrdy    rdys  rdy_in 1k
 xlint   ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc1    ib_c1 ib_c1 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,83 +49,92 @@ xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 xst     iout vdd ramp 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vramp   ramp  0     0.4
 
-* Nodesets from the settled transient operating point at slow_cold, code 0.
-* Newton fails there from its own start (gmin and source stepping too), and
-* ngspice's transient fallback can leave the AC analysis on an unsettled
-* point; with these guesses it converges directly at every corner and code.
-.nodeset v(xiref.vg)=0.709 v(xiref.d0)=1.24 v(force)=0.605 v(sense)=0.6 v(bot)=0.24
+* Nodesets from the operating point at slow_cold, code 0. Newton once failed
+* there from its own start (gmin and source stepping too), and ngspice's
+* transient fallback can leave the AC analysis on an unsettled point. With
+* these guesses Newton or its gmin stepping converges at every corner, code
+* and rdy state.
+.nodeset v(xiref.vg)=0.548 v(xiref.cf)=0.548 v(xiref.g1)=0.548 v(xiref.d0)=0.989 v(force)=0.605
+.nodeset v(sense)=0.6 v(bot)=0.24
 
 .control
 set num_threads=1
 set units=degrees
 set pm_worst = 1000
-foreach code 0 64 127
-  op
-  let high = v(vdd)
-  let rest = $code
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt0 dc = bit * high
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt1 dc = bit * high
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt2 dc = bit * high
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt3 dc = bit * high
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt4 dc = bit * high
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt5 dc = bit * high
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  alter vt6 dc = bit * high
+op
+let supply = v(vdd)
+set supply = $&supply
+foreach ready 1 0
+  let level = $ready * $supply
+  alter vrdy dc = level
+  foreach code 0 64 127
+    op
+    let high = v(vdd)
+    let rest = $code
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt0 dc = bit * high
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt1 dc = bit * high
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt2 dc = bit * high
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt3 dc = bit * high
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt4 dc = bit * high
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt5 dc = bit * high
+    let rest = floor(rest / 2)
+    let bit = rest - 2 * floor(rest / 2)
+    alter vt6 dc = bit * high
 
-  op
-  let tailroom = v(xiref.xamp.tail) - max(v(xiref.xamp.n1), v(xiref.xamp.nd))
-  let margin = 1000 * (tailroom - abs(@m.xiref.xamp.xin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  set margin = $&margin
+    op
+    let tailroom = v(xiref.xamp.tail) - max(v(xiref.xamp.n1), v(xiref.xamp.nd))
+    let margin = 1000 * (tailroom - abs(@m.xiref.xamp.xin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    set margin = $&margin
 
-  alter vprobe acmag=1
-  alter iprobe acmag=0
-  ac dec 40 1k 1g
-  let tv = -v(sense)/v(sense_amp)
-  set tv_plot = $curplot
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 40 1k 1g
-  let idrive = -i(vprobe)
-  let ti = -idrive/(idrive + 1)
-  let tv = {$tv_plot}.tv
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = vdb(t)
-  let tph = cph(t)
+    alter vprobe acmag=1
+    alter iprobe acmag=0
+    ac dec 40 1k 1g
+    let tv = -v(sense)/v(sense_amp)
+    set tv_plot = $curplot
+    alter vprobe acmag=0
+    alter iprobe acmag=1
+    ac dec 40 1k 1g
+    let idrive = -i(vprobe)
+    let ti = -idrive/(idrive + 1)
+    let tv = {$tv_plot}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = vdb(t)
+    let tph = cph(t)
 
-* first 0 dB crossing, interpolated; stays at -1000 if none is found
-  let pm = -1000
-  let ugf = -1
-  let k = 1
-  while k < length(tdb)
-    if tdb[k] <= 0
-      let share = tdb[k-1]/(tdb[k-1] - tdb[k])
-      let ugf = exp(ln(frequency[k-1]) + share*(ln(frequency[k]) - ln(frequency[k-1])))/1e6
-      let pm = 180 + tph[k-1] + share*(tph[k] - tph[k-1])
-      let k = length(tdb)
+  * first 0 dB crossing, interpolated; stays at -1000 if none is found
+    let pm = -1000
+    let ugf = -1
+    let k = 1
+    while k < length(tdb)
+      if tdb[k] <= 0
+        let share = tdb[k-1]/(tdb[k-1] - tdb[k])
+        let ugf = exp(ln(frequency[k-1]) + share*(ln(frequency[k]) - ln(frequency[k-1])))/1e6
+        let pm = 180 + tph[k-1] + share*(tph[k] - tph[k-1])
+        let k = length(tdb)
+      end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  echo code $code: crossing $&ugf MHz, phase margin $&pm degrees, pair margin $margin mV
-  if pm < $pm_worst
-    set pm_worst = $&pm
-  end
-  if $code = 64
-    let gain = tdb[0]
-    set gain64 = $&gain
-    set ugf64 = $&ugf
-    set margin64 = $margin
+    echo ready $ready, code $code: crossing $&ugf MHz, phase margin $&pm degrees, pair margin $margin mV
+    if pm < $pm_worst
+      set pm_worst = $&pm
+    end
+    if $code = 64 & $ready = 1
+      let gain = tdb[0]
+      set gain64 = $&gain
+      set ugf64 = $&ugf
+      set margin64 = $margin
+    end
   end
 end
 echo "pm_deg = $pm_worst"

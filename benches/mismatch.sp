@@ -30,9 +30,12 @@ rt6     highs t6    1k
 * ----------------------------------------------------------------------------
 * Reference branch with its bias
 * ----------------------------------------------------------------------------
-xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias
-xiref   vref sense force bot iout ib_ref ib_cas en vdd 0 minroc_iref
+* vforce and vsink read the string's current and I_P
+xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas sink vdd 0 minroc_bias
+xiref   vref sense force_amp bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref
 xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim
+vforce  force_amp force 0
+vsink   bot   sink  0
 
 * ramp held at mid swing, charging current read here
 vramp   iout  0     0.4
@@ -90,6 +93,10 @@ foreach pass 1 2
   op
   set op_plot = $curplot
   let current = i(vramp)
+  let string_current = i(vforce)
+  let sink_current = i(vsink)
+  let sense_level = v(sense)
+  let bot_level = v(bot)
   let offset_int = v(xcore.vth) - v(vref)
   let offset_ref = v(sense) - v(vref)
   let level = v(vref)
@@ -132,11 +139,35 @@ let cap_shift = 100 * (cap_ratio - 1)
 let offset_int_mv = 1000 * {$sample_plot}.offset_int
 let offset_ref_mv = 1000 * {$sample_plot}.offset_ref
 let current_ua = 1e6 * {$sample_plot}.current
+
+* Parts of the shift. The string carries I = (V_sense + I_P R_P) / (R_S + R_P),
+* R_S running from the sensed tap to node B. Each factor below swaps one
+* part from nominal to sample, in order, so their product is the whole ratio.
+let resistance_p = bot_level / (string_current - sink_current)
+let drive = sense_level + sink_current * resistance_p
+let drive_ref = {$sample_plot}.sense_level + sink_current * resistance_p
+let drive_sink = {$sample_plot}.sense_level + {$sample_plot}.sink_current * resistance_p
+let ratio_ref = drive_ref / drive
+let ratio_sink = drive_sink / drive_ref
+let ratio_string = ({$sample_plot}.string_current / string_current) / ratio_ref / ratio_sink
+let ratio_mirror = ({$sample_plot}.current / {$sample_plot}.string_current) / (current / string_current)
+let part_ref_opamp = 100 * (ratio_ref - 1)
+let part_sink = 100 * (ratio_sink - 1)
+let part_string = 100 * (ratio_string - 1)
+let part_mirror = 100 * (ratio_mirror - 1)
+let part_caps = 100 * (1 / cap_ratio - 1)
+let part_int_offset = 100 * (1 / level_ratio - 1)
 echo "freq_shift_pct = $&freq_shift"
 echo "current_shift_pct = $&current_shift"
 echo "cap_shift_pct = $&cap_shift"
 echo "offset_int_mv = $&offset_int_mv"
 echo "offset_ref_mv = $&offset_ref_mv"
 echo "current_ua = $&current_ua"
+echo "part_ref_opamp_pct = $&part_ref_opamp"
+echo "part_mirror_pct = $&part_mirror"
+echo "part_string_pct = $&part_string"
+echo "part_sink_pct = $&part_sink"
+echo "part_caps_pct = $&part_caps"
+echo "part_int_offset_pct = $&part_int_offset"
 .endc
 .end

@@ -74,7 +74,7 @@ def reference_branch(code):
     pins = [f"rt{bit}     {'highs' if code >> bit & 1 else 'lows '} t{bit}    1k" for bit in range(7)]
     return pins + [
         "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias",
-        "xiref   vref sense force bot iout ib_ref ib_cas en vdd 0 minroc_iref",
+        "xiref   vref sense force bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref",
         "xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim",
     ]
 

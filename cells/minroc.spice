@@ -9,7 +9,7 @@
 * Blocks
 * ----------------------------------------------------------------------------
 xbias   bias_en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd vss minroc_bias
-xiref   vref sense force bot iramp ib_ref ib_cas bias_en vdd vss minroc_iref
+xiref   vref sense force bot iramp ib_ref ib_cas bias_en rdy vdd vss minroc_iref
 xtrim   force sense bot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss
 +       minroc_trim
 xramp   iramp r1 r2 st1 st2 dis1 dis2 vss minroc_ramp

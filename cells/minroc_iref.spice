@@ -4,12 +4,12 @@
 * The op-amp holds the sensed tap at V_REF while the PTAT sink pulls I_P out
 * of node bot, so I = (V_REF + I_P R_P) / R_below(code).
 
-.subckt minroc_iref vref sense force bot iout ib_ref ib_cas en vdd vss
+.subckt minroc_iref vref sense force bot iout ib_ref ib_cas en rdy vdd vss
 
 * ----------------------------------------------------------------------------
 * Loop amplifier
 * ----------------------------------------------------------------------------
-* 12.8 pF Miller and the default zero resistor hold 60 degrees with M0 as a
+* 12.8 pF Miller and the default zero resistor hold 70 degrees with M0 as a
 * third gain stage and the sense tree's pole near 5 MHz
 xamp    sense vref vg ib_ref vdd vss minroc_opamp cw=80 cl=80 lz=16
 
@@ -22,17 +22,54 @@ xeni    enb en vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xenp    enb en vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrail   rail enb vdd vdd    sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 36 um2 each, small gate load on the op-amp so its output pole stays high
-xm0     d0 vg rail vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm1     d1 vg rail vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* cascodes keep both drains at one voltage for every code and supply
+xm0     d0 vg s0 vdd    sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1     d1 g1 s1 vdd    sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Source degeneration, about 0.2 V at code 64. It divides the pair's V_T
+* mismatch and its own noise by 1 + gm R, about 2.2.
+xrs0    rail s0 vdd         sky130_fd_pr__res_high_po w=1.41 l=71.5
+xrs1    rail s1 vdd         sky130_fd_pr__res_high_po w=1.41 l=71.5
+
+* ----------------------------------------------------------------------------
+* Gate filter of the ramp source
+* ----------------------------------------------------------------------------
+* R_F and C_F put a 30 kHz pole between the op-amp and the ramp source, which
+* keeps the op-amp's, M0's and the bias's noise out of the ramps. Until rdy
+* the ramp source takes the op-amp's output directly and C_F is precharged
+* through 10 kOhm, so start-up does not wait for the 5 us time constant.
+* vg spans 0.3 to 1.2 V over the corners, so every switch is a full
+* transmission gate. C_F sits on the rail so that supply steps reach gate
+* and source alike.
+xrf     vg cf vdd           sky130_fd_pr__res_high_po w=0.35 l=530
+xcf1    rail cf rail rail   sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcf2    rail cf rail rail   sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcf3    rail cf rail rail   sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcf4    rail cf rail rail   sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcf5    rail cf rail rail   sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrpre   vg pre vdd          sky130_fd_pr__res_high_po w=0.35 l=10.5
+xspren  pre rdy_b cf vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsprep  pre rdy cf vdd      sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xsdirn  vg rdy_b g1 vss     sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsdirp  vg rdy g1 vdd       sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xsfltn  cf rdy g1 vss       sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsfltp  cf rdy_b g1 vdd     sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrdyp   rdy_b rdy vdd vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrdyn   rdy_b rdy vss vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Cascodes
+* ----------------------------------------------------------------------------
+* both drains at one voltage for every code and supply
 xmc0    force ib_cas d0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmc1    iout ib_cas d1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Cascode bias from ib_cas
 * ----------------------------------------------------------------------------
-* narrow diode drops about 0.25 V more than the cascode, which is M0's margin
-xcb     ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The narrow diode drops about 0.25 V more than the cascode, which is M0's
+* margin. Its source resistor gives back the degeneration's drop at code 127
+* on slow_cold, where ib_cas is lowest.
+xrcb    vdd cbs vdd         sky130_fd_pr__res_high_po w=0.35 l=190
+xcb     ib_cas ib_cas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * R_P, 18 units of the string's make-up, 41.9 kOhm

@@ -28,6 +28,14 @@ I_P is a PTAT current from the bias cell, and R_P and the bias resistor share
 one resistor make-up, so I_P R_P is proportional to absolute temperature and
 cancels the positive temperature coefficient of the string.
 
+An op-amp holds the sensed tap of the string at V_REF by driving M0, and
+the ramp source copies M0's current 1:1. Both carry 16.7 kOhm of source
+degeneration, which divides their mismatch and noise, and once rdy has
+risen the ramp source's gate reaches the op-amp through a 30 kHz RC filter,
+which keeps the op-amp's, M0's and the bias cell's noise out of the ramps.
+The period jitter estimated from .noise of the charging current is 160 to
+165 ppm rms over the corners (jitter bench, `signoff sim` at each corner).
+
 2 Pins
 ======
 
@@ -88,7 +96,9 @@ In the startup bench of the clean-clone CI run of commit eba4ad4 rdy rose
 8.13 us after EN at slow_cold and the first CLK edge came 8.22 us after EN
 (tt 4.73 and 4.80 us, fast_hot 3.02 and 3.08 us). Until rdy rises the
 integrator op-amp is powered with its capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch
-is reset. CLK is released by a latch that opens only while the internal clock
+is reset. Until rdy the ramp source takes the reference op-amp's output
+directly while the filter capacitor is precharged from it through
+10 kOhm; at rdy the ramp source's gate moves to the filter. CLK is released by a latch that opens only while the internal clock
 is low, so the first pulse on CLK is a whole one. When EN falls the same latch
 closes while the internal clock is low, and only then is the bias released.
 

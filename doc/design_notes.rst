@@ -541,3 +541,244 @@ and fast_hot.
    simulates only the benches that a row names, so the block benches
    (opamp, comp, bias) and en_fall are run with `signoff sim` and recorded,
    not run in CI.
+
+1.9 Charging-current mismatch and noise
+---------------------------------------
+
+1. mismatch_sigma was 1.43 % against 1.5 % on the 30 samples that CI draws,
+   and a sigma from 30 samples is itself uncertain by about 13 %, so the row
+   held by the choice of seeds rather than by margin. The mismatch bench now
+   splits each sample's untrimmed shift into factors whose product is the
+   whole shift: the reference op-amp's offset (the sensed tap against
+   V_REF), the PTAT sink (I_P), the string with R_P (the rest of the string
+   current), the mirror (ramp current over string current), the ramp
+   capacitors and the integrator's offset. Their sigmas over the 30 samples
+   at tt (`signoff sim signoff/minroc.toml mismatch --samples 30`) are
+   listed below, with 300 samples of the final design for comparison
+   (the same command with `--samples 300`). The draws move when devices are
+   added to the netlist, so the same seeds give other samples after the
+   change, which is why the string's share moves although the string did
+   not change.
+
+   .. list-table:: Sigma of each part of the untrimmed shift at tt
+      :header-rows: 1
+
+      * - Part
+        - Before
+        - Degeneration only
+        - Final design
+        - Final design, 300 samples
+      * - whole shift (mismatch_sigma)
+        - 1.43 %
+        - 0.894 %
+        - 0.846 %
+        - 0.796 %
+      * - mirror (M0, ramp source, cascodes)
+        - 1.29 %
+        - 0.586 %
+        - 0.587 %
+        - 0.551 %
+      * - string with R_P
+        - 0.501 %
+        - 0.373 %
+        - 0.533 %
+        - 0.428 %
+      * - PTAT sink
+        - 0.333 %
+        - 0.333 %
+        - 0.333 %
+        - 0.286 %
+      * - reference op-amp offset
+        - 0.170 %
+        - 0.170 %
+        - 0.170 %
+        - 0.156 %
+      * - integrator offset
+        - 0.169 %
+        - 0.188 %
+        - 0.200 %
+        - 0.182 %
+      * - ramp capacitors
+        - 0.022 %
+        - 0.023 %
+        - 0.022 %
+        - 0.025 %
+
+2. The jitter bench now keeps ngspice's noise of every device (.noise with
+   one point per summary) and `minroc.noise` prints the mean density below
+   f_osc / 2 of each device group, whose powers add to the total. Before the
+   change the charging current carried 2.3 to 2.7 pA/sqrt(Hz) against the
+   1.1 pA/sqrt(Hz) that 200 ppm needs at 12 uA. M0 and the ramp source made
+   about 1.0 pA/sqrt(Hz) each, close to the shot noise of 12 uA, and the
+   op-amp, the bias cell (the op-amp's tail and output-stage sinks) and the
+   PTAT sink rose near the reference loop's crossing at 2 to 5 MHz, above
+   the loop's reach but inside the band that the period integrates.
+
+   .. list-table:: Charging-current noise by group, pA/sqrt(Hz) below 5 MHz, before the change (tt, slow_cold, fast_hot)
+      :header-rows: 1
+
+      * - Group
+        - tt
+        - slow_cold
+        - fast_hot
+      * - M0 and the ramp source with cascodes
+        - 1.409
+        - 1.260
+        - 1.558
+      * - bias cell
+        - 1.339
+        - 1.307
+        - 1.463
+      * - reference op-amp
+        - 1.049
+        - 1.121
+        - 1.031
+      * - PTAT sink
+        - 0.825
+        - 0.648
+        - 1.005
+      * - string and R_P
+        - 0.566
+        - 0.500
+        - 0.656
+      * - V_REF source impedance (bench)
+        - 0.264
+        - 0.220
+        - 0.313
+      * - total
+        - 2.439
+        - 2.296
+        - 2.677
+      * - period_ppm
+        - 453.5
+        - 496.8
+        - 428.0
+
+3. Three attempts were made at the jitter row, each run with `signoff sim`
+   of the jitter bench at every corner. Attempt 1 put 16.7 kOhm of
+   res_high_po (about 0.2 V at code 64) in the sources of M0 and the ramp
+   source, which divides their V_T mismatch and noise by 1 + gm R (about
+   2.2); it also carried the mismatch fix. Attempt 2 added a 300 kHz RC
+   filter (50 kOhm, 10 pF of MOS gate) between the op-amp output and the
+   ramp source's gate, so that the op-amp's, M0's and the bias's noise
+   above 300 kHz stays out of the ramps. Attempt 3 moved the pole to 30 kHz
+   (530 kOhm), with the filter bypassed until rdy so that start-up does not
+   wait for its 5 us time constant.
+
+   .. list-table:: Jitter attempts, period_ppm (tt, slow_cold, fast_hot)
+      :header-rows: 1
+
+      * - Attempt
+        - tt
+        - slow_cold
+        - fast_hot
+      * - before
+        - 453.5
+        - 496.8
+        - 428.0
+      * - 1, source degeneration
+        - 330.2
+        - 315.6
+        - 338.8
+      * - 2, and a 300 kHz gate filter
+        - 201.9
+        - 200.1
+        - 202.6
+      * - 3, 30 kHz gate filter bypassed until rdy (final)
+        - 164.8
+        - 164.2
+        - 160.2
+
+   The final design's groups are listed below. What is left is mostly the
+   ramp source with its degeneration resistor, whose noise the filter
+   cannot reach, and the filter's own kT/C.
+
+   .. list-table:: Charging-current noise by group, pA/sqrt(Hz) below 5 MHz, final design
+      :header-rows: 1
+
+      * - Group
+        - tt
+        - slow_cold
+        - fast_hot
+      * - M0 and the ramp source with cascodes and degeneration
+        - 0.734
+        - 0.640
+        - 0.824
+      * - gate filter (R_F, C_F, switches)
+        - 0.347
+        - 0.276
+        - 0.383
+      * - bias cell
+        - 0.315
+        - 0.268
+        - 0.376
+      * - PTAT sink
+        - 0.121
+        - 0.095
+        - 0.150
+      * - reference op-amp
+        - 0.086
+        - 0.078
+        - 0.095
+      * - string and R_P
+        - 0.054
+        - 0.045
+        - 0.065
+      * - V_REF source impedance (bench)
+        - 0.020
+        - 0.015
+        - 0.026
+      * - total
+        - 0.885
+        - 0.758
+        - 1.002
+
+4. The filter's capacitor loaded the reference loop. With C_F tied to the
+   op-amp output through a 5 kOhm bypass before rdy, the loop held only
+   65 to 67 degrees in that state, and trim_dc, which then held every code
+   in that state for 1 us, refused code 112 (still moving by 0.018 % at
+   tt), because the loop now crossed at 1.4 to 2.5 MHz instead of several
+   MHz and recovered slowly from the force tree's group change. A larger
+   bypass resistor kept the margin but left the ramp source's gate a 0.5 us
+   time constant behind. The final filter keeps C_F off the ramp source
+   until rdy: the ramp source takes the op-amp output directly, C_F is
+   precharged from it through 10 kOhm, and at rdy the ramp source's gate
+   moves to C_F. loop_ref now judges both rdy states (70.1 degrees worst,
+   fast_hot before rdy), and trim_dc reads every code from its own DC
+   operating point in the state after rdy (next item).
+
+5. trim_dc is now a sweep of 128 DC operating points, each with a
+   relative tolerance of 1e-6 (the benches' 3e-4 left the steps with
+   0.01 % of noise between codes), and its post step refuses a run whose log
+   shows ngspice's transient fallback. Nodesets near the bias and loop
+   levels spare most codes the gmin stepping at tt. The sweep took 46, 76
+   and 91 s of CPU at tt, slow_cold and fast_hot (`signoff sim`, no
+   samples), against about 48 s for the former transient. At tt the largest
+   and smallest steps were 0.5529 % and 0.5289 % with the benches'
+   tolerance and 0.5414 % and 0.5325 % with 1e-6.
+
+6. With single NMOS switches in the precharge path, the design review found
+   that at fast_hot cf had not followed vg when rdy rose 3.0 us after EN:
+   vg sits at 1.02 to 1.16 V there, the switches had 0.82 V of gate drive
+   against a 0.85 V threshold, and the charging current stepped by 3 to
+   12 % at rdy and needed 21.6 to 27.6 us to come within 0.1 % (startup
+   bench at fast_hot: no settled figure). Every switch of the filter is now
+   a transmission gate and the precharge resistor is 10 kOhm. The same
+   start-up deck of bias, reference branch and string at fast_hot, code 0,
+   then gave a current 0.078 % above its final value 0.2 us after rdy,
+   0.027 % after 5 us, with cf within 0.26 mV of vg throughout, and the
+   startup bench at fast_hot settled in 3.31 us with 0.011 % of period
+   spread (`signoff sim`).
+
+7. With the degeneration, the cascode bias diode's source resistor has to
+   give M0 back the voltage it takes. It carries ib_cas, a PTAT current that
+   is lowest at slow_cold, so at 160 um it left M0 33 mV above V_DSAT at
+   code 127 on slow_cold. It is now 190 um, which gives M0 327 mV of V_SD at
+   code 127 on slow_cold (trim_dc) with the cascode bias at 0.199 V.
+
+8. One trim_ends run at slow_cold, code 0, started from ngspice's transient
+   fallback while the filter still had single NMOS switches: Newton, gmin
+   and source stepping failed under the ready shortcut's .ic, the fallback
+   ignored the .ic, and the run started with rdy already high. The trim
+   bench refused it ("ready never rose"). With the transmission gates the
+   same run converged (trim_ends at slow_cold: 5.44 and 10.73 MHz).

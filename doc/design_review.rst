@@ -10,8 +10,13 @@ specification, the locked limits and the plan. Cases R1 to R10 come from that
 review and were folded into the plan before any circuit was drawn. Cases S1
 and S2 come from a second reading of the plan. Cases N1 and N2 were added when
 later work changed the architecture, and N3 to N7 when the project was run
-from a fresh clone and its sign-off was fitted to CI. Each case is listed with the run that
-covers it; a run that has not been made is said to be open.
+from a fresh clone and its sign-off was fitted to CI. Cases C1 to C8 come
+from the change of the charging-current reference (source degeneration of
+M0 and the ramp source, and the ramp source's gate filter): C1 is the
+margin that the change was made for, and C2 to C7 come from a review of the
+changed cell by a reviewer who had no part in it and had the specification
+and the cell. Each case is listed with the run that covers it; a run that
+has not been made is said to be open.
 
 .. list-table:: Review cases
    :header-rows: 1
@@ -130,8 +135,10 @@ covers it; a run that has not been made is said to be open.
      - The operating point of the reference branch does not always converge
        at slow_cold, and ngspice's transient fallback gave a code 3.7 % off.
      - serious
-     - trim_dc reads every code from one transient that holds each code for
-       1 us and refuses a code whose current still moves.
+     - trim_dc held each code for 1 us in one transient until the gate
+       filter came (C5). It now reads every code from its own operating
+       point with nodesets and a 1e-6 tolerance, and refuses a run whose log
+       shows the transient fallback.
      - trim_dc at every corner and in every mismatch sample
    * - N3
      - `make sim`, the main job, failed on a fresh clone: the 6 us run held
@@ -155,7 +162,10 @@ covers it; a run that has not been made is said to be open.
        point.
      - minor
      - Nodesets on the reference branch from the settled fallback answer;
-       Newton converges directly at every corner and code.
+       Newton converged directly at every corner and code. After the gate
+       filter came (C5) the nodesets were taken again from the operating
+       point at slow_cold, code 0, and Newton or its gmin stepping converges
+       without the fallback.
      - loop_ref at every corner (pm_reference moved by under 0.01 degree)
    * - N6
      - loop_int's replica is a schematic, so the integrator loop was never
@@ -171,3 +181,76 @@ covers it; a run that has not been made is said to be open.
      - minor
      - The core in loop_int takes a bias cell of its own.
      - loop_int at every corner (pm_integrator)
+   * - C1
+     - mismatch_sigma was 1.43 % against 1.5 % on CI's 30 samples, and a
+       run of 60 more samples on other seeds of the same deck, made outside
+       the sign-off, gave 1.48 % (one half of them 1.56 %), so the row held
+       by the choice of seeds. The mirror
+       (M0 and the ramp source, 12/3 um) carried 1.29 % of it.
+     - serious
+     - 16.7 kOhm of res_high_po in the sources of M0 and the ramp source
+       (about 0.2 V at code 64), which divides their V_T mismatch by 1 + gm R.
+       The mirror's share fell to 0.59 %.
+     - mismatch bench with every part printed, 30 samples at tt (0.846 %,
+       `signoff sim`); the same bench with 300 samples at tt (0.796 %, the
+       mirror 0.551 %); mismatch_sigma in CI
+   * - C2
+     - fast_hot, every code: rdy rises 3.0 us after EN while vg, at 1.02 to
+       1.16 V, has just settled, and the NMOS precharge switch had 0.82 V of
+       gate drive against a 0.85 V threshold. cf lagged vg by 18 to 44 mV,
+       the charging current stepped by 3 to 12 % at rdy and took 21.6 to
+       27.6 us to come within 0.1 %; the startup bench gave no settled
+       figure (period 3.15 % off at its end).
+     - serious
+     - Every filter switch is a transmission gate, and the precharge
+       resistor is 10 kOhm (0.1 us with C_F).
+     - start-up deck of bias, reference branch and string from EN rising at
+       fast_hot, code 0 (0.078 % above final 0.2 us after rdy, 0.027 % after
+       5 us); startup bench at fast_hot (settle 3.31 us, spread 0.011 %,
+       `signoff sim`); startup at every corner in CI
+   * - C3
+     - slow_cold, code 127: the cascode bias resistor carries the PTAT
+       ib_cas (1.36 uA there) and gave back less than the degeneration took,
+       so M0 kept 33 mV over V_DSAT (76 mV before the change).
+     - minor
+     - xrcb lengthened from 160 to 190 um.
+     - trim_dc at slow_cold (m0_vsd_code127_mv 327 mV, `signoff sim`)
+   * - C4
+     - Reference loop with C_F on the op-amp output before rdy, and with the
+       degeneration lowering M0's gain.
+     - none (held)
+     - Before rdy C_F hangs on vg through 10 kOhm; after rdy through the
+       530 kOhm of R_F.
+     - loop_ref in both rdy states at codes 0, 64 and 127 at every corner
+       (70.1 degrees worst, fast_hot before rdy)
+   * - C5
+     - With C_F on the ramp source's gate before rdy, the loop recovered
+       slowly from the force tree's group change, and trim_dc, then a
+       transient in that state, refused code 112 at tt and slow_cold.
+     - minor
+     - C_F stays off the ramp source until rdy, and trim_dc reads each code
+       from a DC operating point in the state after rdy.
+     - trim_dc at every corner and in every mismatch sample
+   * - C6
+     - The op-amp output vg falls to 0.30 V at slow_cold, code 127, since
+       M0's source sits 0.27 V lower.
+     - none (held)
+     - The output stage keeps 250 mV over its V_DSAT there.
+     - operating points of the review at codes 0, 64, 120 and 127 at every
+       corner; trim_dc sense_error_max_uv at slow_cold
+   * - C7
+     - EN falling and rising again sends the filter back to its precharge
+       state and through the hand-over once more.
+     - minor
+     - None needed at fast_hot: the restart ran 5 periods with 38.1 ns as
+       the narrowest pulse.
+     - en_fall at fast_hot (`signoff sim`); tt and slow_cold not run
+   * - C8
+     - One trim_ends run at slow_cold, code 0, took ngspice's transient
+       fallback for its first operating point, which ignored the ready
+       shortcut's .ic and started with rdy high.
+     - minor
+     - The trim bench refused the run ("ready never rose"), as the startup
+       bench's post step does; with the transmission gates the same run
+       converged. supply does not check for it.
+     - trim_ends at slow_cold (5.44 and 10.73 MHz, `signoff sim`)

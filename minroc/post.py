@@ -95,28 +95,28 @@ def en_fall(folder):
     }
 
 
-CODE_START = 4e-6
-CODE_HOLD = 1e-6
 CODES = 128
-# a code must hold within 1 % of a step over the last 0.3 us of its hold
-SETTLED = 5e-5
+FALLBACK = "Transient op"
 
 
 def trim_dc(folder):
+    """Charging current of every code, each from its own DC operating point."""
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise meas.MeasureError(f"cannot read {log}: {error}") from error
+    if FALLBACK in text:
+        raise meas.MeasureError("an operating point came from ngspice's transient fallback")
     vectors = rawfile.read(folder / "trim_dc.raw")
-    time = vectors["time"]
-    if time[-1] < CODE_START + CODES * CODE_HOLD - 1e-9:
-        raise meas.MeasureError("the run ends before the last code was held")
-    ends = CODE_START + (np.arange(CODES) + 1) * CODE_HOLD - 20e-9
-    current = np.interp(ends, time, vectors["i(vramp)"])
-    earlier = np.interp(ends - 0.3e-6, time, vectors["i(vramp)"])
-    drift = np.abs(current / earlier - 1)
-    if drift.max() > SETTLED:
-        worst = int(drift.argmax())
-        raise meas.MeasureError(f"code {worst} still moved by {100 * drift[worst]:.4f} % at the end of its hold")
+    codes = np.real(vectors["codes"])
+    if codes.size != CODES or np.any(codes != np.arange(CODES)):
+        raise meas.MeasureError(f"trim_dc.raw holds {codes.size} codes, not 0 to {CODES - 1} in order")
+    current = np.real(vectors["current"])
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise meas.MeasureError("a code's charging current is not positive")
     steps = 100 * (current[1:] / current[:-1] - 1)
-    sample = lambda name, code: float(np.interp(ends[code], time, vectors[name]))
-    sense_error = np.interp(ends, time, vectors["v(sense)"] - vectors["v(vref)"])
+    sample = lambda name, code: float(np.real(vectors[name][code]))
     return {
         "step_max_pct": steps.max(),
         "reversals": int(np.sum(steps <= 0)),
@@ -126,10 +126,10 @@ def trim_dc(folder):
         "step_max_low_codes_pct": steps[:10].max(),
         "step_min_pct": steps.min(),
         "i_code64_ua": 1e6 * current[64],
-        "vb_code0_mv": 1e3 * sample("v(bot)", 0),
-        "m0_vsd_code127_mv": 1e3 * (sample("v(vdd)", 127) - sample("v(xiref.d0)", 127)),
-        "cascode_vsd_code127_mv": 1e3 * (sample("v(xiref.d0)", 127) - sample("v(force)", 127)),
-        "sense_error_max_uv": 1e6 * np.abs(sense_error).max(),
+        "vb_code0_mv": 1e3 * sample("bot", 0),
+        "m0_vsd_code127_mv": 1e3 * (sample("m0_source", 127) - sample("m0_drain", 127)),
+        "cascode_vsd_code127_mv": 1e3 * (sample("m0_drain", 127) - sample("force", 127)),
+        "sense_error_max_uv": 1e6 * np.abs(np.real(vectors["sense_error"])).max(),
     }
 
 

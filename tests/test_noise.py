@@ -18,28 +18,49 @@ DENSITY = 1e-12
 F_OSC = 10e6
 
 
-def write_raw(path, frequency, density, current, names=("frequency", "onoise_spectrum", "charge_current")):
+MIRROR_DEVICE = "onoise.m.xiref.xm1.msky130_fd_pr__pfet_01v8_lvt"
+OPAMP_DEVICE = "onoise.m.xiref.xamp.xin1.msky130_fd_pr__pfet_01v8_lvt"
+STRING_DEVICE = "onoise_r.xtrim.xh0.rbody"
+SOURCE_DEVICE = "onoise_rref"
+
+
+def write_raw(path, frequency, columns):
+    """An ASCII noise raw file with the given vectors, in order."""
+    names = list(columns)
     lines = [
         "Title: synthetic jitter spectrum",
         "Date: none",
         "Plotname: Noise Spectral Density Curves",
         "Flags: real",
-        f"No. Variables: {len(names)}",
+        f"No. Variables: {len(names) + 1}",
         f"No. Points: {len(frequency)}",
         "Variables:",
+        "\t0\tfrequency\tfrequency",
     ]
-    units = ("frequency", "voltage", "current")
-    lines += [f"\t{index}\t{name}\t{unit}" for index, (name, unit) in enumerate(zip(names, units))]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names, start=1)]
     lines.append("Values:")
-    for point, row in enumerate(zip(frequency, density, current)):
-        lines.append(f" {point}\t{row[0]:.12e}")
-        lines += [f"\t{value:.12e}" for value in row[1:]]
+    for point, value in enumerate(frequency):
+        lines.append(f" {point}\t{value:.12e}")
+        lines += [f"\t{columns[name][point]:.12e}" for name in names]
     path.write_text("\n".join(lines) + "\n")
+
+
+def spectrum(frequency, total, current, devices=None):
+    """Total, current and device vectors, each device with one generator of its own."""
+    if devices is None:
+        devices = {MIRROR_DEVICE: total}
+    columns = {"onoise_spectrum": total, "charge_current": current}
+    for name, density in devices.items():
+        columns[name] = density
+        generator = f"{name}_thermal" if name.startswith("onoise_r") else f"{name}.id"
+        columns[generator] = density
+    return columns
 
 
 def white(path, density=DENSITY, current=CURRENT):
     frequency = np.logspace(3, 8, 101)
-    write_raw(path / "jitter.raw", frequency, np.full_like(frequency, density), np.full_like(frequency, current))
+    flat = np.full_like(frequency, density)
+    write_raw(path / "jitter.raw", frequency, spectrum(frequency, flat, np.full_like(frequency, current)))
 
 
 def run(folder):
@@ -81,11 +102,59 @@ def test_jitter_scales_with_density_over_current(tmp_path):
 def test_noise_above_half_f_osc_is_ignored(tmp_path):
     frequency = np.logspace(3, 8, 201)
     density = np.where(frequency <= F_OSC / 2, DENSITY, 100 * DENSITY)
-    write_raw(tmp_path / "jitter.raw", frequency, density, np.full_like(frequency, CURRENT))
+    write_raw(tmp_path / "jitter.raw", frequency, spectrum(frequency, density, np.full_like(frequency, CURRENT)))
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     expected = 1e6 * math.sqrt(DENSITY**2 * F_OSC / 2) / CURRENT
     assert figures(done.stdout)["period_ppm"] == pytest.approx(expected, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Device groups
+# ----------------------------------------------------------------------------
+
+def grouped(path, opamp, mirror, total=None):
+    frequency = np.logspace(3, 8, 101)
+    devices = {
+        OPAMP_DEVICE: np.full_like(frequency, opamp),
+        MIRROR_DEVICE: np.full_like(frequency, mirror),
+        STRING_DEVICE: np.full_like(frequency, 0.5 * DENSITY),
+        SOURCE_DEVICE: np.full_like(frequency, 0.25 * DENSITY),
+    }
+    if total is None:
+        total = math.sqrt(opamp**2 + mirror**2 + 0.3125 * DENSITY**2)
+    write_raw(path / "jitter.raw", frequency,
+              spectrum(frequency, np.full_like(frequency, total), np.full_like(frequency, CURRENT), devices))
+
+
+@pytest.mark.parametrize("opamp, mirror", [(2 * DENSITY, DENSITY), (DENSITY, 2 * DENSITY)])
+def test_groups_split_the_density(tmp_path, opamp, mirror):
+    grouped(tmp_path, opamp, mirror)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["noise_opamp_pa_rthz"] == pytest.approx(1e12 * opamp, rel=1e-6)
+    assert found["noise_mirror_pa_rthz"] == pytest.approx(1e12 * mirror, rel=1e-6)
+    assert found["noise_string_pa_rthz"] == pytest.approx(0.5, rel=1e-6)
+    assert found["noise_vref_source_pa_rthz"] == pytest.approx(0.25, rel=1e-6)
+    assert found["noise_bias_pa_rthz"] == 0
+    assert found["noise_other_pa_rthz"] == 0
+
+
+def test_groups_that_miss_the_total_fail(tmp_path):
+    grouped(tmp_path, DENSITY, DENSITY, total=3 * DENSITY)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "period_ppm" not in done.stdout
+
+
+def test_spectrum_without_devices_fails(tmp_path):
+    frequency = np.logspace(3, 8, 101)
+    flat = np.full_like(frequency, DENSITY)
+    write_raw(tmp_path / "jitter.raw", frequency, {"onoise_spectrum": flat, "charge_current": np.full_like(flat, CURRENT)})
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "period_ppm" not in done.stdout
 
 
 # ----------------------------------------------------------------------------
@@ -119,8 +188,9 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_current_fails(tmp_path):
     frequency = np.logspace(3, 8, 101)
-    write_raw(tmp_path / "jitter.raw", frequency, np.full_like(frequency, DENSITY), np.full_like(frequency, CURRENT),
-              names=("frequency", "onoise_spectrum", "other"))
+    columns = spectrum(frequency, np.full_like(frequency, DENSITY), np.full_like(frequency, CURRENT))
+    columns["other"] = columns.pop("charge_current")
+    write_raw(tmp_path / "jitter.raw", frequency, columns)
     done = run(tmp_path)
     assert done.returncode != 0
     assert "period_ppm" not in done.stdout

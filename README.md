@@ -30,7 +30,7 @@ TEST, GATE ───────────────────────
 |------|------|----------|
 | minroc_bias | cells/minroc_bias.spice | weak-inversion beta multiplier, start-up, bias sinks, PTAT sink I_P, ready delay |
 | minroc_opamp | cells/minroc_opamp.spice | two-stage Miller op-amp, pfet_01v8_lvt pair, Miller capacitor and zero resistor as instance parameters |
-| minroc_iref | cells/minroc_iref.spice | reference op-amp (12.8 pF Miller), cascoded M0 and 1:1 ramp source, R_P, 2 pF V_REF filter |
+| minroc_iref | cells/minroc_iref.spice | reference op-amp (12.8 pF Miller), degenerated and cascoded M0 and 1:1 ramp source, 30 kHz gate filter of the ramp source from rdy, R_P, 2 pF V_REF filter |
 | minroc_trim | cells/minroc_trim.spice | 128-tap geometric string (0.54 % a step), 7-level sense tree, 3-level force tree (generated) |
 | minroc_runit | cells/minroc_runit.spice | unit resistor whose make-up every string, R_P and bias resistor share |
 | minroc_ramp | cells/minroc_ramp.spice | two 0.944 pF MIM ramps, NMOS steering and discharge |
