@@ -76,6 +76,10 @@ def reference_branch(code):
         "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias",
         "xiref   vref sense force bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref",
         "xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim",
+        # Without these guesses Newton and its stepping failed at slow_cold,
+        # and the transient fallback left the gate filter 7 mV off.
+        ".nodeset v(xbias.ngate)=0.5 v(xbias.pgate)={vdd - 0.9} v(xbias.cascode)=0.67 v(xbias.nbias)=0.64",
+        ".nodeset v(sense)=0.6 v(force)=0.61",
     ]
 
 
@@ -206,6 +210,8 @@ class ModelBench(Bench):
         self.simulate(name, self.deck(
             f"MINROC model: charging current at code {CODE}", body,
             [f"save {probes}", f"tran 10n {ends[-1]:.6g}", f"write {name}.raw {probes}"]))
+        if "Transient op" in (self.folder / f"{name}.log").read_text(errors="replace"):
+            raise BenchError(f"{name}: the operating point came from ngspice's transient fallback")
         vectors = read_raw(self.folder / f"{name}.raw")
 
         # Each level's current is a mean over the second half of its hold,

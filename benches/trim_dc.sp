@@ -50,10 +50,14 @@ xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 * ramp held at mid swing, charging current read here
 vramp   iout  0     0.4
 
-* Guesses near the bias and loop levels, which spare most codes ngspice's
-* gmin stepping
-.nodeset v(xbias.ngate)=0.5 v(xbias.pgate)={vdd - 0.9} v(xbias.cascode)=0.67 v(xbias.nbias)=0.64
-.nodeset v(sense)=0.6 v(force)=0.61
+* Guesses near the bias and loop levels at code 64, on lines through the
+* three corners' values against their supplies. They spare most codes
+* ngspice's gmin stepping.
+.param lift={vdd - 1.62}
+.nodeset v(xbias.ngate)={0.555 - 0.358 * lift} v(xbias.pgate)={vdd - 0.938 + 0.442 * lift}
+.nodeset v(xbias.cascode)={0.689 - 0.172 * lift} v(xbias.nbias)={0.662 - 0.186 * lift}
+.nodeset v(sense)=0.6 v(force)=0.61 v(xiref.vg)={0.44 + 1.61 * lift}
+.nodeset v(xiref.cf)={0.44 + 1.61 * lift} v(xiref.g1)={0.44 + 1.61 * lift}
 
 .control
 set num_threads=1

@@ -751,11 +751,12 @@ and fast_hot.
    relative tolerance of 1e-6 (the benches' 3e-4 left the steps with
    0.01 % of noise between codes), and its post step refuses a run whose log
    shows ngspice's transient fallback. Nodesets near the bias and loop
-   levels spare most codes the gmin stepping at tt. The sweep took 46, 76
-   and 91 s of CPU at tt, slow_cold and fast_hot (`signoff sim`, no
-   samples), against about 48 s for the former transient. At tt the largest
-   and smallest steps were 0.5529 % and 0.5289 % with the benches'
-   tolerance and 0.5414 % and 0.5325 % with 1e-6.
+   levels, on lines through the three corners' values against their
+   supplies, spare most codes the gmin stepping. The sweep took 40, 56 and
+   22 s of CPU at tt, slow_cold and fast_hot (`signoff sim`, no samples),
+   against about 48 s for the former transient. At tt the largest and
+   smallest steps were 0.5529 % and 0.5289 % with the benches' tolerance
+   and 0.5414 % and 0.5325 % with 1e-6.
 
 6. With single NMOS switches in the precharge path, the design review found
    that at fast_hot cf had not followed vg when rdy rose 3.0 us after EN:
@@ -782,3 +783,21 @@ and fast_hot.
    ignored the .ic, and the run started with rdy already high. The trim
    bench refused it ("ready never rose"). With the transmission gates the
    same run converged (trim_ends at slow_cold: 5.44 and 10.73 MHz).
+
+9. The first clean-clone CI run of the change (commit 7e9e1ec) ended
+   `SIGNOFF FAIL`: the model bench's block run of the charging current at
+   slow_cold took its operating point from ngspice's transient fallback,
+   which left the filter node 7 mV off the op-amp output, so the current
+   was still moving by 0.09 % at 4 us and the bench refused it. With no
+   model_match figure at slow_cold, the planted transfer-phase fault could
+   not be judged either. The model bench's reference branch now carries the
+   same nodesets as trim_dc, and its block run refuses the fallback outright.
+   At slow_cold Newton then converged with no stepping, and the model bench
+   gave 0.499 % at slow_cold and 0.334 % at tt (`signoff sim`). That run
+   also took 206.7 core-minutes of CPU and 37.2 minutes of wall time,
+   against 146.8 and 26.7 for commit eba4ad4. The same trim-bench deck of
+   1.3 us at tt ran 90 to 110 s before and after the change in repeated
+   runs, so the whole-oscillator decks are not slower; trim_dc's sweep took
+   about 40 core-minutes there, now about 22 with the nodesets above, and
+   two model-bench runs made outside CI shared the machine for its last
+   ten minutes.
