@@ -44,7 +44,7 @@ PRINT_STEP = 0.2e-9        # s
 MAX_STEP = 0.5e-9          # s, limits the ramps to 80 steps, not 200 at the print step
 MEAN_PERIODS = 4
 DRIFT_PERIODS = 2
-NEEDED_PERIODS = MEAN_PERIODS + 6
+NEEDED_PERIODS = MEAN_PERIODS + 5
 LEAST_PERIODS = MEAN_PERIODS + 4
 FORECAST_MARGIN = 0.95     # the forecast frequency may be this much too high
 READY_SLACK = 0.05e-6      # s, added to the forecast ready time
@@ -52,7 +52,7 @@ STEP_RATIO = STRING_RATIO  # frequency ratio between adjacent codes, the string'
 READY_MARGIN = 0.02        # V, ramp start under the ready trigger
 READY_RUN = 15e-6          # s, bias-only run that finds the trigger
 READY_LIMIT = 0.5e-6       # s, later means the bias restarted from off
-PARALLEL = 4               # ngspice processes at once for the supply and temperature points
+PARALLEL = 3               # ngspice processes at once for the supply and temperature points
 TIMEOUT = 30 * 60          # s, one ngspice run
 
 # code 64 runs at 7.7 MHz at slow_cold and code 127 at no less than 10.6 MHz
