@@ -34,7 +34,8 @@ degeneration, which divides their mismatch and noise, and once rdy has
 risen the ramp source's gate reaches the op-amp through a 30 kHz RC filter,
 which keeps the op-amp's, M0's and the bias cell's noise out of the ramps.
 The period jitter estimated from .noise of the charging current is 160 to
-165 ppm rms over the corners (jitter bench, `signoff sim` at each corner).
+165 ppm rms over the corners (jitter bench in the clean-clone CI run of
+commit 08aa097).
 
 2 Pins
 ======
@@ -92,7 +93,7 @@ latch are held in reset. When EN rises the bias cell starts through its own
 start-up branch. Its ready output (rdy) rises about 3 to 8 us later, once the
 currents run: 4.74 us at tt and 3.03 us at fast_hot in the bias block bench
 (signoff sim); at slow_cold rdy comes later than that bench's 6.5 us window.
-In the startup bench of the clean-clone CI run of commit eba4ad4 rdy rose
+In the startup bench of the clean-clone CI run of commit 08aa097 rdy rose
 8.13 us after EN at slow_cold and the first CLK edge came 8.22 us after EN
 (tt 4.73 and 4.80 us, fast_hot 3.02 and 3.08 us). Until rdy rises the
 integrator op-amp is powered with its capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch

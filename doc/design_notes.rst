@@ -790,14 +790,32 @@ and fast_hot.
    which left the filter node 7 mV off the op-amp output, so the current
    was still moving by 0.09 % at 4 us and the bench refused it. With no
    model_match figure at slow_cold, the planted transfer-phase fault could
-   not be judged either. The model bench's reference branch now carries the
-   same nodesets as trim_dc, and its block run refuses the fallback outright.
+   not be judged either. The model bench's reference branch now carries
+   nodesets near the bias and loop levels, and its block run refuses the
+   fallback outright.
    At slow_cold Newton then converged with no stepping, and the model bench
-   gave 0.499 % at slow_cold and 0.334 % at tt (`signoff sim`). That run
-   also took 206.7 core-minutes of CPU and 37.2 minutes of wall time,
-   against 146.8 and 26.7 for commit eba4ad4. The same trim-bench deck of
-   1.3 us at tt ran 90 to 110 s before and after the change in repeated
-   runs, so the whole-oscillator decks are not slower; trim_dc's sweep took
-   about 40 core-minutes there, now about 22 with the nodesets above, and
-   two model-bench runs made outside CI shared the machine for its last
-   ten minutes.
+   gave 0.499 % at slow_cold and 0.334 % at tt (`signoff sim`).
+
+10. CI time. The first clean-clone CI run of the change took 206.7
+    core-minutes and 37.2 minutes of wall time (two model-bench runs made
+    outside it shared the machine for its last ten minutes), and the second (commit
+    08ce87d, with the fixes of item 9) ended `SIGNOFF PASS` but took 228.1
+    core-minutes and 40.9 minutes, against 146.8 and 26.7 for commit eba4ad4
+    and targets of 200 and 40. The trim bench alone took 101.5
+    core-minutes, against 59.5 before, with the same runs. The deck itself
+    did not get slower: a trim-bench deck of 1.3 us at tt, code 65, took
+    90 to 110 s of analysis time before and after the change (ngspice
+    rusage, two runs each, in the same hour), with about the same Newton
+    iterations (50,232 after and 51,761 before) and time points.
+    The machine was slower than in the earlier measurements of section 1.8,
+    and slower again under full load, where the trim bench's supply and
+    temperature runs took 300 to 345 s of wall time each against 100 to
+    146 s for its search runs. The trim bench now runs three simulations at
+    once instead of four, and a run lasts until ready plus 9 periods instead
+    of 10 (the last 4 measured, the last 2 checked against the 2 before;
+    the period is within 0.01 % of its final value 6 periods after ready at
+    slow_cold). The clean-clone CI run of commit 08aa097 then took 168.6
+    core-minutes and 29.3 minutes, with the trim bench at 73.9 core-minutes
+    and trim_dc's sweep at 18.0, and every trim-bench figure within 0.002 %
+    of the run before (freq_trimmed_27c 0.2021 % against 0.2019 %, freq_pvt
+    0.5668 % against 0.5661 %).

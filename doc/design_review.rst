@@ -193,7 +193,8 @@ has not been made is said to be open.
        The mirror's share fell to 0.59 %.
      - mismatch bench with every part printed, 30 samples at tt (0.846 %,
        `signoff sim`); the same bench with 300 samples at tt (0.796 %, the
-       mirror 0.551 %); mismatch_sigma in CI
+       mirror 0.551 %); mismatch_sigma in the clean-clone CI run of commit
+       08aa097 (0.846 %)
    * - C2
      - fast_hot, every code: rdy rises 3.0 us after EN while vg, at 1.02 to
        1.16 V, has just settled, and the NMOS precharge switch had 0.82 V of
@@ -207,7 +208,8 @@ has not been made is said to be open.
      - start-up deck of bias, reference branch and string from EN rising at
        fast_hot, code 0 (0.078 % above final 0.2 us after rdy, 0.027 % after
        5 us); startup bench at fast_hot (settle 3.31 us, spread 0.011 %,
-       `signoff sim`); startup at every corner in CI
+       `signoff sim`); startup at every corner in the clean-clone CI run of
+       commit 08aa097 (settle 5.11, 8.62 and 3.31 us)
    * - C3
      - slow_cold, code 127: the cascode bias resistor carries the PTAT
        ib_cas (1.36 uA there) and gave back less than the degeneration took,
@@ -222,7 +224,8 @@ has not been made is said to be open.
      - Before rdy C_F hangs on vg through 10 kOhm; after rdy through the
        530 kOhm of R_F.
      - loop_ref in both rdy states at codes 0, 64 and 127 at every corner
-       (70.1 degrees worst, fast_hot before rdy)
+       (70.1 degrees worst, fast_hot before rdy, in the clean-clone CI run
+       of commit 08aa097)
    * - C5
      - With C_F on the ramp source's gate before rdy, the loop recovered
        slowly from the force tree's group change, and trim_dc, then a

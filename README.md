@@ -43,7 +43,7 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit eba4ad4
+The figures below come from the clean-clone CI run of commit 08aa097
 (`bash .ci/run` with an empty HOME, 2026-12-25, 8 cores). Both
 configurations ended `SIGNOFF PASS`: signoff/minroc.toml with every row met
 and all three planted faults caught, and signoff/minroc_core.toml with the
@@ -61,33 +61,33 @@ samples at tt.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |-----|-------|-------|-------|---------|--------|
-| freq_trimmed_27c | at most 0.5 % | 0.261 % (code 65) | tt | schematic | met |
-| freq_pvt | at most 2.5 % | 0.505 % | slow_cold | schematic | met on the schematic; open on the extracted core |
-| trim_reach_low | at most 9.4 MHz | 9.197 MHz | fast_hot | schematic | met |
-| trim_reach_high | at least 10.6 MHz | 10.745 MHz | slow_cold | schematic | met, small margin |
+| freq_trimmed_27c | at most 0.5 % | 0.202 % (code 65) | tt | schematic | met |
+| freq_pvt | at most 2.5 % | 0.567 % | slow_cold | schematic | met on the schematic; open on the extracted core (tt 0.353, fast_hot 0.416) |
+| trim_reach_low | at most 9.4 MHz | 9.194 MHz | fast_hot | schematic | met |
+| trim_reach_high | at least 10.6 MHz | 10.725 MHz | slow_cold | schematic | met, small margin |
 | trim_span_down | at least 20 % | 28.9 % | slow_cold | schematic | met |
-| trim_span_up | at least 25 % | 39.9 % | slow_cold | schematic | met |
-| trim_step | at most 0.6 % | 0.552 % | fast_hot | schematic | met |
+| trim_span_up | at least 25 % | 39.8 % | slow_cold | schematic | met |
+| trim_step | at most 0.6 % | 0.55 % | fast_hot | schematic | met |
 | trim_monotonic | 0 steps | 0 | all | schematic | met |
-| trim_step_mismatch | at most 0.6 % | 0.583 % | 30 samples | schematic | met |
+| trim_step_mismatch | at most 0.6 % | 0.573 % | 30 samples | schematic | met |
 | trim_monotonic_mismatch | 0 steps | 0 | 30 samples | schematic | met |
-| mismatch_sigma | sigma at most 1.5 % | 1.43 % | 30 samples | schematic | met, small margin |
-| pm_reference | at least 55 deg | 68.3 deg | fast_hot | schematic | met |
+| mismatch_sigma | sigma at most 1.5 % | 0.846 % | 30 samples | schematic | met (0.796 % over 300 samples with `signoff sim`) |
+| pm_reference | at least 55 deg | 70.1 deg | fast_hot | schematic | met, in both rdy states (tt 74.1, slow_cold 72.4) |
 | pm_integrator | at least 55 deg | 71.7 deg | fast_hot | schematic | met |
 | pm_integrator_drawn | at least 55 deg | 66.6 deg | fast_hot | extracted core | met (tt 74.9, slow_cold 82.5 deg) |
-| settle | at most 20 us | 8.62 us | slow_cold | schematic | met (tt 5.11 us, fast_hot 3.31 us) |
-| limit_cycle | at most 0.1 % | 0.0234 % | fast_hot | schematic | met (tt 0.0150 %, slow_cold 0.0091 %) |
-| glitch_free | at least 20 ns | 38.1 ns | fast_hot | schematic | met (tt 50.0 ns, slow_cold 64.8 ns) |
-| idd | at most 350 uA | 181 uA | tt | schematic | met |
-| model_match | at most 1 % | 0.481 % | slow_cold | model against schematic | met (tt 0.325 %, fast_hot 0.364 %) |
+| settle | at most 20 us | 8.62 us | slow_cold | schematic | met (tt 5.11, fast_hot 3.31) |
+| limit_cycle | at most 0.1 % | 0.0132 % | tt | schematic | met (slow_cold 0.00639, fast_hot 0.011) |
+| glitch_free | at least 20 ns | 38.1 ns | fast_hot | schematic | met (tt 50, slow_cold 64.9) |
+| idd | at most 350 uA | 182 uA | tt | schematic | met |
+| model_match | at most 1 % | 0.495 % | slow_cold | model against schematic | met (tt 0.333, fast_hot 0.356) |
 | test_count | at most 1 count | 0.953 | tt | model | met |
 | counter_bench | 0 failed checks | 0 | tt | model | met |
 | counter_reset | 0 unknown outputs | 0 | tt | Icarus, RTL | met |
 | flow_setup | at least 0 ns | 21.3 ns | slow, routed | routed counter | met |
 | flow_hold | at least 0 ns | 0.171 ns | fast, routed | routed counter | met |
 | flow_violations | 0 | 0 | routed | routed counter | met |
-| freq_temp_stretch (stretch) | at most 1 % | 0.390 % | slow_cold | schematic | met |
-| jitter_stretch (stretch) | at most 200 ppm | 497 ppm | slow_cold | schematic | missed, estimate from .noise |
+| freq_temp_stretch (stretch) | at most 1 % | 0.458 % | slow_cold | schematic | met (tt 0.225, fast_hot 0.364) |
+| jitter_stretch (stretch) | at most 200 ppm | 164.8 ppm | tt | schematic | met, estimate from .noise (slow_cold 164.2, fast_hot 160.2) |
 
 The trim search codes were 65 at tt, 114 at slow_cold and 15 at fast_hot.
 The planted faults were each caught in the same run: the reference Miller
@@ -97,43 +97,49 @@ the missing via from the MIM top plates by LVS in signoff/minroc_core.toml.
 That configuration's own row, the worse comparator delay on the extracted
 core, was 9.45 ns at slow_cold against 10 ns.
 
+The mismatch bench prints the part of each sample's untrimmed shift that
+comes from the mirror, the string with R_P, the PTAT sink, the reference
+op-amp's offset, the ramp capacitors and the integrator's offset, and the
+jitter bench prints the charging-current noise of each device group. Both
+tables are in MINROC Design Notes, section 1.9.
+
 ## CI time
 
 `bash .ci/run` of that clean clone, measured with GNU time, took
-26.7 minutes of wall time and 146.8 core-minutes of CPU (8731.9 s user and
-75.5 s system) on 8 cores, against targets of 40 minutes and 200
-core-minutes. A second clean-clone run, of commit ce67723 (the same
-benches, with this document and the other documents updated), ended
-`SIGNOFF PASS` on both configurations in 25.2 minutes and 135.0
-core-minutes (8027.5 s user, 73.5 s system). In the first run `make sim`
-took the first 3 minutes, the spec check of
-signoff/minroc.toml 18.3 minutes, its faults 4.9 minutes, and
-signoff/minroc_core.toml under half a minute. The CPU of each bench below
+29.3 minutes of wall time and 168.6 core-minutes of CPU (10025.6 s user and
+90.2 s system) on 8 cores, against targets of 40 minutes and 200
+core-minutes. The steps before signoff (set-up, `make sim`, pytest) took
+about 3.5 minutes, the spec check of signoff/minroc.toml 19.7 minutes, its
+faults 5.6 minutes, and signoff/minroc_core.toml under half a minute. The CPU of each bench below
 was sampled once a second from /proc by `scripts/ci_cpu.py`, which wrapped
-the same run and accounts for 143.2 of the 146.8 core-minutes (the flow
+the same run and accounts for 164.7 of the 168.6 core-minutes (the flow
 works outside the run folders, and processes shorter than a second are
-missed). The wall time is from the first to the last file of the bench's
-run folders, while signoff ran eight benches at once and each trim bench
-up to four simulations of its own.
+missed). signoff ran eight benches at once and each trim bench up to three
+simulations of its own.
 
-| Bench | Runs | CPU | Wall time |
-|-------|------|-----|-----------|
-| trim | 3 corners | 59.5 core-min (tt 20.3, slow_cold 19.8, fast_hot 19.4) | 14.7 min |
-| trim_dc | 3 corners, 30 samples | 24.6 core-min | 6.9 min, about 1 min a run |
-| startup | 3 corners | 20.0 core-min (tt 6.6, slow_cold 7.5, fast_hot 5.9) | 10.8 min at slow_cold, started 7.5 min in |
-| faults (three planted faults) | 3 corners each | 10.0 core-min | 4.9 min, after the benches |
-| model | 3 corners | 9.0 core-min | 6.6 min at slow_cold |
-| trim_ends | 3 corners | 8.4 core-min | 3.1 min |
-| supply | tt | 3.4 core-min | 6.4 min |
-| mismatch | 30 samples | 3.1 core-min | 1.1 min |
-| make sim, pytest, layout and set-up | once each | 3.5 core-min | 3.3 min |
-| loop_ref, loop_int, jitter, flow, counter | 3 corners, or once | 1.0 core-min sampled, without the flow (1.9 core-min in a `signoff sim` of it) | 1.3 min for the flow |
-| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, fault) | 3 corners | 0.6 core-min | under 0.5 min |
+| Bench | Runs | CPU |
+|-------|------|-----|
+| trim | 3 corners | 73.9 core-min (tt 25.6, slow_cold 26.4, fast_hot 22.0) |
+| startup | 3 corners | 25.5 core-min (tt 8.6, slow_cold 9.4, fast_hot 7.5) |
+| trim_dc | 3 corners, 30 samples | 18.0 core-min |
+| faults (three planted faults) | 3 corners each | 12.0 core-min |
+| model | 3 corners | 11.7 core-min |
+| trim_ends | 3 corners | 8.7 core-min |
+| mismatch | 30 samples | 5.0 core-min |
+| make sim, pytest, layout and set-up | once each | 4.1 core-min |
+| supply | tt | 3.4 core-min |
+| loop_ref, loop_int, jitter, flow, counter | 3 corners, or once | 1.9 core-min sampled, without the flow |
+| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, fault) | 3 corners | 0.6 core-min |
 
-On a 2-core machine the same work needs at least 74 minutes of wall time,
-since the CPU is what counts there; that has not been run. The clean-clone
-run of commit 5687664, before the benches were sized by period count, took
-94 minutes and some 457 core-minutes (MINROC Design Notes, section 1.8).
+The run before it, of commit 08ce87d (trim bench with ten periods after
+ready and four simulations at once), also ended `SIGNOFF PASS` on both
+configurations but took 40.9 minutes and 228.1 core-minutes, over both
+targets. A trim-bench deck of 1.3 us at tt took 90 to 110 s of CPU in
+repeated single runs on this machine on the same day, where the 57 to 68 s
+a simulated microsecond of MINROC Design Notes, section 1.8, give 74 to
+88 s, so the machine's speed moves by a fifth or more between runs. On a
+2-core machine the work of the last run needs about 85 minutes of wall
+time, since the CPU is what counts there; that has not been run.
 
 ## Tools
 
@@ -160,8 +166,8 @@ make check    # pytest, then `signoff run` on every configuration in signoff/
 
 `make sim` runs 8 us of the whole oscillator at tt, 27 C and 1.80 V with EN
 rising at 0.5 us, at trim code 65, the code that the trim bench found at tt
-in the clean-clone CI run of commit eba4ad4. It printed
-`code 65: 10.0257 MHz over the last 16 periods` in that run, after about
+in the clean-clone CI run of commit 08aa097. It printed
+`code 65: 10.0205 MHz over the last 16 periods` in that run, after about
 3 minutes of one core. It needs `PDK_ROOT` to name the folder that holds
 sky130A. `.ci/run` runs `make sim` and then `make check`. While designing,
 one bench at one corner is run with
@@ -174,5 +180,4 @@ built yet, stands in [signoff/pending](signoff/pending), which CI prints. It
 holds one item of the project's own: the extracted core is not yet in the
 whole-oscillator benches, so freq_pvt is met on the schematic only. signoff
 does not judge such a key, so the `SIGNOFF PASS` above does not cover it, and
-no release is cut while it stands. The jitter stretch row is missed (497 ppm
-against 200 ppm) and gates nothing.
+no release is cut while it stands.
