@@ -131,7 +131,13 @@ simulations of its own.
 | loop_ref, loop_int, jitter, flow, counter | 3 corners, or once | 1.9 core-min sampled, without the flow |
 | minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, fault) | 3 corners | 0.6 core-min |
 
-The run before it, of commit 08ce87d (trim bench with ten periods after
+A second clean-clone run, of commit 73a1e02 (the same benches, with this
+document, the other documents and a test file of the trim_dc post step
+added), ended `SIGNOFF PASS` on both configurations with the same figures
+in 27.2 minutes and 150.7 core-minutes (8964.2 s user, 80.1 s system); a
+`make sim` of the working tree ran beside it for about 3 minutes.
+
+The run before commit 08aa097, of commit 08ce87d (trim bench with ten periods after
 ready and four simulations at once), also ended `SIGNOFF PASS` on both
 configurations but took 40.9 minutes and 228.1 core-minutes, over both
 targets. A trim-bench deck of 1.3 us at tt took 90 to 110 s of CPU in
