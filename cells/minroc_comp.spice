@@ -20,8 +20,8 @@ xtail_c  tail   ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.3
 * Input pair and mirror load
 * ----------------------------------------------------------------------------
 * The pair's bulk is tied to its sources to keep V_SG low at 0.7 V input.
-xpair_p  stage1 inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 6 um2 for offset, about 30 fF on inp
-xpair_n  mirror inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ matches xpair_p
+xpair_p  stage1 inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.35 um2, a few fF of ramp load; the loop cancels its offset
+xpair_n  mirror inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matches xpair_p
 xload_m  mirror mirror vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2  l=1.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ low V_GS for 0.1 V input, 3 um2 for offset
 xload_o  stage1 mirror vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2  l=1.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ matches xload_m
 
