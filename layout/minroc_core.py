@@ -5,9 +5,9 @@
 """Write the minroc_core layout (GDS) with klayout.db.
 
 Devices keep their wiring on li, met1 and met2 inside their own cell and offer
-each net as a horizontal met2 line. Blocks drop from those lines on met3 into
-met4 channels between the rows, and join channels through met3 spines on the
-left, so no two routing layers ever run in the same direction.
+each net as a horizontal met2 line. The op-amp is wired by a small channel
+router. The comparator and the core place their parts by hand and draw every
+net explicitly, dropping from the lines on met3 columns to met4 straps.
 """
 
 import argparse
@@ -365,7 +365,7 @@ def capacitor(layout, name, width, length, top, bottom):
 
 
 # ----------------------------------------------------------------------------
-# Block router
+# Channel router for the op-amp
 # ----------------------------------------------------------------------------
 
 class Block:
@@ -600,101 +600,366 @@ def opamp(layout):
 
 
 # ----------------------------------------------------------------------------
-# Comparator (minroc_comp)
+# Placement and routing helpers
 # ----------------------------------------------------------------------------
 
-def comparator(layout):
-    block = Block(layout, "minroc_core_comp", ["inp", "inn", "out", "ib", "vdd", "vss"],
-                  ["out", "vdd", "inp", "vss", "inn", "ib"])
+class Placed:
+    """A part instance, with its pins in the parent's coordinates."""
 
-    # NMOS mirror load, gain stage and buffer pull-downs
+    def __init__(self, parent, part, trans):
+        parent.cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+        self.box = part.box.transformed(trans)
+        self.points = {}
+        for net, kind, x, y in part.pins:
+            self.points.setdefault(net, []).append((kind, trans * db.Point(x, y)))
+
+    def pin(self, net):
+        return self.points[net][0]
+
+
+def drop(part, pin, y):
+    """A met3 column from a pin to height y; a met2 line gets its via2."""
+    kind, point = pin
+    if kind == "line":
+        part.square("via2", point.x, point.y, VIA2)
+    low, high = sorted((point.y, y))
+    part.rect("met3", point.x - COLUMN // 2, low - COLUMN // 2, point.x + COLUMN // 2, high + COLUMN // 2)
+    return point.x
+
+
+def strap(part, y, xs):
+    """A met4 strap at height y over the columns at xs, with a via3 on each."""
+    for x in xs:
+        part.square("via3", x, y, VIA3)
+    part.rect("met4", min(xs) - COLUMN // 2, y - TRACK // 2, max(xs) + COLUMN // 2, y + TRACK // 2)
+
+
+def port(part, net, box):
+    part.rect("met3", box.left, box.bottom, box.right, box.top)
+    part.rect("met3pin", box.left, box.bottom, box.right, box.top)
+    part.label("met3txt", net, box.center().x, box.center().y)
+
+
+MIRROR  = db.Trans(db.Trans.M90, 0, 0)    # left for right
+FLIPPED = db.Trans(db.Trans.M0, 0, 0)     # upside down
+TURNED  = db.Trans(db.Trans.R180, 0, 0)   # both
+
+
+def place(parent, item, x, y, align_top, turn=db.Trans()):
+    """A part turned by turn, its box's left edge at x and its top (or bottom) at y."""
+    box = item.box.transformed(turn)
+    shift = db.Trans(x - box.left, y - (box.top if align_top else box.bottom))
+    return Placed(parent, item, shift * turn)
+
+
+def offset(item, net, turn=db.Trans()):
+    """Distance from a part's left edge to its first pin on net, once turned."""
+    box = item.box.transformed(turn)
+    _, _, x, y = next(pin for pin in item.pins if pin[0] == net)
+    return (turn * db.Point(x, y)).x - box.left
+
+
+# ----------------------------------------------------------------------------
+# Comparator (minroc_comp)
+# ----------------------------------------------------------------------------
+# The PMOS row lies along the port edge, with the pair at the outer end under
+# its inputs, and the NMOS row below it. stage1, stage2, the mirror, the
+# buffer and the output cross between the rows in one short channel. vss runs
+# under the NMOS row, and the output and bias leave through the far edge.
+
+NMOS_GAP = 500                            # NMOS parts share one substrate, so no well spacing
+
+def comparator(layout):
+    part = Part(layout, "minroc_core_comp")
+
+    # devices
     load = mos(layout, "comp_load", "n", 2, 1.5, ["mirror", "mirror"], ["mirror", "vss", "stage1"],
                body="vss", lvt=True)
     gain = mos(layout, "comp_gain", "n", 2, 1.5, ["stage1"], ["vss", "stage2"], body="vss", lvt=True)
     inv1_n = mos(layout, "comp_inv1_n", "n", 0.42, 0.15, ["stage2"], ["vss", "buffer"], body="vss")
     inv2_n = mos(layout, "comp_inv2_n", "n", 1, 0.15, ["buffer"], ["vss", "out"], body="vss")
-    block.row(load, gain, inv1_n, inv2_n)
 
-    # pair in its own well tied to the tail, A B B A, then the second-stage
-    # source and buffer pull-ups. Dummies would hang their junctions on
-    # stage1, the slowest node, so the pair has none.
-    pair = mos(layout, "comp_pair", "p", 5, 0.6,
-               gates=["inp", "inn", "inn", "inp"],
-               strips=["stage1", "tail", "mirror", "tail", "stage1"],
-               body="tail", lvt=True, bottom=("inn",))
+    # pair in its own well tied to the tail, one finger a side about the
+    # shared tail strip. Dummies would hang their junctions on stage1, the
+    # slowest node, so the pair has none.
+    pair = mos(layout, "comp_pair", "p", 1, 0.35, ["inp", "inn"], ["stage1", "tail", "mirror"],
+               body="tail", lvt=True)
     source = mos(layout, "comp_source", "p", 4, 1, ["ib"] * 3, ["stage2", "vdd", "stage2", "vdd"],
                  body="vdd", lvt=True)
     inv1_p = mos(layout, "comp_inv1_p", "p", 0.84, 0.15, ["stage2"], ["vdd", "buffer"], body="vdd")
     inv2_p = mos(layout, "comp_inv2_p", "p", 2, 0.15, ["buffer"], ["vdd", "out"], body="vdd")
-    block.row(pair, source, inv1_p, inv2_p)
-
-    # bias diode and tail units, 4 um fingers
     bias = mos(layout, "comp_bias", "p", 4, 1, ["ib"] * 8,
                ["vdd", "ib", "vdd", "tail", "vdd", "tail", "vdd", "tail", "vdd"],
                body="vdd", lvt=True)
-    block.row(bias)
-    return block.build()
+
+    # NMOS row over the vss strap, gates up toward the channel. The gain
+    # stage and inverters are mirrored so that their gates face the stage
+    # before them.
+    vss_y = 500
+    row_n_top = vss_y + max(item.box.height() for item in (load, gain, inv1_n, inv2_n))
+    n_load = place(part, load, 0, row_n_top, True)
+    n_gain = place(part, gain, n_load.box.right + NMOS_GAP, row_n_top, True, MIRROR)
+    n_inv1 = place(part, inv1_n, n_gain.box.right + NMOS_GAP, row_n_top, True, MIRROR)
+    n_inv2 = place(part, inv2_n, n_inv1.box.right + NMOS_GAP, row_n_top, True, MIRROR)
+
+    # channel between the rows
+    stage1_y, mirror_y, stage2_y, buffer_y, out_y = (row_n_top + 400 + TRACK // 2 + i * TRACK_PITCH
+                                                     for i in range(5))
+
+    # PMOS row, its bottoms level. The second-stage source sits over the gain
+    # stage so that stage2 drops straight between them, and the inverter
+    # pull-ups are turned over so that their gates face the channel.
+    bottom = out_y + TRACK // 2 + 400
+    p_pair = place(part, pair, 0, bottom, False)
+    x = n_gain.pin("stage2")[1].x - offset(source, "stage2")
+    assert x >= p_pair.box.right, "second-stage source over the pair"
+    p_source = place(part, source, x, bottom, False)
+    p_inv1 = place(part, inv1_p, p_source.box.right + ITEM_GAP, bottom, False, TURNED)
+    p_inv2 = place(part, inv2_p, p_inv1.box.right + ITEM_GAP, bottom, False, FLIPPED)
+    p_bias = place(part, bias, p_inv2.box.right + ITEM_GAP, bottom, False)
+
+    # channel above the PMOS row, then the port edge
+    row_p_top = max(item.box.top for item in (p_pair, p_source, p_inv1, p_inv2, p_bias))
+    tail_y, ib_y, vdd_y = (row_p_top + 400 + TRACK // 2 + i * TRACK_PITCH for i in range(3))
+    edge = vdd_y + TRACK // 2 + 600
+    width = max(item.box.right for item in (p_bias, n_inv2))
+
+    # stage1 and the mirror
+    strap(part, stage1_y, [drop(part, p_pair.pin("stage1"), stage1_y),
+                           drop(part, n_load.pin("stage1"), stage1_y),
+                           drop(part, n_gain.pin("stage1"), stage1_y)])
+    strap(part, mirror_y, [drop(part, p_pair.pin("mirror"), mirror_y)]
+          + [drop(part, pin, mirror_y) for pin in n_load.points["mirror"]])
+
+    # stage2 and the buffer
+    strap(part, stage2_y, [drop(part, n_gain.pin("stage2"), stage2_y),
+                           drop(part, p_source.pin("stage2"), stage2_y),
+                           drop(part, n_inv1.pin("stage2"), stage2_y),
+                           drop(part, p_inv1.pin("stage2"), stage2_y)])
+    strap(part, buffer_y, [drop(part, n_inv1.pin("buffer"), buffer_y),
+                           drop(part, p_inv1.pin("buffer"), buffer_y),
+                           drop(part, n_inv2.pin("buffer"), buffer_y),
+                           drop(part, p_inv2.pin("buffer"), buffer_y)])
+
+    # output, on down past the end of the NMOS row to the far edge
+    out_x = drop(part, p_inv2.pin("out"), COLUMN // 2)
+    strap(part, out_y, [drop(part, n_inv2.pin("out"), out_y), out_x])
+
+    # tail and bias
+    strap(part, tail_y, [drop(part, pin, tail_y) for pin in p_pair.points["tail"]]
+          + [drop(part, p_bias.pin("tail"), tail_y)])
+    strap(part, ib_y, [drop(part, pin, ib_y) for pin in p_bias.points["ib"]]
+          + [drop(part, p_source.pin("ib"), ib_y)])
+    ib_x = drop(part, p_bias.pin("ib"), COLUMN // 2)
+
+    # supplies
+    vdd_x = width - 500
+    strap(part, vdd_y, [drop(part, pin, vdd_y) for item in (p_source, p_inv1, p_inv2, p_bias)
+                        for pin in item.points["vdd"]] + [drop(part, ("stub", db.Point(vdd_x, edge - COLUMN // 2)), vdd_y)])
+    vss_x = p_inv2.box.right + ITEM_GAP // 2
+    strap(part, vss_y, [drop(part, pin, vss_y) for item in (n_load, n_gain, n_inv1, n_inv2)
+                        for pin in item.points["vss"]] + [drop(part, ("stub", db.Point(vss_x, edge - COLUMN // 2)), vss_y)])
+
+    # inputs straight up to the port edge
+    inp_x = drop(part, p_pair.pin("inp"), edge - COLUMN // 2)
+    inn_x = drop(part, p_pair.pin("inn"), edge - COLUMN // 2)
+
+    part.pins = [("inp", "stub", inp_x, edge), ("inn", "stub", inn_x, edge),
+                 ("vss", "stub", vss_x, edge), ("vdd", "stub", vdd_x, edge),
+                 ("out", "stub", out_x, 0), ("ib", "stub", ib_x, 0)]
+    part.box = db.Box(0, 0, width, edge)
+    return part
+
+
+# ----------------------------------------------------------------------------
+# Core floorplan, nm from the centre line and the op-amp's top edge
+# ----------------------------------------------------------------------------
+# Side 1 (Cs1, its switches, comparator 1 and pin r1) is one cell left of the
+# centre line, and side 2 is that cell mirrored about the line, so the two
+# ramps see the same wiring. Cint, the reset switch and the op-amp sit in the
+# middle. A channel of four met4 straps runs across the core above the
+# op-amp and carries sum, vss, vdd and V_TH. Every net is drawn below on its
+# own met3 columns and met4 straps.
+
+PORTS = ["r1", "r2", "vref", "s1sum", "s2sum", "s1ramp", "s2ramp", "s1bot", "s2bot", "rst",
+         "ib_int", "ib_c1", "ib_c2", "c1", "c2", "vdd", "vss"]
+
+SIDE_NETS = {"r1": "r2", "c1": "c2", "ib_c1": "ib_c2",
+             "s1ramp": "s2ramp", "s1sum": "s2sum", "s1bot": "s2bot"}
+
+EDGE_X       = -63000   # core's left edge
+SUM_Y        = 700      # central straps, sum lowest and V_TH highest
+VSS_Y        = 1500
+VDD_Y        = 2300
+VTH_Y        = 3100
+PORT_Y       = 4100     # comparators' port edge and the bottom of Cint and reset
+ROW_TOP      = 0        # top of the switch row's boxes
+STRAP_PITCH  = 800      # switch controls and plates below the row
+PIN          = 400      # port pad on met3
+PAD_LENGTH   = 650      # edge pad under a strap's via3, long enough for met3's minimum area
+
+
+def edge_pad(part, y):
+    """A met3 pad on the left edge at height y, under a strap's via3."""
+    part.rect("met3", EDGE_X, y - PIN // 2, EDGE_X + PAD_LENGTH, y + PIN // 2)
+    return EDGE_X + PIN // 2
+
+
+# ----------------------------------------------------------------------------
+# Side 1
+# ----------------------------------------------------------------------------
+
+def side(layout):
+    """Side 1 with its local routes.
+
+    Returns the cell, its ports, its columns for the central straps, and the
+    right edges of its switch row and comparator.
+    """
+    part = Part(layout, "minroc_core_side")
+    ports = {}
+    straps = {"sum": [], "vss": [], "vdd": [], "vth": []}
+
+    # comparator 1, flipped so that its ports face the channel
+    comp = comparator(layout)
+    comp1 = place(part, comp, EDGE_X, PORT_Y, False, FLIPPED)
+    inp_x = comp1.pin("inp")[1].x
+
+    # switch row, ramp switch mirrored so that its r1 column lies under the
+    # comparator's input
+    ramp = mos(layout, "sw_ramp", "n", 4, 0.15, ["s1ramp"], ["r1", "cs1t"], body="vss")
+    dump = mos(layout, "sw_sum", "n", 0.84, 0.15, ["s1sum"], ["cs1t", "sum"], body="vss")
+    bottom = mos(layout, "sw_bot", "n", 0.84, 0.15, ["s1bot"], ["cs1b", "vss"], body="vss")
+    dummy = mos(layout, "sw_dummy", "n", 0.42, 0.15, ["s1botn"], ["cs1b", "cs1b"], body="vss")
+    inv_n = mos(layout, "sw_inv_n", "n", 0.42, 0.15, ["s1bot"], ["s1botn", "vss"], body="vss")
+    inv_p = mos(layout, "sw_inv_p", "p", 0.84, 0.15, ["s1bot"], ["s1botn", "vdd"], body="vdd")
+
+    sw_ramp = place(part, ramp, inp_x - offset(ramp, "r1", MIRROR), ROW_TOP, True, MIRROR)
+    sw_sum = place(part, dump, sw_ramp.box.right + ITEM_GAP, ROW_TOP, True)
+    sw_bot = place(part, bottom, sw_sum.box.right + ITEM_GAP, ROW_TOP, True)
+    sw_dummy = place(part, dummy, sw_bot.box.right + ITEM_GAP, ROW_TOP, True)
+
+    # the inverter's vss column lies under the comparator's vss port, so the
+    # two meet on one column
+    x = comp1.pin("vss")[1].x - offset(inv_n, "vss")
+    assert x >= sw_dummy.box.right + NMOS_GAP, "inverter over the dummy"
+    sw_inv_n = place(part, inv_n, x, ROW_TOP, True)
+    sw_inv_p = place(part, inv_p, sw_inv_n.box.right + ITEM_GAP, ROW_TOP, True)
+    row = [sw_ramp, sw_sum, sw_bot, sw_dummy, sw_inv_n, sw_inv_p]
+
+    # straps below the row, and Cs1 under them
+    low = min(item.box.bottom for item in row) - 400 - TRACK // 2
+    s1ramp_y, s1sum_y, s1bot_y, s1botn_y, cs1t_y, cs1b_y = (low - i * STRAP_PITCH for i in range(6))
+    cap = capacitor(layout, "cap_cs", 11.03, 11.03, "cs1t", "cs1b")
+    cs1 = place(part, cap, EDGE_X, cs1b_y - 600, True)
+
+    # r1, from the ramp switch straight up to comparator 1, with the pin
+    # beside the comparator's input
+    drop(part, sw_ramp.pin("r1"), PORT_Y)
+    r1_y = PORT_Y - 1800
+    part.rect("met3", EDGE_X, r1_y - COLUMN // 2, inp_x, r1_y + COLUMN // 2)
+    ports["r1"] = db.Box(EDGE_X, r1_y - PIN // 2, EDGE_X + PIN, r1_y + PIN // 2)
+
+    # c1 and ib_c1 leave through the comparator's far edge, the core's top
+    for net, pin in (("c1", "out"), ("ib_c1", "ib")):
+        _, point = comp1.pin(pin)
+        ports[net] = db.Box(point.x - PIN // 2, point.y - PIN, point.x + PIN // 2, point.y)
+
+    # switch controls, each on its own strap out to the edge
+    strap(part, s1ramp_y, [edge_pad(part, s1ramp_y), drop(part, sw_ramp.pin("s1ramp"), s1ramp_y)])
+    strap(part, s1sum_y, [edge_pad(part, s1sum_y), drop(part, sw_sum.pin("s1sum"), s1sum_y)])
+    strap(part, s1bot_y, [edge_pad(part, s1bot_y),
+                          drop(part, sw_bot.pin("s1bot"), s1bot_y),
+                          drop(part, sw_inv_n.pin("s1bot"), s1bot_y),
+                          drop(part, sw_inv_p.pin("s1bot"), s1bot_y)])
+    for net, y in (("s1ramp", s1ramp_y), ("s1sum", s1sum_y), ("s1bot", s1bot_y)):
+        ports[net] = db.Box(EDGE_X, y - PIN // 2, EDGE_X + PAD_LENGTH, y + PIN // 2)
+
+    # dummy gate from the local inverter
+    strap(part, s1botn_y, [drop(part, sw_dummy.pin("s1botn"), s1botn_y),
+                           drop(part, sw_inv_n.pin("s1botn"), s1botn_y),
+                           drop(part, sw_inv_p.pin("s1botn"), s1botn_y)])
+
+    # Cs1 plates
+    strap(part, cs1t_y, [drop(part, sw_ramp.pin("cs1t"), cs1t_y),
+                         drop(part, sw_sum.pin("cs1t"), cs1t_y),
+                         drop(part, cs1.pin("cs1t"), cs1t_y)])
+    strap(part, cs1b_y, [drop(part, sw_bot.pin("cs1b"), cs1b_y),
+                         drop(part, sw_dummy.pin("cs1b"), cs1b_y),
+                         drop(part, cs1.pin("cs1b"), cs1b_y)])
+
+    # columns up to the central straps, which the core draws across both sides
+    straps["sum"].append(drop(part, sw_sum.pin("sum"), SUM_Y))
+    straps["vth"].append(drop(part, comp1.pin("inn"), VTH_Y))
+    straps["vdd"].append(drop(part, comp1.pin("vdd"), VDD_Y))
+    straps["vss"].append(drop(part, comp1.pin("vss"), VSS_Y))
+    straps["vdd"] += [drop(part, pin, VDD_Y) for pin in sw_inv_p.points["vdd"]]
+    for item in (sw_ramp, sw_sum, sw_bot, sw_dummy, sw_inv_n):
+        straps["vss"] += [drop(part, pin, VSS_Y) for pin in item.points["vss"]]
+    return part, ports, straps, (sw_inv_p.box.right, comp1.box.right)
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 
-PORTS = ["r1", "r2", "vref", "s1sum", "s2sum", "s1ramp", "s2ramp", "s1bot", "s2bot", "rst",
-         "ib_int", "ib_c1", "ib_c2", "c1", "c2", "vdd", "vss"]
-
-# spine and track order: switch controls and outputs outside, each ramp
-# between its comparator's bias and a supply, and the summing node and V_TH
-# in the middle between quiet nets
-SPINES = ["c1", "s1ramp", "s1sum", "s1bot", "ib_c1", "r1", "vss", "sum", "vref", "vth",
-          "ib_int", "vdd", "r2", "ib_c2", "rst", "s2bot", "s2sum", "s2ramp", "c2"]
-
-
-class Renamed:
-    """A part seen through a net map, for placing sub-blocks."""
-
-    def __init__(self, part, nets):
-        self.cell = part.cell
-        self.box = part.box
-        self.pins = [(nets.get(net, net), kind, x, y) for net, kind, x, y in part.pins]
-
-
 def core(layout):
-    block = Block(layout, "minroc_core", PORTS, SPINES)
+    top = Part(layout, "minroc_core")
+    half, side_ports, side_straps, (row_right, comp_right) = side(layout)
+    top.cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans()))
+    top.cell.insert(db.CellInstArray(half.cell.cell_index(), MIRROR))
+    straps = {net: xs + [-x for x in xs] for net, xs in side_straps.items()}
+    edge_top = half.cell.bbox().top
 
-    # switches
-    def side(k):
-        ramp, dump = f"s{k}ramp", f"s{k}sum"
-        return [
-            mos(layout, f"sw{k}_ramp", "n", 4, 0.15, [ramp], [f"r{k}", f"cs{k}t"], body="vss"),
-            mos(layout, f"sw{k}_sum", "n", 0.84, 0.15, [dump], [f"cs{k}t", "sum"], body="vss"),
-            mos(layout, f"sw{k}_bot", "n", 0.84, 0.15, [f"s{k}bot"], [f"cs{k}b", "vss"], body="vss"),
-            mos(layout, f"sw{k}_dummy", "n", 0.42, 0.15, [f"s{k}botn"], [f"cs{k}b", f"cs{k}b"], body="vss"),
-            mos(layout, f"sw{k}_inv_n", "n", 0.42, 0.15, [f"s{k}bot"], [f"s{k}botn", "vss"], body="vss"),
-            mos(layout, f"sw{k}_inv_p", "p", 0.84, 0.15, [f"s{k}bot"], [f"s{k}botn", "vdd"], body="vdd"),
-        ]
-    reset = mos(layout, "sw_reset", "n", 0.42, 0.15, ["rst"], ["sum", "vth"], body="vss")
-
-    # capacitors below their switches, which drop into the channel between
-    block.row(capacitor(layout, "cap_cs1", 11.03, 11.03, "cs1t", "cs1b"),
-              capacitor(layout, "cap_cint", 15.66, 15.66, "sum", "vth"),
-              capacitor(layout, "cap_cs2", 11.03, 11.03, "cs2t", "cs2b"))
-    block.row(*side(1), reset, *side(2))
-
-    # comparators, mirrored about the vertical axis between them
-    comp = comparator(layout)
-    comp1 = Renamed(comp, {"inp": "r1", "inn": "vth", "out": "c1", "ib": "ib_c1"})
-    comp2 = Renamed(comp, {"inp": "r2", "inn": "vth", "out": "c2", "ib": "ib_c2"})
-    block.row_mirrored((comp1, False), (comp2, True))
-
-    # integrator op-amp
+    # integrator op-amp, centred under the channel with its ports at the top
     amp = opamp(layout)
-    block.row(Renamed(amp, {"inp": "vref", "inn": "sum", "out": "vth", "ib": "ib_int"}))
+    integrator = place(top, amp, snap(-amp.box.width() / 2), 0, True)
+    assert row_right <= integrator.box.left, "switch row over the op-amp"
 
-    top = block.build()
-    for net, kind, x, y in top.pins:
-        top.rect("met3pin", x - COLUMN // 2, y - 600, x + COLUMN // 2, y)
-        top.label("met3txt", net, x, y - 300)
+    # reset switch and Cint above the channel, beside the op-amp's ports.
+    # Cint is flipped so that its plates come out at the bottom.
+    switch = mos(layout, "sw_reset", "n", 0.42, 0.15, ["rst"], ["sum", "vth"], body="vss")
+    reset = place(top, switch, integrator.pin("vss")[1].x + 1000, PORT_Y, False)
+    assert comp_right + ITEM_GAP <= reset.box.left, "comparator over the reset switch"
+    cap = capacitor(layout, "cap_cint", 15.66, 15.66, "sum", "vth")
+    cint = place(top, cap, reset.box.right, PORT_Y, False, FLIPPED)
+
+    # summing node
+    straps["sum"] += [drop(top, integrator.pin("inn"), SUM_Y),
+                      drop(top, reset.pin("sum"), SUM_Y),
+                      drop(top, cint.pin("sum"), SUM_Y)]
+    strap(top, SUM_Y, straps["sum"])
+
+    # V_TH
+    straps["vth"] += [drop(top, integrator.pin("out"), VTH_Y),
+                      drop(top, reset.pin("vth"), VTH_Y),
+                      drop(top, cint.pin("vth"), VTH_Y)]
+    strap(top, VTH_Y, straps["vth"])
+
+    # supplies
+    straps["vss"] += [drop(top, integrator.pin("vss"), VSS_Y), drop(top, reset.pin("vss"), VSS_Y)]
+    strap(top, VSS_Y, straps["vss"])
+    straps["vdd"].append(drop(top, integrator.pin("vdd"), VDD_Y))
+    strap(top, VDD_Y, straps["vdd"])
+
+    # reset gate up to the top edge
+    x = drop(top, reset.pin("rst"), edge_top - COLUMN // 2)
+    port(top, "rst", db.Box(x - PIN // 2, edge_top - PIN, x + PIN // 2, edge_top))
+
+    # op-amp's bias, reference and supplies out along its spines to the
+    # bottom edge
+    bottom = integrator.box.bottom
+    for net, pin in (("vref", "inp"), ("ib_int", "ib"), ("vdd", "vdd"), ("vss", "vss")):
+        kind, point = integrator.pin(pin)
+        top.rect("met3", point.x - COLUMN // 2, bottom, point.x + COLUMN // 2, point.y)
+        port(top, net, db.Box(point.x - PIN // 2, bottom, point.x + PIN // 2, bottom + PIN))
+
+    # side ports, side 2 mirrored
+    for net, box in side_ports.items():
+        port(top, net, box)
+        port(top, SIDE_NETS[net], db.Box(-box.right, box.bottom, -box.left, box.top))
+
+    labels = sorted(shape.text.string for shape in top.cell.shapes(layout.layer(*LAYERS["met3txt"])).each())
+    assert labels == sorted(PORTS), f"ports labelled: {labels}"
     return top
 
 
