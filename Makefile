@@ -35,8 +35,13 @@ build/layout/minroc_core.gds: layout/minroc_core.py
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-sim: setup netlists
-	$(PYTHON) scripts/sim.py
+sim: setup netlists build/extracted/minroc_core.spice
+	$(PYTHON) scripts/sim.py --core build/extracted/minroc_core.spice
+
+# the drawn core as Magic extracts it, matched against its schematic
+build/extracted/minroc_core.spice: build/layout/minroc_core.gds cells/minroc_core.spice \
+		cells/minroc_comp.spice cells/minroc_opamp.spice
+	signoff extract signoff/minroc_core.toml minroc_core
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

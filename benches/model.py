@@ -116,17 +116,24 @@ def core_in_reset(cs1_on_ramp):
     ]
 
 
-def wire_load(node):
-    """Estimated wire capacitance on a node of the top cell, as cells/minroc.spice gives it."""
+def top_wire_loads():
+    """Estimated wire capacitance of the top cell's nets, as cells/minroc.spice gives it."""
     text = (ROOT / "cells" / "minroc.spice").read_text()
-    found = re.search(rf"(?im)^cw_\w+\s+{node}\s+vss\s+(\S+)\s*$", text)
-    if not found:
-        raise BenchError(f"the top cell gives no wire load on {node}")
-    return found.group(1)
+    loads = dict(re.findall(r"(?im)^cw_\w+\s+(\S+)\s+vss\s+(\S+)\s*$", text))
+    if not loads:
+        raise BenchError("the top cell gives no wire loads")
+    return loads
 
 
-def wire_loads(*nodes):
-    return [f"cw{node:<6}{node:<6}0     {wire_load(node)}" for node in nodes]
+def wire_loads(*nodes, **renamed):
+    """The top cell's estimated loads on `nodes`, and on bench nodes standing in for top nets.
+
+    Nets that enter the core have none, because the core's extraction holds
+    their wiring.
+    """
+    loads = top_wire_loads()
+    pairs = [(node, node) for node in nodes] + list(renamed.items())
+    return [f"cw{node:<6}{node:<6}0     {loads[net]}" for node, net in pairs if net in loads]
 
 
 def integrator_cap_geometry(netlist):
@@ -135,12 +142,13 @@ def integrator_cap_geometry(netlist):
     body = re.search(r"(?ims)^\.subckt\s+minroc_core\b(.*?)^\.ends", text)
     if not body:
         raise BenchError(f"{netlist} holds no minroc_core")
-    line = re.search(r"(?im)^xcint\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", body.group(1))
-    if not line:
-        raise BenchError("minroc_core has no xcint MIM capacitor")
-    sizes = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", line.group(1)))
+    # found by its plates, since the extracted core renames every device
+    lines = re.findall(r"(?im)^x\S*\s+sum\s+vth\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", body.group(1))
+    if len(lines) != 1:
+        raise BenchError(f"minroc_core has {len(lines)} MIM capacitors from sum to vth, not one")
+    sizes = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", lines[0]))
     if "w" not in sizes or "l" not in sizes:
-        raise BenchError(f"xcint lacks w or l: {line.group(0)}")
+        raise BenchError(f"Cint lacks w or l: {lines[0]}")
     return float(sizes["w"]), float(sizes["l"])
 
 
@@ -412,8 +420,7 @@ class ModelBench(Bench):
             "xl1p    l1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
             "xl2n    l2 k2 0 0     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
             "xl2p    l2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62",
-            f"cwk1    k1    0     {wire_load('c1')}",
-            f"cwk2    k2    0     {wire_load('c2')}",
+            *wire_loads(k1="c1", k2="c2"),
         ]
         name = f"block_transfer_{half * 1e12:.0f}ps"
         probes = "v(r2) v(st1) v(st2) v(xcore.vth) v(xcore.sum) i(vmeter) v(vdd)"

@@ -27,14 +27,11 @@ xsdon   sdo vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-cw_r1    r1     vss 12f
-cw_r2    r2     vss 12f
+* Nets that enter the core (r1, r2, vref, c1, c2) take their wiring from the
+* core's extraction, since the ramp capacitors and the logic abut its pins.
 cw_iramp iramp  vss 15f
 cw_sense sense  vss 8f
 cw_force force  vss 10f
 cw_bot   bot    vss 10f
-cw_vref  vref   vss 20f
-cw_c1    c1     vss 5f
-cw_c2    c2     vss 5f
 
 .ends minroc

@@ -4,10 +4,11 @@
 
 .subckt minroc_ramp iin r1 r2 st1 st2 dis1 dis2 vss
 
-* ramp capacitors, 0.944 pF each with about 60 fF of switch, comparator and
-* wire load on each ramp node, bottom plate grounded
-xc1     r1 vss sky130_fd_pr__cap_mim_m3_1 w=21.575 l=21.575
-xc2     r2 vss sky130_fd_pr__cap_mim_m3_1 w=21.575 l=21.575
+* ramp capacitors, 0.985 pF each, so that the typical corner trims near code
+* 64 with the extracted core's switches, comparator and wiring on each ramp
+* node; bottom plate grounded
+xc1     r1 vss sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04
+xc2     r2 vss sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04
 
 * steering, NMOS because the ramps start near 0 V
 xst1    iin st1 r1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,6 +14,7 @@ from minroc import jitter, meas, rawfile
 
 SETTLE_TOLERANCE = 1e-3
 SPREAD_PERIODS = 32
+DUTY_PERIODS = 8
 
 
 def level(vectors):
@@ -33,6 +34,10 @@ def startup(folder):
     half = level(settled)
     _, spans = meas.periods(settled["time"], settled["v(clk)"], half, ready_time(settled, half))
     final = meas.settled_period(spans)
+    rising = meas.crossings(settled["time"], settled["v(clk)"], half, +1)
+    if rising.size < DUTY_PERIODS + 1:
+        raise meas.MeasureError(f"{rising.size} rising edges in the settled run, {DUTY_PERIODS + 1} needed")
+    duty = meas.duty(settled["time"], settled["v(clk)"], half, float(rising[-DUTY_PERIODS - 1]))
 
     vectors = rawfile.read(folder / "startup.raw")
     time, clk = vectors["time"], vectors["v(clk)"]
@@ -47,6 +52,7 @@ def startup(folder):
         "period_pp_pct": 100 * meas.spread(time, clk, half, start, SPREAD_PERIODS),
         "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, start),
         "freq_mhz": 1e-6 / final,
+        "duty_pct": 100 * duty,
         "ready_us": 1e6 * (ready_time(vectors, half) - start),
         "first_edge_us": 1e6 * (first_edge - start),
     }

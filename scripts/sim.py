@@ -20,7 +20,7 @@ CELLS = ["minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias", "minroc_t
 LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # code found by the trim bench at tt (see the README's results)
-TRIMMED_CODE = 65
+TRIMMED_CODE = 64
 ENABLE = 0.5e-6            # s
 # ready rises about 4.7 us after EN at tt, so the run holds some 28 periods,
 # of which the last 16 are measured
@@ -38,10 +38,13 @@ def kit_library():
     return library
 
 
-def deck(code, stop, raw, library):
+def deck(code, stop, raw, library, core):
     harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
     harness = "\n".join(line for line in harness.splitlines() if not line.startswith(".include"))
-    includes = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS)
+    files = {name: ROOT / "cells" / (name + ".spice") for name in CELLS}
+    if core is not None:
+        files["minroc_core"] = core
+    includes = "\n".join(f".include {path}" for path in files.values())
     return f"""MINROC whole oscillator at tt
 .lib {library} tt
 .temp 27
@@ -86,19 +89,24 @@ def main():
     parser.add_argument("--code", type=int, default=TRIMMED_CODE)
     parser.add_argument("--stop", type=float, default=STOP, help="run length in seconds")
     parser.add_argument("--out", default=str(ROOT / "build" / "sim"))
+    parser.add_argument("--core", type=Path, help="extracted minroc_core netlist (default: its schematic)")
     args = parser.parse_args()
+    if args.core is not None and not args.core.is_file():
+        sys.exit(f"{args.core} does not exist")
+    core = None if args.core is None else args.core.resolve()
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     raw = out / "minroc_sim.raw"
-    (out / "minroc_sim.sp").write_text(deck(args.code, args.stop, raw, kit_library()))
+    (out / "minroc_sim.sp").write_text(deck(args.code, args.stop, raw, kit_library(), core))
     with open(out / "minroc_sim.log", "w") as log:
         subprocess.run(["ngspice", "-b", str(out / "minroc_sim.sp")], check=True,
                        stdout=log, stderr=subprocess.STDOUT, cwd=out)
 
     vectors = rawfile.read(raw)
     frequency = meas.frequency(vectors["time"], vectors["v(clk)"], 0.9, count=PERIODS)
-    print(f"code {args.code}: {frequency / 1e6:.4f} MHz over the last {PERIODS} periods")
+    netlist = "schematic core" if core is None else f"extracted core {args.core}"
+    print(f"code {args.code}: {frequency / 1e6:.4f} MHz over the last {PERIODS} periods ({netlist})")
     plot(vectors, out / "minroc_sim.png")
     print(f"plot written to {out / 'minroc_sim.png'}")
 
