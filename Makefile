@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists layout sim test signoff check clean
+.PHONY: all setup netlists layout sim test signoff check crossings clean
 
 all: netlists layout
 
@@ -51,6 +51,53 @@ signoff: netlists layout
 	done
 
 check: test signoff
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench runs once at every crossing corner, two at a
+# time. CODE is the trim code found at tt. CORE=schematic runs core_loop on
+# the core's schematic; otherwise it runs on the extracted core, or on the
+# schematic with a failure listed where the drawn core fails LVS.
+CODE              ?= 65
+CORE              ?= drawn
+CROSSING_DIR      := build/crossings
+CROSSING_CORNERS  := xss_cold xff_hot_low xss_passive_low xff_passive_high
+CROSSING_BENCHES  := trim_code trim_dc bias opamp comp loop_ref loop_int core_loop
+CROSSING_RUNS     := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(corner)/$(bench)))
+CROSSING_TARGETS  := $(addprefix crossing/,$(CROSSING_RUNS))
+
+.PHONY: crossing-runs $(CROSSING_TARGETS)
+
+crossings: netlists layout
+	rm -rf $(CROSSING_DIR)
+	mkdir -p $(CROSSING_DIR)/logs
+	$(PYTHON) crossings/cut_trim_dc.py --out $(CROSSING_DIR)/trim_dc_cut.sp
+	@if [ "$(CORE)" != schematic ]; then \
+	  signoff extract crossings/minroc_core.toml minroc_core > $(CROSSING_DIR)/logs/core.lvs.log 2>&1; \
+	  echo $$? > $(CROSSING_DIR)/logs/core.lvs.rc; \
+	fi
+	-$(MAKE) --no-print-directory -j2 -k crossing-runs
+	@$(PYTHON) crossings/table.py $(CROSSING_DIR) $(CROSSING_RUNS) --core $(CORE) > $(CROSSING_DIR)/table.txt; \
+	status=$$?; cat $(CROSSING_DIR)/table.txt; exit $$status
+
+crossing-runs: $(CROSSING_TARGETS)
+
+# signoff sim exits 0 for a bench with no row even when it printed nothing,
+# so table.py also fails a run that gave no figure.
+$(CROSSING_TARGETS): crossing/%:
+	@corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
+	config=crossings/minroc.toml; options="-D code=$(CODE)"; \
+	if [ $$bench = core_loop ]; then \
+	  config=crossings/minroc_core.toml; options=; \
+	  if [ "$(CORE)" = schematic ] || [ "$$(cat $(CROSSING_DIR)/logs/core.lvs.rc)" != 0 ]; then \
+	    options=--schematic; \
+	  fi; \
+	fi; \
+	echo "signoff sim $$config $$bench --corner $$corner $$options"; \
+	signoff sim $$config $$bench --corner $$corner -j 1 $$options \
+	  --out $(CROSSING_DIR)/runs/$$corner.$$bench > $(CROSSING_DIR)/logs/$$corner.$$bench.log 2>&1; \
+	echo $$? > $(CROSSING_DIR)/logs/$$corner.$$bench.rc
 
 clean:
 	rm -rf build

@@ -360,6 +360,19 @@ def trim_ends(bench):
     return 0
 
 
+def trim_code(bench, text):
+    """One code at the corner's own temperature and supply."""
+    if not text.isdigit() or int(text) > 127:
+        raise BenchError(f"code {text!r} is not 0 to 127")
+    point = (int(text), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    result = run_one(bench, point, FIRST_GUESS)
+    print(f"freq_mhz = {result['frequency'] / 1e6:.5f}")
+    print(f"dev_pct = {deviation_pct(result['frequency']):.4f}")
+    print(f"vdd_v = {result['vdd']:.4f}")
+    print(f"temp_c = {result['temp']:.3f}")
+    return 0
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
@@ -367,6 +380,8 @@ def main():
 
     if sys.argv[1:] == ["--ends"]:
         return trim_ends(bench)
+    if len(sys.argv) == 3 and sys.argv[1] == "--code":
+        return trim_code(bench, sys.argv[2])
     if sys.argv[1:]:
         raise BenchError(f"unknown arguments {sys.argv[1:]}")
 

@@ -96,25 +96,34 @@ def en_fall(folder):
 
 
 CODES = 128
+CUT_CODES = (0, 64, 127)
 FALLBACK = "Transient op"
 
 
-def trim_dc(folder):
-    """Charging current of every code, each from its own DC operating point."""
+def sweep(folder, codes):
+    """Codes and charging currents of a trim_dc run, refused on any transient fallback."""
     log = folder / "run.log"
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
         raise meas.MeasureError(f"cannot read {log}: {error}") from error
     if FALLBACK in text:
-        raise meas.MeasureError("an operating point came from ngspice's transient fallback")
+        raise meas.MeasureError(f"{text.count(FALLBACK)} operating points came from ngspice's "
+                                f"transient fallback")
     vectors = rawfile.read(folder / "trim_dc.raw")
-    codes = np.real(vectors["codes"])
-    if codes.size != CODES or np.any(codes != np.arange(CODES)):
-        raise meas.MeasureError(f"trim_dc.raw holds {codes.size} codes, not 0 to {CODES - 1} in order")
+    found = np.real(vectors["codes"])
+    if found.size != len(codes) or np.any(found != np.asarray(codes)):
+        raise meas.MeasureError(f"trim_dc.raw holds {found.size} codes, not the {len(codes)} "
+                                f"that were run, in order")
     current = np.real(vectors["current"])
     if not np.all(np.isfinite(current)) or np.any(current <= 0):
         raise meas.MeasureError("a code's charging current is not positive")
+    return vectors, current
+
+
+def trim_dc(folder):
+    """Charging current of every code, each from its own DC operating point."""
+    vectors, current = sweep(folder, range(CODES))
     steps = 100 * (current[1:] / current[:-1] - 1)
     sample = lambda name, code: float(np.real(vectors[name][code]))
     return {
@@ -133,9 +142,23 @@ def trim_dc(folder):
     }
 
 
+def trim_dc_cut(folder):
+    """Codes 0, 64 and 127 alone, where steps between neighbours cannot be seen."""
+    _, current = sweep(folder, CUT_CODES)
+    low, nominal, high = current
+    figures = {f"i_code{code}_ua": 1e6 * value for code, value in zip(CUT_CODES, current)}
+    figures.update({
+        "span_down_pct": 100 * (1 - low / nominal),
+        "span_up_pct": 100 * (high / nominal - 1),
+        "reversals": int(np.sum(current[1:] <= current[:-1])),
+        "fallback_ops": 0,
+    })
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["startup", "supply", "trim_dc", "en_fall"])
+    parser.add_argument("bench", choices=["startup", "supply", "trim_dc", "trim_dc_cut", "en_fall"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:

@@ -155,3 +155,27 @@ def test_end_codes_run_fastest_first_and_forecast_the_slowest(monkeypatch, capsy
     printed = capsys.readouterr().out
     assert f"f_min_mhz = {bench.table[0] / 1e6:.5f}" in printed
     assert f"f_max_mhz = {bench.table[127] / 1e6:.5f}" in printed
+
+
+# ----------------------------------------------------------------------------
+# One code
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("text", ["128", "-1", "6.5", ""])
+def test_code_out_of_range_is_refused(text):
+    with pytest.raises(trim.BenchError, match="not 0 to 127"):
+        trim.trim_code(None, text)
+
+
+@pytest.mark.parametrize("code", [20, 100])
+def test_one_code_prints_its_frequency_and_deviation(monkeypatch, capsys, code):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    bench = TableBench()
+    assert trim.trim_code(bench, str(code)) == 0
+    assert bench.runs == [(code, trim.FIRST_GUESS)]
+    frequency = bench.table[code]
+    printed = capsys.readouterr().out
+    assert f"freq_mhz = {frequency / 1e6:.5f}" in printed
+    assert f"dev_pct = {abs(frequency / 10e6 - 1) * 100:.4f}" in printed
+    assert "vdd_v = 1.6200" in printed
+    assert "temp_c = 85.000" in printed

@@ -17,21 +17,22 @@ NAMES = ("codes", "current", "supply", "bot", "force", "sense_error", "m0_source
 
 def write_sweep(folder, current, codes=None, log="Note: Dynamic gmin stepping completed\n"):
     codes = np.arange(128) if codes is None else codes
+    points = len(codes)
     columns = {
         "codes": codes,
         "current": current,
-        "supply": np.full(128, 1.8),
-        "bot": np.full(128, 0.22),
-        "force": np.full(128, 0.61),
-        "sense_error": np.full(128, 1e-4),
-        "m0_source": np.full(128, 1.6),
-        "m0_drain": np.full(128, 1.1),
+        "supply": np.full(points, 1.8),
+        "bot": np.full(points, 0.22),
+        "force": np.full(points, 0.61),
+        "sense_error": np.full(points, 1e-4),
+        "m0_source": np.full(points, 1.6),
+        "m0_drain": np.full(points, 1.1),
     }
     lines = ["Title: synthetic trim sweep", "Date: none", "Plotname: unknown", "Flags: real",
-             f"No. Variables: {len(NAMES)}", "No. Points: 128", "Variables:"]
+             f"No. Variables: {len(NAMES)}", f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(NAMES)]
     lines.append("Values:")
-    for point in range(128):
+    for point in range(points):
         lines.append(f" {point}\t{columns[NAMES[0]][point]:.12e}")
         lines += [f"\t{columns[name][point]:.12e}" for name in NAMES[1:]]
     (folder / "trim_dc.raw").write_text("\n".join(lines) + "\n")
@@ -42,9 +43,9 @@ def geometric():
     return 12e-6 * RATIO ** (np.arange(128) - 64)
 
 
-def run(folder):
+def run(folder, bench="trim_dc"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "minroc.post", "trim_dc"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "minroc.post", bench], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -98,3 +99,45 @@ def test_missing_log_fails(tmp_path):
     done = run(tmp_path)
     assert done.returncode != 0
     assert "step_max_pct" not in done.stdout
+
+
+# ----------------------------------------------------------------------------
+# Codes 0, 64 and 127 alone
+# ----------------------------------------------------------------------------
+CUT = np.array([0, 64, 127])
+
+
+def test_cut_sweep(tmp_path):
+    write_sweep(tmp_path, geometric()[CUT], codes=CUT)
+    done = run(tmp_path, "trim_dc_cut")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["i_code0_ua"] == pytest.approx(12.0 * RATIO ** -64, rel=1e-5)
+    assert found["i_code127_ua"] == pytest.approx(12.0 * RATIO ** 63, rel=1e-5)
+    assert found["span_up_pct"] == pytest.approx(100 * (RATIO ** 63 - 1), rel=1e-6)
+    assert found["span_down_pct"] == pytest.approx(100 * (1 - RATIO ** -64), rel=1e-6)
+    assert found["reversals"] == 0
+    assert found["fallback_ops"] == 0
+
+
+@pytest.mark.parametrize("swapped", [(0, 1), (1, 2)])
+def test_cut_reversal_in_either_pair(tmp_path, swapped):
+    current = geometric()[CUT]
+    current[list(swapped)] = current[list(reversed(swapped))]
+    write_sweep(tmp_path, current, codes=CUT)
+    found = figures(run(tmp_path, "trim_dc_cut").stdout)
+    assert found["reversals"] == 1
+
+
+def test_cut_transient_fallback_fails(tmp_path):
+    write_sweep(tmp_path, geometric()[CUT], codes=CUT, log="Note: Transient op started\n")
+    done = run(tmp_path, "trim_dc_cut")
+    assert done.returncode != 0
+    assert "i_code0_ua" not in done.stdout
+
+
+def test_full_sweep_is_not_a_cut(tmp_path):
+    write_sweep(tmp_path, geometric())
+    done = run(tmp_path, "trim_dc_cut")
+    assert done.returncode != 0
+    assert "i_code0_ua" not in done.stdout

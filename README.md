@@ -179,6 +179,37 @@ sky130A. `.ci/run` runs `make sim` and then `make check`. While designing,
 one bench at one corner is run with
 `signoff sim signoff/minroc.toml BENCH --corner tt`.
 
+## Crossing corners
+
+CI's slow and fast corners move process, supply, temperature and passives
+together. `make crossings` runs each block's shortest bench once, outside CI,
+at the four corners below, which pull them apart. Its configurations are
+crossings/minroc.toml and crossings/minroc_core.toml, so CI never reads them.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|--------|---------|--------|-------------|--------------------------|
+| xss_cold | ss | 1.62 V | -40 C | typical |
+| xff_hot_low | ff | 1.62 V | 85 C | low |
+| xss_passive_low | ss | 1.80 V | 27 C | low |
+| xff_passive_high | ff | 1.80 V | 27 C | high |
+
+The benches are bias, opamp, comp, loop_ref, loop_int, core_loop, trim_dc
+cut to codes 0, 64 and 127 (by `crossings/cut_trim_dc.py`), and one
+whole-oscillator run at a single trim code (`benches/trim.py --code N`).
+That code is the one found at tt, 65 by default, and is set with `make
+crossings CODE=64`. Note that the run holds that code at every corner, so at
+an ss or ff corner it shows a part before its own trim, and its freq_pvt row
+reads the untrimmed spread there. core_loop runs on the extracted core when
+it matches its schematic, and otherwise on the schematic, with the LVS
+failure listed. `make crossings CORE=schematic` asks for the schematic
+outright. Two simulations run at a time, and the whole target took about 4.5
+minutes on 8 cores.
+
+Each run's log is kept in build/crossings/logs, and the table of every
+figure and signoff's row lines in build/crossings/table.txt. The target
+fails after all runs if any run failed, printed no figure, left a figure
+unmeasured or missed a row, or if the drawn core failed LVS.
+
 ## Open items
 
 Every row of the specification that is not met yet, and every part that is not
