@@ -21,17 +21,17 @@ module minroc_model (
     // Parameters, SI units
     // ------------------------------------------------------------------------
     // Defaults come from the model bench's block runs at tt (27 C, 1.80 V).
-    real    current          = 12.024e-6;   // A, current run, at current_code
+    real    current          = 12.016e-6;   // A, current run, at current_code
     integer current_code     = 64;
     real    trim_ratio       = 1.0054;      // string ratio between adjacent codes
-    real    ramp_cap         = 1.2582e-12;  // F, ramp run, ramp with Cs and loads
-    real    sample_cap       = 0.25858e-12; // F, ramp run, Cs with its top-plate node
+    real    ramp_cap         = 1.2738e-12;  // F, ramp run, ramp with Cs and loads
+    real    sample_cap       = 0.27603e-12; // F, ramp run, Cs with its top-plate node
     real    integrator_cap   = 0.49991e-12; // F, ramp run, Cint
     real    reference        = 0.600;       // V, current run, V_REF at the op-amp input
-    real    offset           = -0.246e-3;   // V, current run, V_sum - V_REF in reset
-    real    hold_offset      = 6.725e-3;    // V, cycled runs, resting peak above V_sum
-    real    injected_charge  = 3.130e-15;   // C, cycled runs, switch charge at ramp start
-    real    comparator_delay = 5.495e-9;    // s, ramp run, ramp crossing V_TH to output
+    real    offset           = -0.245e-3;   // V, current run, V_sum - V_REF in reset
+    real    hold_offset      = 4.707e-3;    // V, cycled runs, resting peak above V_sum
+    real    injected_charge  = 2.052e-15;   // C, cycled runs, switch charge at ramp start
+    real    comparator_delay = 7.549e-9;    // s, ramp run, ramp crossing V_TH to output
     real    steering_delay   = 3.752e-9;    // s, logic run, comparator output to steering
 
     // ------------------------------------------------------------------------
