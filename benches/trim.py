@@ -139,6 +139,8 @@ def forecast_from(results, code, temp, vdd, default=None):
 # Decks
 # ----------------------------------------------------------------------------
 class Bench:
+    title = "MINROC trim"
+
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = Path(header)
@@ -194,7 +196,7 @@ class Bench:
                 return self.triggers[key]
         name = f"ready_t{temp:+04.0f}_v{vdd:.2f}"
         raw = self.folder / f"{name}.raw"
-        lines = self.top(f"MINROC trim: ready trigger at {temp:g} C, {vdd:g} V", temp, vdd) + [
+        lines = self.top(f"{self.title}: ready trigger at {temp:g} C, {vdd:g} V", temp, vdd) + [
             "vdd     vdd   0     {vdd}",
             "ven     ens   0     pwl(0 0 10n 0 11n {vdd})",
             "ren     ens   en    1k",
@@ -224,41 +226,45 @@ class Bench:
     # ------------------------------------------------------------------------
     # Whole oscillator at one code, temperature and supply
     # ------------------------------------------------------------------------
-    def frequency(self, code, temp, vdd, forecast=None):
+    def frequency(self, code, temp, vdd, forecast=None, suffix="", **options):
         length = run_time(forecast)
         try:
-            return self.run(code, temp, vdd, length)
+            return self.run(code, temp, vdd, length, suffix, **options)
         except ShortRun as error:
             if length >= RUN_TIME_MAX:
                 raise
-            progress(f"code {code} at {temp:g} C, {vdd:.2f} V: {error} after "
+            progress(f"code {code}{suffix} at {temp:g} C, {vdd:.2f} V: {error} after "
                      f"{length * 1e6:.1f} us; run again for {RUN_TIME_MAX * 1e6:g} us")
-            return self.run(code, temp, vdd, RUN_TIME_MAX, suffix="_long")
+            return self.run(code, temp, vdd, RUN_TIME_MAX, suffix + "_long", **options)
 
-    def run(self, code, temp, vdd, length, suffix=""):
+    def run(self, code, temp, vdd, length, suffix="", extra=(), averaged=()):
+        """One transient. Lines in `extra` join the deck, and the probes in
+        `averaged` are averaged over the measured periods."""
         start = self.trigger(temp, vdd) - READY_MARGIN
         name = f"c{code:03d}_t{temp:+04.0f}_v{vdd:.2f}{suffix}"
         raw = self.folder / f"{name}.raw"
         # EN is high at the operating point, and the ready ramp starts just
         # under its trigger with the Schmitt output pinned high, so ready
         # rises within a few tens of nanoseconds.
-        lines = self.top(f"MINROC trim: code {code} at {temp:g} C, {vdd:g} V", temp, vdd) + [
+        probes = " ".join(("v(clk)", "v(vdd)", "v(sense)", "v(xdut.rdy)") + tuple(averaged))
+        lines = self.top(f"{self.title}: code {code}{suffix} at {temp:g} C, {vdd:g} V", temp, vdd) + [
             f".param code={code} t_enable=1n",
             self.harness,
             f"isense  0     sense {SENSE_CURRENT:g}",
             f"rsense  sense 0     {SENSE_OHMS:g} tc1={SENSE_TC:g}",
             f".ic v(xdut.xbias.ramp)={start:.4f} v(xdut.xbias.late_b)={vdd:g}",
+            *extra,
             ".control",
             "set num_threads=1",
             "option klu",
             f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
-            "save v(clk) v(vdd) v(sense) v(xdut.rdy)",
+            f"save {probes}",
             f"tran {PRINT_STEP:g} {length:.3g} 0 {MAX_STEP:g}",
-            f"write {raw.name} v(clk) v(vdd) v(sense) v(xdut.rdy)",
+            f"write {raw.name} {probes}",
             ".endc",
         ] + self.tail()
         self.simulate(name, lines)
-        return measure(name, read_raw(raw), temp, vdd, length)
+        return measure(name, read_raw(raw), temp, vdd, length, averaged)
 
 
 def read_raw(path):
@@ -268,7 +274,7 @@ def read_raw(path):
         raise BenchError(str(error)) from None
 
 
-def measure(name, vectors, temp, vdd, length):
+def measure(name, vectors, temp, vdd, length, averaged=()):
     time = vectors["time"]
     if time[-1] < length * 0.999:
         raise BenchError(f"{name}: run stopped at {time[-1] * 1e6:.3f} us")
@@ -286,14 +292,26 @@ def measure(name, vectors, temp, vdd, length):
         if ready[0] > READY_LIMIT:
             raise BenchError(f"{name}: ready rose at {ready[0] * 1e6:.2f} us, so the operating "
                              f"point did not hold the bias on")
-        _, spans = meas.periods(time, vectors["v(clk)"], half, after=float(ready[0]))
+        ends, spans = meas.periods(time, vectors["v(clk)"], half, after=float(ready[0]))
     except meas.MeasureError as error:
         raise BenchError(f"{name}: {error}") from None
     try:
         frequency = settled_mean(spans)
     except ShortRun as error:
         raise ShortRun(f"{name}: {error}") from None
-    return {"frequency": frequency, "vdd": supply, "temp": sensed, "ready": float(ready[0])}
+
+    # probes averaged over exactly the measured periods
+    start, stop = ends[-MEAN_PERIODS] - spans[-MEAN_PERIODS], ends[-1]
+    means = {}
+    for probe in averaged:
+        if probe not in vectors:
+            raise BenchError(f"{name}: raw file lacks {probe}")
+        try:
+            means[probe] = meas.mean_between(time, vectors[probe], start, stop)
+        except meas.MeasureError as error:
+            raise BenchError(f"{name}: {probe}: {error}") from None
+    return {"frequency": frequency, "vdd": supply, "temp": sensed, "ready": float(ready[0]),
+            "spans": spans, "means": means}
 
 
 # ----------------------------------------------------------------------------

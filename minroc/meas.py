@@ -74,6 +74,67 @@ def settled_period(spans, mean_count=SETTLED_MEAN_PERIODS, drift_count=SETTLED_D
     return spans[-mean_count:].mean()
 
 
+def mean_between(time, value, start, stop):
+    """Time average of `value` from `start` to `stop`, trapezoidal."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal vectors of two points or more")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise MeasureError("value is not finite or time is not monotonic")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def shift_pct(value, reference):
+    """Relative change of `value` from `reference`, in per cent."""
+    if not (np.isfinite(value) and np.isfinite(reference) and reference > 0):
+        raise MeasureError(f"shift of {value!r} from {reference!r} is undefined")
+    return 100.0 * (value / reference - 1.0)
+
+
+def largest_shift(shifts):
+    """Largest magnitude among `shifts`."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size == 0 or not np.all(np.isfinite(shifts)):
+        raise MeasureError("no shifts, or a shift that is not finite")
+    return float(np.abs(shifts).max())
+
+
+def paired_shift_error(pairs):
+    """Standard error of a shift between two window means, relative.
+
+    `pairs` holds (window, reference) period arrays taken at the same period
+    indices of two runs. The spread of their period ratios about each pair's
+    mean is pooled over the pairs, so that settling common to both runs drops
+    out.
+    """
+    squares = 0.0
+    freedom = 0
+    size = None
+    for window, reference in pairs:
+        window = np.asarray(window, dtype=float)
+        reference = np.asarray(reference, dtype=float)
+        if window.shape != reference.shape or window.ndim != 1 or window.size < 2:
+            raise MeasureError("each pair must be two equal windows of two periods or more")
+        if size is not None and window.size != size:
+            raise MeasureError("windows of unequal length")
+        if not (np.all(np.isfinite(window)) and np.all(np.isfinite(reference))
+                and np.all(window > 0) and np.all(reference > 0)):
+            raise MeasureError("a period that is not finite and positive")
+        size = window.size
+        ratio = window / reference
+        squares += float(np.sum((ratio - ratio.mean()) ** 2))
+        freedom += ratio.size - 1
+    if freedom == 0:
+        raise MeasureError("no pairs of windows")
+    return float(np.sqrt(squares / freedom / size))
+
+
 def settle_time(time, value, level, start, final, tolerance, judged):
     """Time from `start` until every later period lies within `tolerance` of `final`.
 

@@ -141,3 +141,82 @@ def test_flat_signal_fails():
     time = np.linspace(0, 1e-6, 1000)
     with pytest.raises(meas.MeasureError):
         meas.frequency(time, np.zeros_like(time), 0.9)
+
+
+# ----------------------------------------------------------------------------
+# Window means and shifts
+# ----------------------------------------------------------------------------
+def test_mean_between_of_known_waveforms():
+    time = np.linspace(0.0, 1e-6, 1001)
+    assert meas.mean_between(time, 0.5 + time / 1e-6, 0.2e-6, 0.6e-6) == pytest.approx(0.9)
+    square_time, square_value = square(100e-9, 30e-9, 10, step=0.01e-9, edge=0.01e-9)
+    assert meas.mean_between(square_time, square_value, 200e-9, 600e-9) == pytest.approx(
+        1.8 * 0.3, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(0.6e-6, 0.2e-6), (-0.1e-6, 0.5e-6), (0.5e-6, 1.2e-6)])
+def test_mean_between_refuses_a_bad_window(start, stop):
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(meas.MeasureError, match="window"):
+        meas.mean_between(time, np.ones_like(time), start, stop)
+
+
+def test_mean_between_refuses_garbled_input():
+    time = np.linspace(0.0, 1e-6, 101)
+    value = np.ones_like(time)
+    value[40] = np.nan
+    with pytest.raises(meas.MeasureError):
+        meas.mean_between(time, value, 0.1e-6, 0.9e-6)
+    with pytest.raises(meas.MeasureError):
+        meas.mean_between(time, value[:50], 0.1e-6, 0.4e-6)
+
+
+def test_shift_has_the_sign_and_size_of_the_change():
+    assert meas.shift_pct(10.01e6, 10.0e6) == pytest.approx(0.1)
+    assert meas.shift_pct(9.99e6, 10.0e6) == pytest.approx(-0.1)
+    assert meas.shift_pct(10.0e6, 10.0e6) == 0.0
+
+
+@pytest.mark.parametrize("value, reference", [(10e6, 0.0), (10e6, -10e6), (np.nan, 10e6),
+                                              (10e6, np.inf)])
+def test_shift_refuses_a_bad_reference(value, reference):
+    with pytest.raises(meas.MeasureError):
+        meas.shift_pct(value, reference)
+
+
+@pytest.mark.parametrize("shifts", [[0.02, -0.03], [-0.03, 0.02], [0.03, -0.02], [-0.02, 0.03]])
+def test_largest_shift_is_the_larger_magnitude_in_either_order(shifts):
+    assert meas.largest_shift(shifts) == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("shifts", [[], [0.01, np.nan]])
+def test_largest_shift_refuses_missing_values(shifts):
+    with pytest.raises(meas.MeasureError):
+        meas.largest_shift(shifts)
+
+
+def test_paired_error_of_known_spread():
+    reference = np.full(4, 100e-9)
+    window = 100e-9 * (1 + 1e-4 * np.array([1, -1, 1, -1]))
+    # deviations of +-1e-4 over 3 degrees of freedom, then over sqrt(4)
+    expected = np.sqrt(4e-8 / 3 / 4)
+    assert meas.paired_shift_error([(window, reference)]) == pytest.approx(expected)
+    assert meas.paired_shift_error([(window, reference), (reference, window)]) == pytest.approx(
+        expected, rel=1e-3)
+
+
+def test_paired_error_drops_settling_that_both_runs_share():
+    reference = 100e-9 * (1 + 1e-3 * np.array([4, 2, 1, 0.5]))
+    assert meas.paired_shift_error([(reference * 1.0002, reference)]) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("pairs", [
+    [],
+    [(np.full(4, 100e-9), np.full(3, 100e-9))],
+    [(np.full(4, 100e-9), np.full(4, 100e-9)), (np.full(3, 100e-9), np.full(3, 100e-9))],
+    [(np.array([100e-9, np.nan, 100e-9, 100e-9]), np.full(4, 100e-9))],
+    [(np.full(4, 100e-9), np.zeros(4))],
+])
+def test_paired_error_refuses_missing_or_garbled_windows(pairs):
+    with pytest.raises(meas.MeasureError):
+        meas.paired_shift_error(pairs)
