@@ -36,7 +36,7 @@ alter @ven[pwl] = [ 0 $&v_en 1 $&v_en ]
 stop when v(xdut.rdy) > $half
 tran 0.2n 20u 0 0.5n
 let t_ready = time[length(time) - 1]
-let t_probe = t_ready + 0.5u
+let t_probe = t_ready + 1u
 delete all
 stop when time > $&t_probe
 resume

@@ -819,3 +819,148 @@ and fast_hot.
     and trim_dc's sweep at 18.0, and every trim-bench figure within 0.002 %
     of the run before (freq_trimmed_27c 0.2021 % against 0.2019 %, freq_pvt
     0.5668 % against 0.5661 %).
+
+1.10 Drawn core in the whole oscillator
+---------------------------------------
+
+1. The core was redrawn around the loop it sits in. Side 1 (Cs1, its
+   switches, comparator 1 and the r1 pin) is one cell and side 2 is the
+   same cell mirrored, with Cint, the reset switch and the integrator
+   op-amp between them. Each ramp route is one straight column from the
+   sampling switch to the comparator input, beside its pin, and every
+   core-level route is written out net by net in layout/minroc_core.py.
+   The extraction gives the figures below (core_wiring bench and Magic's
+   extraction, `signoff run signoff/minroc_core.toml`).
+
+   .. list-table:: Extracted wiring of the core
+      :header-rows: 1
+
+      * - Net
+        - First draw
+        - Redrawn
+      * - r1
+        - 35 fF
+        - 4.50 fF
+      * - r2
+        - 52 fF
+        - 4.50 fF
+      * - sum
+        - 108.6 fF
+        - 85.4 fF
+      * - vth
+        - 168.2 fF
+        - 127.3 fF
+      * - comparator stage1
+        - 6.0 fF
+        - 4.6 fF
+      * - size
+        - 95.2 um by 161.6 um
+        - 126.0 um by 99.5 um
+
+   The rows ramp_wiring (at most 20 fF) and ramp_wiring_skew (at most
+   5 fF) of signoff/minroc_core.toml now hold the ramps to this. What is
+   left on sum and vth lies mostly inside the op-amp block and on the
+   capacitor plates (sum to vth 27.6 fF, vth to the Miller node 24.3 fF).
+
+2. The comparator's input pair (10/0.6 um of pfet_01v8_lvt, 6 um2 on each
+   ramp) was part of the timing capacitor, and its gate charge moved with
+   its PTAT bias and its state. Halving both comparators' bias moved the
+   settled frequency by +0.38 %, where a 10 mV offset on comparator 1's
+   threshold input moved it by +0.006 % and 150 fF on both comparator
+   outputs (0.44 ns more delay) by +0.033 %. The pair is now 1/0.35 um
+   (0.35 um2), whose offset the loop cancels like any other. The
+   ief_rejection bench halves and doubles the comparators' bias at the
+   bias outputs with bench copies of the comparator's bias diode and of the
+   bias cell's output device, and prints the pure-delay and pure-offset
+   cases beside them (0.42 uA into comparator 1's mirror node, about 10 mV
+   at tt on the new pair and 4.4 mV on the old one). The figures below are
+   from `signoff sim signoff/minroc.toml ief_rejection` at each corner on
+   the core's schematic, at code 64, with the old pair (a scratch copy) and
+   the new one.
+
+   .. list-table:: Frequency shift of the comparator cases, per cent
+      :header-rows: 1
+
+      * - Case
+        - Old pair tt
+        - Old pair slow_cold
+        - Old pair fast_hot
+        - New pair tt
+        - New pair slow_cold
+        - New pair fast_hot
+      * - bias halved
+        - +0.379
+        - +0.342
+        - +0.430
+        - +0.0226
+        - +0.0225
+        - +0.0198
+      * - bias doubled
+        - -0.343
+        - -0.300
+        - -0.416
+        - -0.0137
+        - -0.0148
+        - -0.0158
+      * - 150 fF on both outputs
+        - +0.0333
+        - +0.0399
+        - +0.0366
+        - +0.0033
+        - +0.0021
+        - -0.0014
+      * - offset on comparator 1
+        - -0.0060
+        - -0.0043
+        - -0.0016
+        - +0.0055
+        - +0.0014
+        - 0.0000
+
+   Each shift is resolved to 0.002 to 0.005 % (the bench's resolution_pct,
+   twice the standard error from the spread of the period ratios). With
+   the extracted core the same bench gave 0.018 % at tt. The delay case
+   still moves V_TH by 6 to 7 mV, which is the loop absorbing the delay.
+
+3. The comparator on the schematic gave 7.07 ns at slow_cold with the new
+   pair (core_comp with `--schematic`). The first redraw kept the old
+   comparator block and gave 9.73 ns after extraction, because each fF on
+   stage1 or stage2 costs about 0.2 ns there. The comparator is now drawn
+   with its PMOS row on the port edge, its NMOS row below, and stage1 and
+   stage2 crossing one short channel, which gives 7.82, 9.07 and 6.88 ns at
+   tt, slow_cold and fast_hot against 10 ns (core_comp_delay), with
+   pm_integrator_drawn at 75.7, 83.2 and 67.9 degrees (core_loop).
+
+4. With the extracted core and the small pair, code 64 ran at 10.448 MHz
+   at tt (the trim bench's deck at code 64, 2 us, run with ngspice outside
+   signoff). 1/f followed the MIM side linearly (10.448, 9.902 and
+   9.832 MHz at 21.575, 22.17 and 22.25 um), and the ramp capacitors are
+   now 22.04 um square (0.985 pF), which gives 10.018 MHz at code 64 at tt
+   (make sim). trim_ends then gave 10.679 MHz at code 127 at slow_cold and
+   9.338 MHz at code 0 at fast_hot (`signoff sim`), so trim_reach_high and
+   trim_reach_low hold with 0.7 % of margin each. The aims of 10.9 and
+   9.1 MHz were not reached. One code gives 1.748 times the frequency at
+   fast_hot that it gives at slow_cold (the resistor and MIM corners
+   together), and the string spans 1.967 to 1.999 from code 0 to code 127,
+   which leaves 1.4 % to share between the two rows. The aims need another
+   4.7 %, a step ratio of about 0.577 % instead of 0.54 %, which would take
+   the largest step over CI's 30 mismatch samples (0.573 %) over the 0.6 %
+   of trim_step_mismatch. Before the change the same two figures were
+   10.725 and 9.194 MHz, 2.0 % further apart, so the old pair's gate charge
+   had moved between the corners in the direction that narrowed their
+   spread.
+
+5. The model bench found Cint by its instance name, which the extraction
+   renumbers, and failed at tt. It now finds the one MIM from sum to vth.
+   The top cell no longer carries estimated loads on the nets that enter
+   the core (r1, r2, vref, c1, c2), since the extraction holds their
+   wiring, and the model bench adds the top cell's estimates only where
+   they exist. With the extracted core, model_match gave 0.432, 0.443 and
+   0.496 % at tt, slow_cold and fast_hot (`signoff sim`), and the model's
+   built-in defaults were taken from the tt run.
+
+6. The startup bench's settled run at slow_cold gave no figure with the
+   extracted core: it measures two periods to size both runs within 0.5 us
+   of ready, and the fourth rising edge of CLK came at ready plus 0.50 us
+   (the first 95 ns after ready, then 131 ns periods). The window is now
+   1 us, which costs nothing because the run goes on past it.
