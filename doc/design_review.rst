@@ -10,7 +10,10 @@ specification, the locked limits and the plan. Cases R1 to R10 come from that
 review and were folded into the plan before any circuit was drawn. Cases S1
 and S2 come from a second reading of the plan. Cases N1 and N2 were added when
 later work changed the architecture, and N3 to N7 when the project was run
-from a fresh clone and its sign-off was fitted to CI. Cases C1 to C8 come
+from a fresh clone and its sign-off was fitted to CI. Cases D1 to D4 come
+from putting the extracted core into the whole-oscillator benches and from
+the comparator change that came with it, and X1 onward from the crossing
+corners (MINROC Design Notes, sections 1.10 and 1.11). Cases C1 to C8 come
 from the change of the charging-current reference (source degeneration of
 M0 and the ramp source, and the ramp source's gate filter): C1 is the
 margin that the change was made for, and C2 to C7 come from a review of the
@@ -257,3 +260,44 @@ has not been made is said to be open.
        bench's post step does; with the transmission gates the same run
        converged. supply does not check for it.
      - trim_ends at slow_cold (5.44 and 10.73 MHz, `signoff sim`)
+   * - D1
+     - Ramp wiring skew. The first drawn core put 35 fF of wiring on r1 and
+       52 fF on r2, where the top level had estimated 12 fF each: a 1.6 %
+       duty skew and 3 % more ramp charge, and with the extracted core
+       trim_ends gave 10.31 MHz at code 127 at slow_cold against the
+       10.6 MHz of trim_reach_high.
+     - serious
+     - The core was redrawn as a left-right mirror with each ramp route one
+       straight column beside its pin: 4.50 fF on each ramp.
+     - rows ramp_wiring and ramp_wiring_skew (core_wiring bench) in
+       signoff/minroc_core.toml; CLK duty from the startup bench at every
+       corner (49.7, 50.1 and 50.3 % at slow_cold, tt and fast_hot,
+       `signoff sim`)
+   * - D2
+     - Comparator load on the ramp. The 10/0.6 um input pair was part of
+       each ramp's capacitance and its gate charge moved with its PTAT bias
+       and state: halving both comparators' bias moved the settled
+       frequency by +0.34 to +0.43 %, which the integrated-error loop does
+       not reject.
+     - serious
+     - The pair is 1/0.35 um; the loop cancels its larger offset.
+     - ief_rejection row at every corner (at most 0.05 %; 0.018 to 0.023 %
+       with the new pair, 0.34 to 0.43 % with the old one, `signoff sim`)
+   * - D3
+     - With the extracted core and the smaller pair every code ran about
+       4 % faster, and code 0 at fast_hot gave 9.60 to 9.74 MHz against
+       the 9.4 MHz of trim_reach_low.
+     - serious
+     - Ramp capacitors re-centred to 22.04 um (0.985 pF): tt runs at
+       10.018 MHz at code 64. Both trim_reach rows hold with 0.7 % margin;
+       the wider aims of 10.9 and 9.1 MHz are not reached (design notes,
+       section 1.10, item 4).
+     - trim_ends at every corner (10.679 MHz at slow_cold, 9.338 MHz at
+       fast_hot, `signoff sim`) and at the four crossing corners
+   * - D4
+     - The startup bench's settled run at slow_cold found fewer than four
+       CLK rising edges within 0.5 us of ready with the extracted core, and
+       gave no figure.
+     - minor
+     - The window is 1 us.
+     - startup at slow_cold (settle 8.63 us, `signoff sim`)
