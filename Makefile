@@ -61,18 +61,23 @@ check: test signoff
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
 # Each block's shortest bench runs once at every crossing corner, two at a
-# time. CODE is the trim code found at tt. CORE=schematic runs core_loop on
-# the core's schematic; otherwise it runs on the extracted core, or on the
-# schematic with a failure listed where the drawn core fails LVS.
-CODE              ?= 65
+# time, and then the trim search runs alone, because it starts three
+# simulations of its own. The search sets its own temperatures and supplies,
+# so it runs only where the process and passives differ from CI's corners
+# (xff_hot_low has fast_hot's). CODE is the trim code found at tt.
+# CORE=schematic runs core_loop on the core's schematic; otherwise it runs on
+# the extracted core, or on the schematic with a failure listed where the
+# drawn core fails LVS.
+CODE              ?= 64
 CORE              ?= drawn
 CROSSING_DIR      := build/crossings
 CROSSING_CORNERS  := xss_cold xff_hot_low xss_passive_low xff_passive_high
-CROSSING_BENCHES  := trim_code trim_dc bias opamp comp loop_ref loop_int core_loop
-CROSSING_RUNS     := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(corner)/$(bench)))
-CROSSING_TARGETS  := $(addprefix crossing/,$(CROSSING_RUNS))
+CROSSING_BENCHES  := trim_code trim_ends trim_dc bias opamp comp loop_ref loop_int core_loop
+CROSSING_SEARCHES := xss_cold/trim xss_passive_low/trim xff_passive_high/trim
+CROSSING_BLOCKS   := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(corner)/$(bench)))
+CROSSING_RUNS     := $(CROSSING_BLOCKS) $(CROSSING_SEARCHES)
 
-.PHONY: crossing-runs $(CROSSING_TARGETS)
+.PHONY: crossing-blocks crossing-searches $(addprefix crossing/,$(CROSSING_RUNS))
 
 crossings: netlists layout
 	rm -rf $(CROSSING_DIR)
@@ -82,15 +87,18 @@ crossings: netlists layout
 	  signoff extract crossings/minroc_core.toml minroc_core > $(CROSSING_DIR)/logs/core.lvs.log 2>&1; \
 	  echo $$? > $(CROSSING_DIR)/logs/core.lvs.rc; \
 	fi
-	-$(MAKE) --no-print-directory -j2 -k crossing-runs
+	-$(MAKE) --no-print-directory -j2 -k crossing-blocks
+	-$(MAKE) --no-print-directory -j1 -k crossing-searches
 	@$(PYTHON) crossings/table.py $(CROSSING_DIR) $(CROSSING_RUNS) --core $(CORE) > $(CROSSING_DIR)/table.txt; \
 	status=$$?; cat $(CROSSING_DIR)/table.txt; exit $$status
 
-crossing-runs: $(CROSSING_TARGETS)
+crossing-blocks: $(addprefix crossing/,$(CROSSING_BLOCKS))
+
+crossing-searches: $(addprefix crossing/,$(CROSSING_SEARCHES))
 
 # signoff sim exits 0 for a bench with no row even when it printed nothing,
 # so table.py also fails a run that gave no figure.
-$(CROSSING_TARGETS): crossing/%:
+$(addprefix crossing/,$(CROSSING_RUNS)): crossing/%:
 	@corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
 	config=crossings/minroc.toml; options="-D code=$(CODE)"; \
 	if [ $$bench = core_loop ]; then \

@@ -9,7 +9,7 @@ minroc_bias testbench: start-up, output currents, ready timing and restart
 * ----------------------------------------------------------------------------
 vdd      vdd     0       {vdd}
 vsense   vdd     vdd_bias 0
-ven      en_src  0       pwl(0 0 0.5u 0 0.501u {vdd} 7u {vdd} 7.001u 0 8.5u 0 8.501u {vdd})
+ven      en_src  0       pwl(0 0 0.5u 0 0.501u {vdd} 14.5u {vdd} 14.501u 0 16u 0 16.001u {vdd})
 ren      en_src  en      1k
 
 xbias    en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas ip vdd_bias 0 minroc_bias
@@ -29,34 +29,45 @@ xlc1     ib_c1   ib_c1   load_c1  load_c1  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 
 xlc2     ib_c2   ib_c2   load_c2  load_c2  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xlcas    ib_cas  ib_cas  load_cas load_cas sky130_fd_pr__pfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* The PTAT node is stepped from 0.3 V to 0.2 V and 0.8 V to check the sink's compliance.
-vp       p_node  0       pwl(0 0.3 5u 0.3 5.01u 0.2 5.5u 0.2 5.51u 0.8 6u 0.8 6.01u 0.3)
+* The PTAT node is stepped from 0.3 V to 0.2 V and 0.8 V to check the sink's
+* compliance. The steps come after ready has risen at every corner, so that
+* they do not reach ip_rdy_ua.
+vp       p_node  0       pwl(0 0.3 11u 0.3 11.01u 0.2 11.5u 0.2 11.51u 0.8 12u 0.8 12.01u 0.3)
 rp       p_node  ip_res  1k
 vip      ip_res  ip      0
 
 * ----------------------------------------------------------------------------
 * Transient and figures
 * ----------------------------------------------------------------------------
-.tran 2n 12u
+* EN is high for 14 us, over 5 us longer than the latest ready seen (8.8 us,
+* ss with high passives at -40 C and 1.98 V), and rises again at 16 us for the
+* restart.
+.tran 2n 30u
 
-.meas tran ip_ua          avg   par('1e6*i(vip)')   from=4.5u  to=5u
-.meas tran ip_low_ua      avg   par('1e6*i(vip)')   from=5.3u  to=5.5u
-.meas tran ip_high_ua     avg   par('1e6*i(vip)')   from=5.8u  to=6u
+.meas tran ip_ua          avg   par('1e6*i(vip)')   from=10.5u to=11u
+.meas tran ip_low_ua      avg   par('1e6*i(vip)')   from=11.3u to=11.5u
+.meas tran ip_high_ua     avg   par('1e6*i(vip)')   from=11.8u to=12u
 .meas tran ip_sat_pct     param='100*(ip_high_ua/ip_low_ua - 1)'
-.meas tran ib_ref_ua      avg   par('1e6*i(vmref)') from=4.5u  to=5u
-.meas tran ib_int_ua      avg   par('1e6*i(vmint)') from=4.5u  to=5u
-.meas tran ib_c1_ua       avg   par('1e6*i(vmc1)')  from=4.5u  to=5u
-.meas tran ib_c2_ua       avg   par('1e6*i(vmc2)')  from=4.5u  to=5u
-.meas tran ib_cas_ua      avg   par('1e6*i(vmcas)') from=4.5u  to=5u
-.meas tran idd_ua         avg   par('1e6*i(vsense)') from=6.3u to=6.9u
+.meas tran ib_ref_ua      avg   par('1e6*i(vmref)') from=10.5u to=11u
+.meas tran ib_int_ua      avg   par('1e6*i(vmint)') from=10.5u to=11u
+.meas tran ib_c1_ua       avg   par('1e6*i(vmc1)')  from=10.5u to=11u
+.meas tran ib_c2_ua       avg   par('1e6*i(vmc2)')  from=10.5u to=11u
+.meas tran ib_cas_ua      avg   par('1e6*i(vmcas)') from=10.5u to=11u
 
-* Time with en high and rdy still low, so a rdy that never rises reads 6.5 us.
-.meas tran rdy_us         integ par('1e6*(v(en) > 0.9)*(v(rdy) < 0.9)') from=0.4u to=6.9u
+* Ready times are taken from crossings that the figures use, so a ready that
+* never rises or never falls voids the run instead of printing a clipped time.
+* A ready that drops while EN is still high gives a negative rdy_fall_ns.
+.meas tran rdy_at         when  v(rdy)=0.9          rise=1
+.meas tran rdy_us         param='1e6*(rdy_at - 0.5u)'
 .meas tran rdy_early_v    max   v(rdy)              from=0.4u  to=1.4u
 .meas tran ip_rdy_ua      find  par('1e6*i(vip)')   when v(rdy)=0.9 rise=1
-.meas tran rdy_fall_ns    integ par('1e9*(v(en) < 0.9)*(v(rdy) > 0.9)') from=6.9u to=8.4u
-.meas tran ip_off_na      avg   par('1e9*i(vip)')   from=8u    to=8.4u
-.meas tran idd_off_na     avg   par('1e9*i(vsense)') from=8u   to=8.4u
-.meas tran rdy_restart_us integ par('1e6*(v(en) > 0.9)*(v(rdy) < 0.9)') from=8.4u to=12u
+.meas tran idd_ua         avg   par('1e6*i(vsense)') from=13.5u to=14.4u
+.meas tran en_fall_at     when  v(en)=0.9           fall=1
+.meas tran rdy_fall_at    when  v(rdy)=0.9          fall=1
+.meas tran rdy_fall_ns    param='1e9*(rdy_fall_at - en_fall_at)'
+.meas tran ip_off_na      avg   par('1e9*i(vip)')   from=15.5u to=15.9u
+.meas tran idd_off_na     avg   par('1e9*i(vsense)') from=15.5u to=15.9u
+.meas tran rdy_again_at   when  v(rdy)=0.9          rise=2
+.meas tran rdy_restart_us param='1e6*(rdy_again_at - 16u)'
 
 .end

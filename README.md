@@ -194,16 +194,38 @@ crossings/minroc.toml and crossings/minroc_core.toml, so CI never reads them.
 | xff_passive_high | ff | 1.80 V | 27 C | high |
 
 The benches are bias, opamp, comp, loop_ref, loop_int, core_loop, trim_dc
-cut to codes 0, 64 and 127 (by `crossings/cut_trim_dc.py`), and one
-whole-oscillator run at a single trim code (`benches/trim.py --code N`).
-That code is the one found at tt, 65 by default, and is set with `make
-crossings CODE=64`. Note that the run holds that code at every corner, so at
-an ss or ff corner it shows a part before its own trim, and its freq_pvt row
-reads the untrimmed spread there. core_loop runs on the extracted core when
-it matches its schematic, and otherwise on the schematic, with the LVS
-failure listed. `make crossings CORE=schematic` asks for the schematic
-outright. Two simulations run at a time, and the whole target took about 4.5
-minutes on 8 cores.
+cut to codes 0, 64 and 127 (by `crossings/cut_trim_dc.py`), trim_ends, the
+trim bench, and one whole-oscillator run at a single trim code
+(`benches/trim.py --code N`). The whole-oscillator benches simulate the
+extracted core, as signoff/minroc.toml does. The single-code run holds the
+code found at tt (64 by default, set with `make crossings CODE=N`), so at an
+ss or ff corner it shows the part before its own trim. It has no row and
+prints the frequency and its deviation from 10.0 MHz.
+
+freq_pvt is judged by the trim bench itself, with its seven-step search at
+27 C and 1.80 V and its nine points over supply and temperature. Because the
+bench sets its own temperatures and supplies, only a corner's process and
+passives reach it. It runs at xss_cold, xss_passive_low and
+xff_passive_high, and not at xff_hot_low, whose process and passives are
+those of fast_hot. core_loop runs on the extracted core when it matches its
+schematic, and otherwise on the schematic, with the LVS failure listed.
+`make crossings CORE=schematic` asks for the schematic outright. The other
+benches run two at a time, and then the three trim searches run one after
+another, because each starts three simulations of its own. The whole target
+took 50.8 minutes of wall time and 81.2 core-minutes of CPU on 8 cores, of
+which the three trim searches took 40 minutes.
+
+In that run every row was met except freq_pvt at xff_passive_high, where the
+trim search's point at -40 C and 1.98 V gave no frequency because ready never
+rose. At ff with high passives, -40 C and 1.98 V, the start-up detector of
+minroc_bias no longer holds its start node low. The node settles near 0.94 V,
+and the start-up kick stays on and holds the ready ramp at ground. The bias
+testbench at that point shows ready rising 6.3 us after EN and falling again
+4.9 us before EN falls (rdy_fall_ns of -4906 ns). At -40 C the other two
+supplies of that corner, and all three supplies at tt, slow_cold and
+fast_hot, keep the start node under 50 mV. Over -40, 27 and 85 C and the
+three supplies, every other point at those four process and passive
+combinations keeps ready high until EN falls.
 
 Each run's log is kept in build/crossings/logs, and the table of every
 figure and signoff's row lines in build/crossings/table.txt. The target
