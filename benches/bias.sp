@@ -29,27 +29,30 @@ xlc1     ib_c1   ib_c1   load_c1  load_c1  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 
 xlc2     ib_c2   ib_c2   load_c2  load_c2  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xlcas    ib_cas  ib_cas  load_cas load_cas sky130_fd_pr__pfet_01v8_lvt w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* The PTAT node is stepped from 0.3 V to 0.2 V and 0.8 V to check the sink's compliance.
-vp       p_node  0       pwl(0 0.3 5u 0.3 5.01u 0.2 5.5u 0.2 5.51u 0.8 6u 0.8 6.01u 0.3)
+* The PTAT node is stepped from 0.3 V to 0.2 V and 0.8 V to check the sink's
+* compliance. The steps come after ready has risen at every corner, so that
+* they do not reach ip_rdy_ua.
+vp       p_node  0       pwl(0 0.3 11u 0.3 11.01u 0.2 11.5u 0.2 11.51u 0.8 12u 0.8 12.01u 0.3)
 rp       p_node  ip_res  1k
 vip      ip_res  ip      0
 
 * ----------------------------------------------------------------------------
 * Transient and figures
 * ----------------------------------------------------------------------------
-* EN is high for 14 us, twice the ready delay at slow_cold, and rises again at
-* 16 us for the restart.
+* EN is high for 14 us, over 5 us longer than the latest ready seen (8.8 us,
+* ss with high passives at -40 C and 1.98 V), and rises again at 16 us for the
+* restart.
 .tran 2n 30u
 
-.meas tran ip_ua          avg   par('1e6*i(vip)')   from=4.5u  to=5u
-.meas tran ip_low_ua      avg   par('1e6*i(vip)')   from=5.3u  to=5.5u
-.meas tran ip_high_ua     avg   par('1e6*i(vip)')   from=5.8u  to=6u
+.meas tran ip_ua          avg   par('1e6*i(vip)')   from=10.5u to=11u
+.meas tran ip_low_ua      avg   par('1e6*i(vip)')   from=11.3u to=11.5u
+.meas tran ip_high_ua     avg   par('1e6*i(vip)')   from=11.8u to=12u
 .meas tran ip_sat_pct     param='100*(ip_high_ua/ip_low_ua - 1)'
-.meas tran ib_ref_ua      avg   par('1e6*i(vmref)') from=4.5u  to=5u
-.meas tran ib_int_ua      avg   par('1e6*i(vmint)') from=4.5u  to=5u
-.meas tran ib_c1_ua       avg   par('1e6*i(vmc1)')  from=4.5u  to=5u
-.meas tran ib_c2_ua       avg   par('1e6*i(vmc2)')  from=4.5u  to=5u
-.meas tran ib_cas_ua      avg   par('1e6*i(vmcas)') from=4.5u  to=5u
+.meas tran ib_ref_ua      avg   par('1e6*i(vmref)') from=10.5u to=11u
+.meas tran ib_int_ua      avg   par('1e6*i(vmint)') from=10.5u to=11u
+.meas tran ib_c1_ua       avg   par('1e6*i(vmc1)')  from=10.5u to=11u
+.meas tran ib_c2_ua       avg   par('1e6*i(vmc2)')  from=10.5u to=11u
+.meas tran ib_cas_ua      avg   par('1e6*i(vmcas)') from=10.5u to=11u
 
 * Ready times are taken from crossings that the figures use, so a ready that
 * never rises or never falls voids the run instead of printing a clipped time.
