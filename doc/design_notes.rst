@@ -964,3 +964,165 @@ and fast_hot.
    of ready, and the fourth rising edge of CLK came at ready plus 0.50 us
    (the first 95 ns after ready, then 131 ns periods). The window is now
    1 us, which costs nothing because the run goes on past it.
+
+7. The frequency at code 64 with the extracted core against the schematic
+   core, from the trim bench's single-code mode (`benches/trim.py --code
+   64` through a configuration with CI's corners, `signoff sim` with and
+   without `--schematic`), is listed below.
+
+   .. list-table:: Code 64, extracted core against schematic
+      :header-rows: 1
+
+      * - Corner
+        - Extracted core
+        - Schematic
+        - Difference
+      * - tt
+        - 10.01784 MHz
+        - 10.02259 MHz
+        - -0.047 %
+      * - slow_cold
+        - 7.63939 MHz
+        - 7.64955 MHz
+        - -0.133 %
+      * - fast_hot
+        - 13.22762 MHz
+        - 13.22624 MHz
+        - +0.010 %
+
+8. The first clean-clone CI run with the extracted core (commit 21b9d3a)
+   met every row but failed the faults check: the planted transfer-phase
+   fault crossed a net inside cells/minroc_core.spice, and with the core's
+   layout key the patched schematic no longer matched the layout, so the
+   model bench had no core to simulate and gave no figure instead of a
+   missed one. The fault now crosses the same phase net at the top level
+   (the core's s1sum pin on s2sum in cells/minroc.spice), which the model's
+   block runs do not share, and model_match reads 5.72 % at tt under it
+   (`signoff sim` of a patched copy).
+
+9. That run took 184.7 core-minutes as sampled, with the faults and
+   signoff/minroc_core.toml not yet run and other simulations sharing the
+   machine, so a whole run would have come close to the 200 core-minutes of
+   CI. The ief_rejection bench took 22.8 of them. Its pure-delay and
+   pure-offset cases, which moved the frequency by 0.0033 % at most at any
+   corner (item 2), now run at tt alone; slow_cold and fast_hot run the
+   nominal, halved and doubled cases.
+
+1.11 Crossing corners
+---------------------
+
+`make crossings` runs each block's shortest bench once, outside CI, at four
+corners that pull CI's corners apart: xss_cold (ss, 1.62 V, -40 C, typical
+passives), xff_hot_low (ff, 1.62 V, 85 C, low passives), xss_passive_low
+(ss, 1.80 V, 27 C, low passives) and xff_passive_high (ff, 1.80 V, 27 C,
+high passives). The rows are the specification's, judged by `signoff sim`
+from crossings/minroc.toml and crossings/minroc_core.toml.
+
+1. The first run, on the core's schematic with the new comparator pair
+   and before the ramp capacitors were re-centred, found trim_reach_low
+   missed: 9.568 MHz at code 0 at xff_hot_low, and 9.603 MHz at CI's own
+   fast_hot (trim_ends run outside the target). The re-centring of section
+   1.10, item 4, mends it (9.287 and 9.338 MHz on the extracted core).
+
+2. The bias testbench watched only 6.4 us after EN, so ip_rdy_ua printed
+   `none` at xss_cold and at slow_cold, where ready rises 6.6 and 8.2 us
+   after EN, and idd_ua (11.7 uA at xss_cold) fell inside the ready
+   transition. EN now stays high for 14 us, idd is taken after ready has
+   settled, and the ready times come from crossings that void the run when
+   ready never rises or falls.
+
+3. The second run (`make crossings CODE=64` on the extracted core, 50.8
+   minutes of wall time and 81.2 core-minutes on 8 cores) met every row but
+   one: the trim search at xff_passive_high gave no freq_pvt, because at
+   -40 C and 1.98 V ready never rose. In minroc_bias the start-up
+   detector, half a unit of the beta multiplier, sank no more than the
+   pull-up stack there (ff at -40 C makes the pull-up strongest while the
+   PTAT current is lowest), the start node crept to 0.94 V, and the kick
+   stayed on and held the ready ramp at ground. The bias testbench showed
+   ready rising 6.3 us after EN and falling 4.9 us before EN fell. The
+   detector and its cascode are now one full unit, as xm1 and xm1k. At
+   every combination of -40, 27 and 85 C and 1.62, 1.80 and 1.98 V, at the
+   four crossing corners and at tt, slow_cold and fast_hot, ready now
+   stays high until EN falls (`signoff sim crossings/minroc.toml bias` and
+   `signoff sim signoff/minroc.toml bias` with `--at temp=-40,27,85 --at
+   vdd=1.62,1.8,1.98`), with ready 4.77 us after EN at tt. The row
+   ready_held (EN falling to ready falling, at least 0 ns, at -40 and 85 C
+   and 1.62 and 1.98 V) now stands in both configurations. With the former
+   detector it reads -4906 ns at xff_passive_high, -40 C and 1.98 V. The
+   trim search at xff_passive_high, run again after the change (`signoff
+   sim crossings/minroc.toml trim --corner xff_passive_high`), found code
+   107 and gave freq_pvt 0.481 % over its nine points.
+
+The figures of the second run are listed below beside those of the nearest
+CI corner (`signoff sim signoff/minroc.toml BENCH`), before the detector
+change except where marked.
+
+.. list-table:: Crossing corners, second run
+   :header-rows: 1
+
+   * - Figure
+     - xss_cold
+     - xff_hot_low
+     - xss_passive_low
+     - xff_passive_high
+   * - freq_pvt (trim), at most 2.5 %
+     - 0.582 % (code 67)
+     - not run (fast_hot: 0.818 %)
+     - 0.587 % (code 18)
+     - no value; 0.481 % (code 107) after item 3
+   * - trim_reach_low, at most 9.4 MHz
+     - 6.977
+     - 9.287
+     - 9.107
+     - 5.589
+   * - trim_reach_high, at least 10.6 MHz
+     - 13.726
+     - 18.593
+     - 17.898
+     - 11.168
+   * - trim_dc span down and up, reversals
+     - 28.93, 39.81 %, 0
+     - 29.40, 41.35 %, 0
+     - 28.91, 39.70 %, 0
+     - 29.38, 41.10 %, 0
+   * - pm_reference (loop_ref), at least 55 deg
+     - 68.56
+     - 68.44
+     - 65.04
+     - 80.69
+   * - pm_integrator (loop_int), at least 55 deg
+     - 74.53
+     - 70.20
+     - 69.40
+     - 82.54
+   * - pm_integrator_drawn (core_loop), at least 55 deg
+     - 77.29
+     - 66.67
+     - 68.04
+     - 82.39
+   * - comparator delay (comp), at most 10 ns
+     - 6.636
+     - 5.128
+     - 6.485
+     - 5.316
+   * - comparator pair headroom (comp), no row
+     - 451 mV
+     - 33.7 mV
+     - 325 mV
+     - 136 mV
+   * - op-amp phase margin (opamp), no row
+     - 76.86 deg
+     - 65.58 deg
+     - 67.24 deg
+     - 82.82 deg
+   * - code 64, untrimmed (trim --code 64), no row
+     - 9.817 MHz
+     - 13.155 MHz
+     - 12.813 MHz
+     - 7.915 MHz
+
+The thinnest margins are trim_reach_low at xss_passive_low (9.107 MHz) and
+the comparator's input-pair headroom at xff_hot_low (33.7 mV, 28.5 mV at
+fast_hot), which has no row. The lowest phase margins are loop_ref and
+loop_int at xss_passive_low, ss transistors against low passives, the only
+place where they fall under every CI corner's.

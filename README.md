@@ -217,15 +217,13 @@ which the three trim searches took 40 minutes.
 
 In that run every row was met except freq_pvt at xff_passive_high, where the
 trim search's point at -40 C and 1.98 V gave no frequency because ready never
-rose. At ff with high passives, -40 C and 1.98 V, the start-up detector of
-minroc_bias no longer holds its start node low. The node settles near 0.94 V,
-and the start-up kick stays on and holds the ready ramp at ground. The bias
-testbench at that point shows ready rising 6.3 us after EN and falling again
-4.9 us before EN falls (rdy_fall_ns of -4906 ns). At -40 C the other two
-supplies of that corner, and all three supplies at tt, slow_cold and
-fast_hot, keep the start node under 50 mV. Over -40, 27 and 85 C and the
-three supplies, every other point at those four process and passive
-combinations keeps ready high until EN falls.
+rose: the start-up detector of minroc_bias sank no more than its pull-up
+there, so the start-up kick stayed on and held the ready ramp at ground. The
+detector is now one full unit of the beta multiplier, the row ready_held
+(ready stays high until EN falls, at -40 and 85 C and 1.62 and 1.98 V) stands
+in both configurations, and the search at xff_passive_high then gave code
+107 and freq_pvt 0.481 %. MINROC Design Notes, section 1.11, lists every
+figure of the run and the failures it found.
 
 Each run's log is kept in build/crossings/logs, and the table of every
 figure and signoff's row lines in build/crossings/table.txt. The target
