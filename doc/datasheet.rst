@@ -164,9 +164,11 @@ frequency and keeps a bit where the frequency is at most 10.028 MHz.
 ===========
 
 The figure below shows CLK, both ramps and V_TH in steady state at tt, code
-64, from `scripts/sim.py --code 64`, the `make sim` script at code 64, which
-writes it as build/sim/minroc_sim.png. The ramps start at about 0.12 V, where the sampling
-capacitor's charge lifts them, and end at the reference.
+64, with the extracted core, from `make sim` (`scripts/sim.py --core
+build/extracted/minroc_core.spice`, the clean-clone CI run of commit
+80600a8), which writes it as build/sim/minroc_sim.png. The ramps start near
+0.15 V, where the sampling capacitor's charge lifts them, and end at the
+reference.
 
 .. image:: minroc_waveforms.png
 
@@ -174,20 +176,50 @@ capacitor's charge lifts them, and end at the reference.
 =============
 
 The integrator and comparator core is drawn by `layout/minroc_core.py`, a
-klayout.db script with its own device generators. The integrator op-amp's
-input pair is common-centroid (ABBA, three times, with a dummy at each end),
-and comparator 2 is comparator 1 mirrored about a vertical axis. The core
-measures 15,571 um2. It passes the kit's KLayout DRC deck and Magic's full
-rules with no error, and Magic's extraction matches the schematic in Netgen
-(54 devices, 17 ports). After extraction the worse comparator delay is
-7.99 ns at tt, 9.45 ns at slow_cold and 6.81 ns at fast_hot against the
-10 ns target (`signoff run signoff/minroc_core.toml` in the clean-clone CI
-run of commit 999b1a2; the run of commit eba4ad4 gave the same 9.45 and
-6.81 ns). The integrator loop on the extracted core, driven at the vref pin,
-keeps a phase margin of 74.9 degrees at tt, 82.5 at slow_cold and 66.6 at
-fast_hot against the 55 degrees that the specification asks (core_loop,
-same run). The extracted core is not yet used by the whole-oscillator
-benches, which simulate its schematic.
+klayout.db script with its own device generators. Side 1 (sampling
+capacitor Cs1, its switches, comparator 1 and the r1 pin) is one cell, and
+side 2 is that cell mirrored, with Cint, the reset switch and the
+integrator op-amp between them. Each ramp input runs as one straight column
+from the sampling switch to the comparator input, beside its pin, and every
+core-level route is placed by the script net by net. The integrator
+op-amp's input pair is common-centroid (ABBA, three times, with a dummy at
+each end). The core measures 126.0 um by 99.5 um. It passes the kit's
+KLayout DRC deck and Magic's full rules with no error, and Magic's
+extraction matches the schematic in Netgen.
+
+The table below gives the drawn core's figures after extraction, from
+`signoff run signoff/minroc_core.toml` in the clean-clone CI run of commit
+80600a8. The whole-oscillator benches of signoff/minroc.toml simulate this
+extracted core in place of its schematic.
+
+.. list-table:: Drawn core after extraction
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - comparator delay, 10 mV/ns ramp (core_comp_delay)
+     - CC_TT ns
+     - CC_SC ns
+     - CC_FH ns
+     - at most 10 ns
+   * - integrator loop phase margin (pm_integrator_drawn)
+     - PM_TT deg
+     - PM_SC deg
+     - PM_FH deg
+     - at least 55 deg
+   * - wiring on r1 and on r2 (ramp_wiring)
+     - RW fF
+     -
+     -
+     - at most 20 fF
+   * - difference between r1 and r2 (ramp_wiring_skew)
+     - RS fF
+     -
+     -
+     - at most 5 fF
 
 The figure below is written by `scripts/layout_png.py` from the generated
 GDS.

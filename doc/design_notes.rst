@@ -1039,23 +1039,36 @@ from crossings/minroc.toml and crossings/minroc_core.toml.
    pull-up stack there (ff at -40 C makes the pull-up strongest while the
    PTAT current is lowest), the start node crept to 0.94 V, and the kick
    stayed on and held the ready ramp at ground. The bias testbench showed
-   ready rising 6.3 us after EN and falling 4.9 us before EN fell. The
-   detector and its cascode are now one full unit, as xm1 and xm1k. At
-   every combination of -40, 27 and 85 C and 1.62, 1.80 and 1.98 V, at the
-   four crossing corners and at tt, slow_cold and fast_hot, ready now
-   stays high until EN falls (`signoff sim crossings/minroc.toml bias` and
-   `signoff sim signoff/minroc.toml bias` with `--at temp=-40,27,85 --at
-   vdd=1.62,1.8,1.98`), with ready 4.77 us after EN at tt. The row
+   ready rising 6.3 us after EN and falling 4.9 us before EN fell. The row
    ready_held (EN falling to ready falling, at least 0 ns, at -40 and 85 C
-   and 1.62 and 1.98 V) now stands in both configurations. With the former
-   detector it reads -4906 ns at xff_passive_high, -40 C and 1.98 V. The
-   trim search at xff_passive_high, run again after the change (`signoff
-   sim crossings/minroc.toml trim --corner xff_passive_high`), found code
-   107 and gave freq_pvt 0.481 % over its nine points.
+   and 1.62 and 1.98 V) now stands in both configurations. It reads -4906 ns
+   at xff_passive_high, -40 C and 1.98 V, and holds at tt, slow_cold and
+   fast_hot (0.43 to 1.01 ns). Two mends were tried.
+
+   Attempt 1 made the detector and its cascode one full unit, as xm1 and
+   xm1k. Ready then stayed high until EN fell at every combination of -40,
+   27 and 85 C and 1.62, 1.80 and 1.98 V, at the four crossing corners and
+   at tt, slow_cold and fast_hot (`signoff sim ... bias --at
+   temp=-40,27,85 --at vdd=1.62,1.8,1.98`), and the trim search at
+   xff_passive_high found code 107 with freq_pvt 0.481 %. But in the
+   clean-clone CI run of commit 80600a8 two of trim_dc's operating points
+   at slow_cold and the model bench's current run at slow_cold came from
+   ngspice's transient fallback, so those rows had no figure, and loop_int
+   and jitter were noted for it too. Nodesets at the start node (7 mV, as
+   the operating point gives) did not restore trim_dc.
+
+   Attempt 2 kept the half-unit detector and made the pull-up a stack of
+   three. ready_held then held at xff_passive_high and trim_dc converged at
+   slow_cold, but loop_ref and loop_int at slow_cold took the transient
+   fallback (`signoff sim`).
+
+   The start-up circuit is back as it was, and the case stands in
+   signoff/pending with its figure until a mend keeps Newton converging at
+   slow_cold.
 
 The figures of the second run are listed below beside those of the nearest
 CI corner (`signoff sim signoff/minroc.toml BENCH`), before the detector
-change except where marked.
+change.
 
 .. list-table:: Crossing corners, second run
    :header-rows: 1
@@ -1069,7 +1082,7 @@ change except where marked.
      - 0.582 % (code 67)
      - not run (fast_hot: 0.818 %)
      - 0.587 % (code 18)
-     - no value; 0.481 % (code 107) after item 3
+     - no value (item 3)
    * - trim_reach_low, at most 9.4 MHz
      - 6.977
      - 9.287

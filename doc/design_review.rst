@@ -10,7 +10,7 @@ specification, the locked limits and the plan. Cases R1 to R10 come from that
 review and were folded into the plan before any circuit was drawn. Cases S1
 and S2 come from a second reading of the plan. Cases N1 and N2 were added when
 later work changed the architecture, and N3 to N7 when the project was run
-from a fresh clone and its sign-off was fitted to CI. Cases D1 to D4 come
+from a fresh clone and its sign-off was fitted to CI. Cases D1 to D5 come
 from putting the extracted core into the whole-oscillator benches and from
 the comparator change that came with it, and X1 onward from the crossing
 corners (MINROC Design Notes, sections 1.10 and 1.11). Cases C1 to C8 come
@@ -301,3 +301,42 @@ has not been made is said to be open.
      - minor
      - The window is 1 us.
      - startup at slow_cold (settle 8.63 us, `signoff sim`)
+   * - D5
+     - The planted transfer-phase fault crossed a net inside the core's
+       schematic. With the core simulated from its layout, the patched
+       schematic no longer matched the layout, the model bench had no core
+       and gave no figure, and the faults check failed (clean-clone CI run
+       of commit 21b9d3a).
+     - minor
+     - The same slip is planted at the top level: the core's s1sum pin on
+       the s2sum net in cells/minroc.spice.
+     - model_match under the fault, 5.72 % at tt (`signoff sim` of a
+       patched copy); the faults check of the clean-clone CI run
+   * - X1
+     - ff transistors with high passives, -40 C, 1.98 V: the bias cell's
+       start-up detector (half a unit) sank no more than its pull-up, the
+       start node crept to 0.94 V, the kick held the ready ramp at ground,
+       and ready fell 4.9 us before EN did. The trim search there gave no
+       freq_pvt.
+     - serious
+     - Open, in signoff/pending. A full-unit detector and a three-device
+       pull-up each mended the case, but made DC operating points at
+       slow_cold fall back to a transient (design notes, section 1.11).
+     - row ready_held (bias bench at -40 and 85 C, 1.62 and 1.98 V, at
+       every corner in signoff/minroc.toml, and at the crossing corners in
+       crossings/minroc.toml, where it reads -4906 ns)
+   * - X2
+     - The bias testbench watched 6.4 us after EN, so at slow_cold (ready
+       at 8.2 us) and xss_cold it printed no ready current and took idd
+       inside the ready transition, with no row to notice.
+     - minor
+     - EN stays high for 14 us, ready times come from crossings that void
+       the run when ready never rises, and idd is taken after ready.
+     - bias at slow_cold (rdy_us 8.15, `signoff sim`); `make crossings`
+   * - X3
+     - Crossing corners with the new comparator pair before the ramp
+       capacitors were re-centred: code 0 gave 9.568 MHz at xff_hot_low.
+     - serious
+     - Covered by D3.
+     - trim_ends at the four crossing corners (9.287 MHz at xff_hot_low,
+       9.107 MHz at xss_passive_low, `make crossings`)

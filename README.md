@@ -217,13 +217,13 @@ which the three trim searches took 40 minutes.
 
 In that run every row was met except freq_pvt at xff_passive_high, where the
 trim search's point at -40 C and 1.98 V gave no frequency because ready never
-rose: the start-up detector of minroc_bias sank no more than its pull-up
-there, so the start-up kick stayed on and held the ready ramp at ground. The
-detector is now one full unit of the beta multiplier, the row ready_held
-(ready stays high until EN falls, at -40 and 85 C and 1.62 and 1.98 V) stands
-in both configurations, and the search at xff_passive_high then gave code
-107 and freq_pvt 0.481 %. MINROC Design Notes, section 1.11, lists every
-figure of the run and the failures it found.
+rose: the start-up detector of minroc_bias sinks no more than its pull-up
+there, so the start-up kick stays on and holds the ready ramp at ground. The
+row ready_held (ready stays high until EN falls, at -40 and 85 C and 1.62 and
+1.98 V) now stands in both configurations and holds at CI's corners. Two
+mends fixed the case but made ngspice's DC operating points at slow_cold
+fall back to a transient, so the case stands open in signoff/pending. MINROC
+Design Notes, section 1.11, lists every figure of the run and both attempts.
 
 Each run's log is kept in build/crossings/logs, and the table of every
 figure and signoff's row lines in build/crossings/table.txt. The target
