@@ -166,7 +166,7 @@ frequency and keeps a bit where the frequency is at most 10.028 MHz.
 The figure below shows CLK, both ramps and V_TH in steady state at tt, code
 64, with the extracted core, from `make sim` (`scripts/sim.py --core
 build/extracted/minroc_core.spice`, the clean-clone CI run of commit
-80600a8), which writes it as build/sim/minroc_sim.png. The ramps start near
+64f0a77), which writes it as build/sim/minroc_sim.png. The ramps start near
 0.15 V, where the sampling capacitor's charge lifts them, and end at the
 reference.
 
@@ -189,7 +189,7 @@ extraction matches the schematic in Netgen.
 
 The table below gives the drawn core's figures after extraction, from
 `signoff run signoff/minroc_core.toml` in the clean-clone CI run of commit
-80600a8. The whole-oscillator benches of signoff/minroc.toml simulate this
+64f0a77. The whole-oscillator benches of signoff/minroc.toml simulate this
 extracted core in place of its schematic.
 
 .. list-table:: Drawn core after extraction
@@ -201,22 +201,22 @@ extracted core in place of its schematic.
      - fast_hot
      - Limit
    * - comparator delay, 10 mV/ns ramp (core_comp_delay)
-     - CC_TT ns
-     - CC_SC ns
-     - CC_FH ns
+     - 7.82 ns
+     - 9.07 ns
+     - 6.88 ns
      - at most 10 ns
    * - integrator loop phase margin (pm_integrator_drawn)
-     - PM_TT deg
-     - PM_SC deg
-     - PM_FH deg
+     - 75.7 deg
+     - 83.2 deg
+     - 67.9 deg
      - at least 55 deg
    * - wiring on r1 and on r2 (ramp_wiring)
-     - RW fF
+     - 4.50 fF
      -
      -
      - at most 20 fF
    * - difference between r1 and r2 (ramp_wiring_skew)
-     - RS fF
+     - 0.00 fF
      -
      -
      - at most 5 fF

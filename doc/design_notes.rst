@@ -1006,7 +1006,57 @@ and fast_hot.
    CI. The ief_rejection bench took 22.8 of them. Its pure-delay and
    pure-offset cases, which moved the frequency by 0.0033 % at most at any
    corner (item 2), now run at tt alone; slow_cold and fast_hot run the
-   nominal, halved and doubled cases.
+   nominal, halved and doubled cases. The clean-clone CI run of commit
+   64f0a77 then ended `SIGNOFF PASS` on both configurations in 29.3 minutes
+   and 163.5 core-minutes, with ief_rejection at 13.3 core-minutes.
+
+10. The comparators' bias is PTAT, so the old pair's gate charge also
+    shaped the trimmed frequency's temperature curve. The table below gives
+    the trim bench's points at 1.80 V, at the code that each corner's
+    search found, before the change (clean-clone CI run of commit 73a1e02,
+    old pair, core schematic) and after it (clean-clone CI run of commit
+    64f0a77, new pair, extracted core).
+
+    .. list-table:: Trimmed frequency against temperature at 1.80 V, MHz
+       :header-rows: 1
+
+       * - Corner and code, before and after
+         - -40 C before
+         - -40 C after
+         - 27 C before
+         - 27 C after
+         - 85 C before
+         - 85 C after
+       * - tt, 65 and 64
+         - 10.0204
+         - 10.0096
+         - 10.0202
+         - 10.0178
+         - 9.9775
+         - 9.9829
+       * - slow_cold, 114 and 114
+         - 10.0146
+         - 9.9930
+         - 10.0045
+         - 9.9892
+         - 9.9542
+         - 9.9466
+       * - fast_hot, 15 and 12
+         - 10.0065
+         - 9.9683
+         - 10.0074
+         - 9.9754
+         - 9.9636
+         - 9.9394
+
+    From 27 to 85 C the frequency now falls by 0.35, 0.43 and 0.36 % at
+    tt, slow_cold and fast_hot, against 0.43, 0.50 and 0.44 % before, and
+    from 27 to -40 C it moves by -0.08, +0.04 and -0.07 % against 0.00,
+    +0.10 and -0.01 %. freq_temp_stretch rose from 0.458 to 0.606 % (at
+    fast_hot), because fast_hot's search now lands 0.25 % under 10 MHz at
+    27 C (code 12) where it landed 0.07 % over (code 15). The CLK duty
+    cycle from the startup bench is 50.13, 49.69 and 50.29 % at tt,
+    slow_cold and fast_hot (same run).
 
 1.11 Crossing corners
 ---------------------

@@ -43,109 +43,108 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 08aa097
+The figures below come from the clean-clone CI run of commit 64f0a77
 (`bash .ci/run` with an empty HOME, 2026-12-25, 8 cores). Both
 configurations ended `SIGNOFF PASS`: signoff/minroc.toml with every row met
 and all three planted faults caught, and signoff/minroc_core.toml with the
-drawn core clean in DRC and LVS, its two rows met and its layout fault
-caught. The whole-oscillator figures are from the schematic netlists with
-estimated wire loads. The core is drawn and extracted, but the
-whole-oscillator benches still simulate its schematic, because the
-extracted core lowers the fastest code's frequency at slow_cold under
-trim_reach_high (MINROC Design Notes, section 1.6). The specification holds
-freq_pvt to the extracted core, so that item stays open in signoff/pending
-although signoff passes the row on the schematic. model_match compares the
-real-number model with the schematic transistors. Worst is the worst over
-the corners tt, slow_cold and fast_hot, or over 30 fixed-seed mismatch
-samples at tt.
+drawn core clean in DRC and LVS, its four rows met and its layout fault
+caught. The whole-oscillator benches (trim, trim_ends, startup, supply,
+mismatch, ief_rejection and the model bench) simulate the core as drawn and
+extracted by Magic, with the other blocks' schematics and estimated wire
+loads on the nets outside the core; the column Netlist says so for each row
+("extracted core"). Rows whose benches hold no core (trim_dc, loop_ref,
+loop_int, jitter, bias) come from schematics. model_match compares the
+real-number model, with parameters from block runs on the extracted core,
+with the whole oscillator on the extracted core. signoff words every
+whole-oscillator row as met on the schematic, since the blocks other than
+the core are schematics. Worst is the worst over the corners tt, slow_cold
+and fast_hot, or over 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |-----|-------|-------|-------|---------|--------|
-| freq_trimmed_27c | at most 0.5 % | 0.202 % (code 65) | tt | schematic | met |
-| freq_pvt | at most 2.5 % | 0.567 % | slow_cold | schematic | met on the schematic; open on the extracted core (tt 0.353, fast_hot 0.416) |
-| trim_reach_low | at most 9.4 MHz | 9.194 MHz | fast_hot | schematic | met |
-| trim_reach_high | at least 10.6 MHz | 10.725 MHz | slow_cold | schematic | met, small margin |
-| trim_span_down | at least 20 % | 28.9 % | slow_cold | schematic | met |
-| trim_span_up | at least 25 % | 39.8 % | slow_cold | schematic | met |
-| trim_step | at most 0.6 % | 0.55 % | fast_hot | schematic | met |
+| freq_trimmed_27c | at most 0.5 % | 0.178 % (code 64) | tt | extracted core | met |
+| freq_pvt | at most 2.5 % | 0.818 % | fast_hot | extracted core | met (tt 0.465, slow_cold 0.792) |
+| trim_reach_low | at most 9.4 MHz | 9.338 MHz | fast_hot | extracted core | met, 0.7 % margin (tt 7.095, slow_cold 5.43) |
+| trim_reach_high | at least 10.6 MHz | 10.679 MHz | slow_cold | extracted core | met, 0.7 % margin (tt 14.07, fast_hot 18.665) |
+| trim_span_down | at least 20 % | 28.9 % | slow_cold | schematic | met (tt 29.2, fast_hot 29.4) |
+| trim_span_up | at least 25 % | 39.8 % | slow_cold | schematic | met (tt 40.4, fast_hot 41.1) |
+| trim_step | at most 0.6 % | 0.55 % | fast_hot | schematic | met (tt 0.541, slow_cold 0.537) |
 | trim_monotonic | 0 steps | 0 | all | schematic | met |
 | trim_step_mismatch | at most 0.6 % | 0.573 % | 30 samples | schematic | met |
 | trim_monotonic_mismatch | 0 steps | 0 | 30 samples | schematic | met |
-| mismatch_sigma | sigma at most 1.5 % | 0.846 % | 30 samples | schematic | met (0.796 % over 300 samples with `signoff sim`) |
+| mismatch_sigma | sigma at most 1.5 % | 0.801 % | 30 samples | extracted core | met |
 | pm_reference | at least 55 deg | 70.1 deg | fast_hot | schematic | met, in both rdy states (tt 74.1, slow_cold 72.4) |
-| pm_integrator | at least 55 deg | 71.7 deg | fast_hot | schematic | met |
-| pm_integrator_drawn | at least 55 deg | 66.6 deg | fast_hot | extracted core | met (tt 74.9, slow_cold 82.5 deg) |
-| settle | at most 20 us | 8.62 us | slow_cold | schematic | met (tt 5.11, fast_hot 3.31) |
-| limit_cycle | at most 0.1 % | 0.0132 % | tt | schematic | met (slow_cold 0.00639, fast_hot 0.011) |
-| glitch_free | at least 20 ns | 38.1 ns | fast_hot | schematic | met (tt 50, slow_cold 64.9) |
-| idd | at most 350 uA | 182 uA | tt | schematic | met |
-| model_match | at most 1 % | 0.495 % | slow_cold | model against schematic | met (tt 0.333, fast_hot 0.356) |
-| test_count | at most 1 count | 0.953 | tt | model | met |
+| pm_integrator | at least 55 deg | 71.9 deg | fast_hot | schematic | met (tt 76.2, slow_cold 78.7) |
+| pm_integrator_drawn | at least 55 deg | 67.9 deg | fast_hot | extracted core | met (tt 75.7, slow_cold 83.2) |
+| settle | at most 20 us | 8.63 us | slow_cold | extracted core | met (tt 5.11, fast_hot 3.31) |
+| limit_cycle | at most 0.1 % | 0.00832 % | fast_hot | extracted core | met (tt 0.00544, slow_cold 0.00439) |
+| glitch_free | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65) |
+| idd | at most 350 uA | 183 uA | tt | extracted core | met |
+| model_match | at most 1 % | 0.496 % | fast_hot | model against extracted core | met (tt 0.432, slow_cold 0.443) |
+| test_count | at most 1 count | 0.964 | tt | model | met |
 | counter_bench | 0 failed checks | 0 | tt | model | met |
 | counter_reset | 0 unknown outputs | 0 | tt | Icarus, RTL | met |
 | flow_setup | at least 0 ns | 21.3 ns | slow, routed | routed counter | met |
 | flow_hold | at least 0 ns | 0.171 ns | fast, routed | routed counter | met |
 | flow_violations | 0 | 0 | routed | routed counter | met |
-| freq_temp_stretch (stretch) | at most 1 % | 0.458 % | slow_cold | schematic | met (tt 0.225, fast_hot 0.364) |
+| ief_rejection | at most 0.05 % | 0.023 % | fast_hot | extracted core | met (tt 0.018, slow_cold 0.0219) |
+| ready_held | at least 0 ns | 0.428 ns | fast_hot, 85 C, 1.98 V | schematic | met at CI's corners, at -40 and 85 C and 1.62 and 1.98 V; missed at a crossing corner (Open items) |
+| freq_temp_stretch (stretch) | at most 1 % | 0.606 % | fast_hot | extracted core | met (tt 0.178, slow_cold 0.534) |
 | jitter_stretch (stretch) | at most 200 ppm | 164.8 ppm | tt | schematic | met, estimate from .noise (slow_cold 164.2, fast_hot 160.2) |
 
-The trim search codes were 65 at tt, 114 at slow_cold and 15 at fast_hot.
-The planted faults were each caught in the same run: the reference Miller
-capacitor at one tenth by pm_reference, Cs1's summing-node switch on Cs2's
-phase by model_match, the counter restarting at 0 by the counter bench, and
-the missing via from the MIM top plates by LVS in signoff/minroc_core.toml.
-That configuration's own row, the worse comparator delay on the extracted
-core, was 9.45 ns at slow_cold against 10 ns.
+signoff/minroc_core.toml adds the rows below, on the extracted core alone.
 
-The mismatch bench prints the part of each sample's untrimmed shift that
-comes from the mirror, the string with R_P, the PTAT sink, the reference
-op-amp's offset, the ramp capacitors and the integrator's offset, and the
-jitter bench prints the charging-current noise of each device group. Both
-tables are in MINROC Design Notes, section 1.9.
+| Row | Limit | Worst | Where | Netlist | Status |
+|-----|-------|-------|-------|---------|--------|
+| core_comp_delay | at most 10 ns | 9.07 ns | slow_cold | extracted core | met (tt 7.82, fast_hot 6.88) |
+| ramp_wiring | at most 20 fF | 4.50 fF | extraction | extracted core | met |
+| ramp_wiring_skew | at most 5 fF | 0.00 fF | extraction | extracted core | met |
+
+The trim search codes were 64 at tt, 114 at slow_cold and 12 at fast_hot.
+The planted faults were each caught in the same run: the reference Miller
+capacitor at one tenth by pm_reference, Cs1's summing-node phase crossed to
+Cs2's at the top level by model_match, the counter restarting at 0 by the
+counter bench, and the missing via from the MIM top plates by LVS in
+signoff/minroc_core.toml. ief_rejection's pure-delay and pure-offset cases
+(tt only) moved the frequency by 0.0008 and 0.0003 %, against 0.018 % for
+the bias cases there. The mismatch bench's and the jitter bench's split by
+part are in MINROC Design Notes, section 1.9, and the drawn core's
+figures in section 1.10.
 
 ## CI time
 
 `bash .ci/run` of that clean clone, measured with GNU time, took
-29.3 minutes of wall time and 168.6 core-minutes of CPU (10025.6 s user and
-90.2 s system) on 8 cores, against targets of 40 minutes and 200
-core-minutes. The steps before signoff (set-up, `make sim`, pytest) took
-about 3.5 minutes, the spec check of signoff/minroc.toml 19.7 minutes, its
-faults 5.6 minutes, and signoff/minroc_core.toml under half a minute. The CPU of each bench below
-was sampled once a second from /proc by `scripts/ci_cpu.py`, which wrapped
-the same run and accounts for 164.7 of the 168.6 core-minutes (the flow
-works outside the run folders, and processes shorter than a second are
-missed). signoff ran eight benches at once and each trim bench up to three
-simulations of its own.
+29.3 minutes of wall time and 163.5 core-minutes of CPU (9725.7 s user and
+85.6 s system) on 8 cores, against targets of 40 minutes and 200
+core-minutes. The CPU of each bench below was sampled once a second from
+/proc by `scripts/ci_cpu.py`, which wrapped the same run and accounts for
+159.7 of the 163.5 core-minutes (the flow works outside the run folders,
+and processes shorter than a second are missed). signoff ran eight benches
+at once, and the trim bench and ief_rejection up to three simulations of
+their own.
 
 | Bench | Runs | CPU |
 |-------|------|-----|
-| trim | 3 corners | 73.9 core-min (tt 25.6, slow_cold 26.4, fast_hot 22.0) |
-| startup | 3 corners | 25.5 core-min (tt 8.6, slow_cold 9.4, fast_hot 7.5) |
-| trim_dc | 3 corners, 30 samples | 18.0 core-min |
-| faults (three planted faults) | 3 corners each | 12.0 core-min |
-| model | 3 corners | 11.7 core-min |
-| trim_ends | 3 corners | 8.7 core-min |
-| mismatch | 30 samples | 5.0 core-min |
-| make sim, pytest, layout and set-up | once each | 4.1 core-min |
-| supply | tt | 3.4 core-min |
-| loop_ref, loop_int, jitter, flow, counter | 3 corners, or once | 1.9 core-min sampled, without the flow |
-| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, fault) | 3 corners | 0.6 core-min |
+| trim | 3 corners | 60.8 core-min (tt 19.9, slow_cold 20.7, fast_hot 20.3) |
+| startup | 3 corners | 25.6 core-min (tt 8.6, slow_cold 9.6, fast_hot 7.3) |
+| trim_dc | 3 corners, 30 samples | 15.0 core-min |
+| ief_rejection | 3 corners | 13.3 core-min (tt 5.3 with five cases, slow_cold 3.6, fast_hot 4.4) |
+| faults (three planted faults) | 3 corners each | 12.8 core-min |
+| model | 3 corners | 10.7 core-min |
+| trim_ends | 3 corners | 8.0 core-min |
+| make sim, pytest, layout, extraction and set-up | once each | 3.8 core-min |
+| supply | tt | 3.3 core-min |
+| mismatch | 30 samples | 3.3 core-min |
+| loop_ref, loop_int, jitter, bias (ready_held) | 3 corners | 2.5 core-min |
+| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, core_wiring, fault) | 3 corners | 0.6 core-min |
 
-A second clean-clone run, of commit 73a1e02 (the same benches, with this
-document, the other documents and a test file of the trim_dc post step
-added), ended `SIGNOFF PASS` on both configurations with the same figures
-in 27.2 minutes and 150.7 core-minutes (8964.2 s user, 80.1 s system); a
-`make sim` of the working tree ran beside it for about 3 minutes.
-
-The run before commit 08aa097, of commit 08ce87d (trim bench with ten periods after
-ready and four simulations at once), also ended `SIGNOFF PASS` on both
-configurations but took 40.9 minutes and 228.1 core-minutes, over both
-targets. A trim-bench deck of 1.3 us at tt took 90 to 110 s of CPU in
-repeated single runs on this machine on the same day, where the 57 to 68 s
-a simulated microsecond of MINROC Design Notes, section 1.8, give 74 to
-88 s, so the machine's speed moves by a fifth or more between runs. On a
-2-core machine the work of the last run needs about 85 minutes of wall
-time, since the CPU is what counts there; that has not been run.
+An earlier clean-clone run of commit 21b9d3a, with five cases of
+ief_rejection at every corner and other simulations sharing the machine,
+took 184.7 core-minutes as sampled before its faults check failed (MINROC
+Design Notes, section 1.10, items 8 and 9). The machine's speed moves by a
+fifth or more between runs of the same work. On a 2-core machine this run
+needs about 82 minutes of wall time, since the CPU is what counts there;
+that has not been run.
 
 ## Tools
 
@@ -171,13 +170,17 @@ make check    # pytest, then `signoff run` on every configuration in signoff/
 ```
 
 `make sim` runs 8 us of the whole oscillator at tt, 27 C and 1.80 V with EN
-rising at 0.5 us, at trim code 65, the code that the trim bench found at tt
-in the clean-clone CI run of commit 08aa097. It printed
-`code 65: 10.0205 MHz over the last 16 periods` in that run, after about
-3 minutes of one core. It needs `PDK_ROOT` to name the folder that holds
-sky130A. `.ci/run` runs `make sim` and then `make check`. While designing,
-one bench at one corner is run with
-`signoff sim signoff/minroc.toml BENCH --corner tt`.
+rising at 0.5 us, at trim code 64, the code that the trim bench found at tt
+in the clean-clone CI run of commit 64f0a77, with the core as drawn: it
+first has signoff extract the core's layout (`signoff extract
+signoff/minroc_core.toml minroc_core`, which also matches it against the
+schematic) and simulates that netlist in place of the core's schematic. It
+printed `code 64: 10.0178 MHz over the last 16 periods (extracted core
+build/extracted/minroc_core.spice)` in that run, after about 3 minutes of
+one core. It needs `PDK_ROOT` to name the folder that holds sky130A.
+`.ci/run` runs `make sim` and then `make check`. While designing, one bench
+at one corner is run with `signoff sim signoff/minroc.toml BENCH --corner
+tt`.
 
 ## Crossing corners
 
@@ -234,7 +237,9 @@ unmeasured or missed a row, or if the drawn core failed LVS.
 
 Every row of the specification that is not met yet, and every part that is not
 built yet, stands in [signoff/pending](signoff/pending), which CI prints. It
-holds one item of the project's own: the extracted core is not yet in the
-whole-oscillator benches, so freq_pvt is met on the schematic only. signoff
-does not judge such a key, so the `SIGNOFF PASS` above does not cover it, and
-no release is cut while it stands.
+holds one item of the project's own, found at the crossing corners: at ff
+transistors with high passives, -40 C and 1.98 V the bias cell's ready
+falls while EN is high (ready_held -4906 ns in crossings/minroc.toml), so
+the oscillator does not run there. signoff does not judge such a key, so
+the `SIGNOFF PASS` above does not cover it, and no release is cut while it
+stands.
