@@ -1,4 +1,4 @@
-minroc_bias testbench: start-up, output currents, ready timing and restart
+minroc_bias testbench: start-up, output currents, ready timing and start-up margin
 
 * ============================================================================
 * bias.sp   Bias cell start-up, currents and ready timing
@@ -9,7 +9,7 @@ minroc_bias testbench: start-up, output currents, ready timing and restart
 * ----------------------------------------------------------------------------
 vdd      vdd     0       {vdd}
 vsense   vdd     vdd_bias 0
-ven      en_src  0       pwl(0 0 0.5u 0 0.501u {vdd} 14.5u {vdd} 14.501u 0 16u 0 16.001u {vdd})
+ven      en_src  0       pwl(0 0 0.5u 0 0.501u {vdd} 14.5u {vdd} 14.501u 0)
 ren      en_src  en      1k
 
 xbias    en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas ip vdd_bias 0 minroc_bias
@@ -39,11 +39,10 @@ vip      ip_res  ip      0
 * ----------------------------------------------------------------------------
 * Transient and figures
 * ----------------------------------------------------------------------------
-* EN is high for 14 us, over 5 us longer than the latest ready seen (8.8 us,
-* ss with high passives at -40 C and 1.98 V), and rises again at 16 us for the
-* restart.
-.tran 2n 30u
-
+* EN is high for 14 us, over 4.5 us longer than the latest ready seen (9.3 us,
+* ss with high passives at -40 C and 1.98 V). The whole oscillator's restart
+* is judged by the en_fall bench.
+.tran 2n 16u
 .meas tran ip_ua          avg   par('1e6*i(vip)')   from=10.5u to=11u
 .meas tran ip_low_ua      avg   par('1e6*i(vip)')   from=11.3u to=11.5u
 .meas tran ip_high_ua     avg   par('1e6*i(vip)')   from=11.8u to=12u
@@ -53,6 +52,18 @@ vip      ip_res  ip      0
 .meas tran ib_c1_ua       avg   par('1e6*i(vmc1)')  from=10.5u to=11u
 .meas tran ib_c2_ua       avg   par('1e6*i(vmc2)')  from=10.5u to=11u
 .meas tran ib_cas_ua      avg   par('1e6*i(vmcas)') from=10.5u to=11u
+
+* Start-up margin in the running state: what the detector (two copies of
+* the unit xm1) could sink, against what the pull-up stack gives it.
+.param detector_units=2
+.save v(rdy) v(en) v(xbias.start) i(vip) i(vsense) i(vmref) i(vmint) i(vmc1) i(vmc2) i(vmcas)
+.save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xpu4.msky130_fd_pr__pfet_01v8[id]
+.meas tran unit_a         avg   @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]  from=13.5u to=14.4u
+.meas tran pullup_a       avg   @m.xbias.xpu4.msky130_fd_pr__pfet_01v8[id] from=13.5u to=14.4u
+.meas tran unit_ua        param='1e6 * abs(unit_a)'
+.meas tran pullup_ua      param='1e6 * abs(pullup_a)'
+.meas tran start_ratio    param='detector_units * unit_ua / pullup_ua'
+.meas tran start_mv       avg   par('1e3*v(xbias.start)') from=13.5u to=14.4u
 
 * Ready times are taken from crossings that the figures use, so a ready that
 * never rises or never falls voids the run instead of printing a clipped time.
@@ -67,7 +78,5 @@ vip      ip_res  ip      0
 .meas tran rdy_fall_ns    param='1e9*(rdy_fall_at - en_fall_at)'
 .meas tran ip_off_na      avg   par('1e9*i(vip)')   from=15.5u to=15.9u
 .meas tran idd_off_na     avg   par('1e9*i(vsense)') from=15.5u to=15.9u
-.meas tran rdy_again_at   when  v(rdy)=0.9          rise=2
-.meas tran rdy_restart_us param='1e6*(rdy_again_at - 16u)'
 
 .end

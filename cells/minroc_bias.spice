@@ -71,10 +71,18 @@ xoffb    nbias   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 
 * The detector is cascoded like the core, so start stays high until the
 * cascode gate is up and real current flows. The second kick raises the
 * cascode gate, whose 0.8 uA bias alone would take several microseconds.
-xpu1     start_mid en_b  vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ stack of two, 0.2 to 0.6 uA over corners
-xpu2     start   en_b    start_mid vdd sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ stack of two
-xdetk    start   cascode start_tail vss sky130_fd_pr__nfet_01v8     w=20   l=2    nf=1  ad=5.8   as=5.8   pd=40.58 ps=40.58  $ cascode of the detector
-xdet     start_tail ngate vss    vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=5  ad=11.6  as=11.6  pd=42.9  ps=42.9   $ half a unit, sinks about 0.8 uA against the pull-up
+* Once the bias runs, the detector must sink at least three times what the
+* pull-up gives, or the kick comes back and holds the ready ramp at ground.
+* The ratio is lowest with ff pull-ups, high passives, -40 C and 1.98 V,
+* where the pull-up is strongest and the PTAT unit current is lowest.
+xpu1     start_p1 en_b   vdd      vdd sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ stack of four, 0.30 uA at ff, -40 C, 1.98 V
+xpu2     start_p2 en_b   start_p1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 0.42/20 um meets a fatal parameter in the ss bin
+xpu3     start_p3 en_b   start_p2 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ stack of four
+xpu4     start    en_b   start_p3 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=16   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ stack of four
+xdetka   start   cascode det_a   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=2  ad=11.6  as=11.6  pd=41.16 ps=41.16  $ copy of xm1k
+xdeta    det_a   ngate   vss     vss  sky130_fd_pr__nfet_01v8     w=80   l=2    nf=10 ad=23.2  as=23.2  pd=85.8  ps=85.8  $ two units, 8 times the pull-up at the worst case
+xdetkb   start   cascode det_b   vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=2  ad=11.6  as=11.6  pd=41.16 ps=41.16  $ copy of xm1k
+xdetb    det_b   ngate   vss     vss  sky130_fd_pr__nfet_01v8     w=80   l=2    nf=10 ad=23.2  as=23.2  pd=85.8  ps=85.8  $ copy of xm1
 xkick    pgate   start   ngate   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=2    nf=1  ad=0.145 as=0.145 pd=1.58  ps=1.58   $ weak, limits the overshoot
 xkickc   vdd     start   cascode vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ follower
 xstoff   start   en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ switch
