@@ -5,8 +5,9 @@ MINROC en_fall: CLK pulses when EN falls at an unrelated phase
 * EN is high from the start, and falls 0.5 us after ready. It rises again
 * 0.3 us later, which restarts the bias from off, and falls a second time
 * 0.37 us after the restart's ready. The CLK gate must close only while the
-* internal clock is low, so no CLK pulse is cut short. Recorded, not judged
-* by a row.
+* internal clock is low, so no CLK pulse is cut short, and ready must stay
+* high until EN falls. Each wait is a few periods, because the restart's own
+* ready delay already takes most of the run.
 
 .param code=64 t_enable=1u
 .include $ROOT/benches/harness.spice

@@ -93,15 +93,17 @@ has not been made is said to be open.
      - minor
      - The CLK gate is a latch that only changes while the internal clock is
        low, and the bias stays enabled until the gate has closed.
-     - benches/en_fall.sp (recorded, no row): EN falls 0.5 us after ready,
-       rises 0.3 us later and falls again 0.37 us after the restart's ready.
-       `signoff sim` at every corner: at tt the first fall came inside a high
-       pulse, which ended whole 27.9 ns later, and the second in a low phase;
-       at slow_cold both came inside high pulses (57.9 and 57.3 ns); at
-       fast_hot the first in a low phase and the second inside a high pulse
-       (32.6 ns). The narrowest pulse was 50.0, 64.9 and 38.1 ns, CLK stayed
-       low after each fall, and the restart gave 3, 3 and 5 periods before
-       the second fall.
+     - benches/en_fall.sp, rows en_fall_first_pulse, en_fall_second_pulse
+       and restart_pulse (at least 20 ns, as glitch_free) and
+       restart_ready_held (at least 0 ns) at every CI corner. EN falls
+       0.5 us after ready, rises 0.3 us later and falls again 0.37 us after
+       the restart's ready. `signoff sim signoff/minroc.toml en_fall` at each
+       corner: at tt the first fall came inside a high pulse, which ended
+       whole 29.7 ns later, and the second in a low phase; at slow_cold both
+       came inside high pulses (65.3 and 64.1 ns); at fast_hot the first in
+       a low phase and the second inside a high pulse (31.2 ns). The
+       narrowest pulse was 49.8, 65.1 and 37.6 ns, CLK stayed low after each
+       fall, and the restart gave 3, 3 and 5 periods before the second fall.
    * - R10
      - The CI time table assumed a simulation speed that was never measured.
      - minor
@@ -248,9 +250,11 @@ has not been made is said to be open.
      - EN falling and rising again sends the filter back to its precharge
        state and through the hand-over once more.
      - minor
-     - None needed at fast_hot: the restart ran 5 periods with 38.1 ns as
-       the narrowest pulse.
-     - en_fall at fast_hot (`signoff sim`); tt and slow_cold not run
+     - None needed: after the restart CLK ran 3, 3 and 5 periods at tt,
+       slow_cold and fast_hot, with no pulse under 37.6 ns, and ready fell
+       0.81, 64.9 and 31.6 ns after EN's second fall.
+     - rows restart_pulse and restart_ready_held (en_fall at every CI corner,
+       `signoff sim signoff/minroc.toml en_fall --corner C`)
    * - C8
      - One trim_ends run at slow_cold, code 0, took ngspice's transient
        fallback for its first operating point, which ignored the ready

@@ -73,17 +73,60 @@ def supply(folder):
     return {"idd_ua": mean * 1e6, "freq_mhz": 1e-6 * (rising.size - 1) / (stop - start)}
 
 
+EDGES_BEFORE_FALL = 3
+
+
+def pulse_around_fall(edges, fall, stop):
+    """Narrowest CLK pulse from a whole period before `fall` until `stop`.
+
+    The window opens at the third CLK edge before the fall, so it holds the
+    pulse in progress at the fall and the two whole pulses before it.
+    """
+    before = edges[edges < fall]
+    if before.size < EDGES_BEFORE_FALL:
+        raise meas.MeasureError(f"{before.size} CLK edges before EN fell at {fall:g} s, "
+                                f"{EDGES_BEFORE_FALL} needed")
+    inside = edges[(edges >= before[-EDGES_BEFORE_FALL]) & (edges <= stop)]
+    return float(np.diff(inside).min())
+
+
+def pulse_after_restart(edges, rise, fall):
+    """Narrowest CLK pulse that starts after EN rises and ends before it falls."""
+    inside = edges[(edges > rise) & (edges < fall)]
+    if inside.size < 2:
+        raise meas.MeasureError("no whole CLK pulse between the restart and the second fall of EN")
+    return float(np.diff(inside).min())
+
+
+def ready_held(time, ready, half, rise, fall):
+    """Ready's first fall after the restart's ready, measured from `fall`."""
+    rising = meas.crossings(time, ready, half, +1)
+    rising = rising[rising > rise]
+    if rising.size == 0:
+        raise meas.MeasureError("ready never rose after the restart")
+    falling = meas.crossings(time, ready, half, -1)
+    falling = falling[falling > rising[0]]
+    if falling.size == 0:
+        raise meas.MeasureError("ready never fell after the restart")
+    return float(falling[0] - fall)
+
+
 def en_fall(folder):
     """EN falls twice at unrelated phases of CLK, with a restart between."""
     vectors = rawfile.read(folder / "en_fall.raw")
-    time, clk = vectors["time"], vectors["v(clk)"]
+    time, clk, ready = vectors["time"], vectors["v(clk)"], vectors["v(xdut.rdy)"]
     half = level(vectors)
     rises = meas.crossings(time, vectors["v(en)"], half, +1)
     falls = meas.crossings(time, vectors["v(en)"], half, -1)
     if rises.size != 1 or falls.size != 2 or not falls[0] < rises[0] < falls[1]:
         raise meas.MeasureError(f"expected a fall, a rise and a fall of enable, found "
                                 f"{falls.size} falls and {rises.size} rises")
+    ready_falls = meas.crossings(time, ready, half, -1)
+    if not np.any((ready_falls > falls[0]) & (ready_falls < rises[0])):
+        raise meas.MeasureError("ready did not fall between the first fall of EN and the "
+                                "restart, so the bias did not restart from off")
     edges = meas.edges(time, clk, half)
+
     # the last CLK edge after each fall, measured from the fall
     stops = []
     for fall, next_rise in zip(falls, [rises[0], time[-1]]):
@@ -94,6 +137,10 @@ def en_fall(folder):
     ends_low = float(np.interp(falls[1] + 0.2e-6, time, clk)) < half
     return {
         "min_pulse_ns": 1e9 * meas.narrowest_pulse(time, clk, half, 0.0),
+        "fall1_pulse_ns": 1e9 * pulse_around_fall(edges, falls[0], rises[0]),
+        "fall2_pulse_ns": 1e9 * pulse_around_fall(edges, falls[1], time[-1]),
+        "restart_pulse_ns": 1e9 * pulse_after_restart(edges, rises[0], falls[1]),
+        "rdy_fall_ns": 1e9 * ready_held(time, ready, half, rises[0], falls[1]),
         "stop_after_fall1_ns": 1e9 * stops[0],
         "stop_after_fall2_ns": 1e9 * stops[1],
         "restart_periods": int(restarted.size),

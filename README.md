@@ -89,6 +89,7 @@ and fast_hot, or over 30 fixed-seed mismatch samples at tt.
 | flow_violations | 0 | 0 | routed | routed counter | met |
 | ief_rejection | at most 0.05 % | 0.023 % | fast_hot | extracted core | met (tt 0.018, slow_cold 0.0219) |
 | ready_held | at least 0 ns | 0.428 ns | fast_hot, 85 C, 1.98 V | schematic | met at CI's corners, at -40 and 85 C and 1.62 and 1.98 V; missed at a crossing corner (Open items) |
+| en_fall_first_pulse, en_fall_second_pulse, restart_pulse, restart_ready_held | at least 20, 20, 20 and 0 ns | | | extracted core | new rows, to be filled from the next clean-clone CI run |
 | freq_temp_stretch (stretch) | at most 1 % | 0.606 % | fast_hot | extracted core | met (tt 0.178, slow_cold 0.534) |
 | jitter_stretch (stretch) | at most 200 ppm | 164.8 ppm | tt | schematic | met, estimate from .noise (slow_cold 164.2, fast_hot 160.2) |
 
@@ -145,6 +146,12 @@ Design Notes, section 1.10, items 8 and 9). The machine's speed moves by a
 fifth or more between runs of the same work. On a 2-core machine this run
 needs about 82 minutes of wall time, since the CPU is what counts there;
 that has not been run.
+
+The en_fall bench was not in that run. Alone, `/usr/bin/time -v signoff sim
+signoff/minroc.toml en_fall --corner C -j 1` took 88, 121 and 93 s of CPU
+(user and system) at tt, slow_cold and fast_hot, so it adds about
+5 core-minutes to CI. Most of each run is the restart's own ready delay,
+since the waits around EN's edges are a few periods each.
 
 ## Tools
 
