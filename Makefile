@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists layout sim test signoff check crossings clean
+.PHONY: all setup kit netlists layout sim test signoff check crossings clean
 
 all: netlists layout
 
@@ -15,6 +15,12 @@ all: netlists layout
 # ----------------------------------------------------------------------------
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The kit is taken from PDK_ROOT alone. Targets that simulate or extract list
+# kit as an order-only prerequisite, so the check never rebuilds them.
+kit:
+	@[ -n "$$PDK_ROOT" ] || { echo "PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; }
+	@[ -d "$$PDK_ROOT/sky130A" ] || { echo "$$PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
 # the committed string netlist must equal a fresh one (signoff's rebuilt check)
 netlists: build/gen/minroc_trim.spice
@@ -35,12 +41,12 @@ build/layout/minroc_core.gds: layout/minroc_core.py
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-sim: setup netlists build/extracted/minroc_core.spice
+sim: setup netlists build/extracted/minroc_core.spice | kit
 	$(PYTHON) scripts/sim.py --core build/extracted/minroc_core.spice
 
 # the drawn core as Magic extracts it, matched against its schematic
 build/extracted/minroc_core.spice: build/layout/minroc_core.gds cells/minroc_core.spice \
-		cells/minroc_comp.spice cells/minroc_opamp.spice
+		cells/minroc_comp.spice cells/minroc_opamp.spice | kit
 	signoff extract signoff/minroc_core.toml minroc_core
 
 # ----------------------------------------------------------------------------
@@ -49,7 +55,7 @@ build/extracted/minroc_core.spice: build/layout/minroc_core.gds cells/minroc_cor
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout | kit
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -79,7 +85,7 @@ CROSSING_RUNS     := $(CROSSING_BLOCKS) $(CROSSING_SEARCHES)
 
 .PHONY: crossing-blocks crossing-searches $(addprefix crossing/,$(CROSSING_RUNS))
 
-crossings: netlists layout
+crossings: netlists layout | kit
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)/logs
 	$(PYTHON) crossings/cut_trim_dc.py --out $(CROSSING_DIR)/trim_dc_cut.sp

@@ -20,6 +20,9 @@ export SYNTH_HDL_FRONTEND = slang
 # The stock flow repairs one corner unless it is given both. Slow matches
 # slow_cold (ss, 1.62 V, -40 C) and fast matches fast_hot (ff, 1.98 V, 85 C)
 # as closely as the kit's Liberty files allow.
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 export SKY130_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -2,6 +2,10 @@
 # sta.tcl   Routed counter timing at slow and fast with derate
 # ============================================================================
 
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    puts stderr "error: PDK_ROOT is not set; it must name the folder that holds sky130A"
+    exit 1
+}
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set results $::env(MINROC_RESULTS)
 

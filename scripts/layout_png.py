@@ -6,11 +6,22 @@
 
 import argparse
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+
+def layer_properties():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    properties = Path(root) / LAYER_PROPERTIES
+    if not properties.is_file():
+        sys.exit(f"{properties} does not exist")
+    return properties
 
 
 def main():
@@ -20,11 +31,11 @@ def main():
     parser.add_argument("--width", type=int, default=800)
     parser.add_argument("--height", type=int, default=600)
     args = parser.parse_args()
+    properties = layer_properties()
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
-    if LAYER_PROPERTIES.exists():
-        view.load_layer_props(str(LAYER_PROPERTIES))
+    view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")

@@ -184,7 +184,9 @@ signoff/minroc_core.toml minroc_core`, which also matches it against the
 schematic) and simulates that netlist in place of the core's schematic. It
 printed `code 64: 10.0178 MHz over the last 16 periods (extracted core
 build/extracted/minroc_core.spice)` in that run, after about 3 minutes of
-one core. It needs `PDK_ROOT` to name the folder that holds sky130A.
+one core. It needs `PDK_ROOT` to name the folder that holds sky130A. The
+make targets and scripts that read the kit take it from `PDK_ROOT` alone
+and stop with a message where it is unset.
 `.ci/run` runs `make sim` and then `make check`. While designing, one bench
 at one corner is run with `signoff sim signoff/minroc.toml BENCH --corner
 tt`.
