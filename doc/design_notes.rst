@@ -55,6 +55,11 @@ and fast_hot.
 5. The start-up detector was fooled while the cascode gate rose slowly, and
    slow_cold did not start within 5.5 us. A second kick raises the cascode
    gate, and the detector is cascoded like the core.
+6. At ff with high passives, -40 C and 1.98 V the half-unit detector sank
+   no more than its two-device pull-up, so the kick returned after the
+   bias had started and ready fell with EN high. The detector is now two
+   units against a four-device pull-up, at least 8 times stronger at every
+   corner and crossing corner (section 1.11, item 3, attempt 3).
 
 1.4 Reference loop and trim string
 ----------------------------------
@@ -1112,9 +1117,35 @@ from crossings/minroc.toml and crossings/minroc_core.toml.
    slow_cold, but loop_ref and loop_int at slow_cold took the transient
    fallback (`signoff sim`).
 
-   The start-up circuit is back as it was, and the case stands in
-   signoff/pending with its figure until a mend keeps Newton converging at
-   slow_cold.
+   The start-up circuit went back as it was, and the case stood in
+   signoff/pending with its figure.
+
+   Attempt 3 took both mends at once and sized them for a ratio, not for
+   the one failing case. The detector is two copies of the unit and its
+   cascode (xm1, xm1k), and the pull-up a stack of four 0.42/16 um devices.
+   The bias bench now prints start_ratio, the current that the detector
+   can sink (two unit currents) over the pull-up's current in the running
+   state, and start_mv, the start node's voltage. Over tt, slow_cold,
+   fast_hot and the four crossing corners at every combination of -40, 27
+   and 85 C and 1.62, 1.80 and 1.98 V (63 runs of `signoff sim ... bias
+   --at temp=-40,27,85 --at vdd=1.62,1.8,1.98`), start_ratio lies between
+   8.01 (xff_passive_high, -40 C, 1.98 V, pull-up 0.296 uA against a unit
+   current of 1.185 uA) and 43.4, the start node between 0.8 and 3.3 mV,
+   and ready_held between 0.54 and 1.27 ns. Before the change the same
+   case gave a ratio of 1.0 (pull-up 0.595 uA against half a unit of
+   1.185 uA). Over 30 mismatch samples at -40 C and 1.98 V at each CI
+   corner start_ratio is at least 9.03 and ready_held at least 0.54 ns
+   (`signoff sim signoff/minroc.toml bias`). Ready rises up to 0.5 us later
+   than before (9.29 us at slow_cold, -40 C, 1.98 V), because the kick ends
+   at a lower bias current and the multiplier finishes its start alone.
+
+   The stronger detector again made trim_dc's operating points at
+   slow_cold hard for Newton: with the bench's old nodesets 59 of 129
+   needed gmin stepping and 4 fell back to a transient. The cause lies
+   in the operating points rather than in the cell, since with the same
+   cell every one of them converges from nodesets of the bias, ready and
+   reference nodes with itl1 raised to 1000 (one needed gmin stepping).
+   Section 1.5 describes the shared nodesets that every bench now takes.
 
 The figures of the second run are listed below beside those of the nearest
 CI corner (`signoff sim signoff/minroc.toml BENCH`), before the detector

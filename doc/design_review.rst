@@ -323,12 +323,16 @@ has not been made is said to be open.
        and ready fell 4.9 us before EN did. The trim search there gave no
        freq_pvt.
      - serious
-     - Open, in signoff/pending. A full-unit detector and a three-device
-       pull-up each mended the case, but made DC operating points at
-       slow_cold fall back to a transient (design notes, section 1.11).
-     - row ready_held (bias bench at -40 and 85 C, 1.62 and 1.98 V, at
-       every corner in signoff/minroc.toml, and at the crossing corners in
-       crossings/minroc.toml, where it reads -4906 ns)
+     - The detector is two units and the pull-up a stack of four, so the
+       detector can sink at least 8 times the pull-up's current at every
+       corner, crossing corner, temperature and supply. The two earlier
+       attempts and this one are in design notes, section 1.11, item 3.
+     - rows ready_held and start_ratio (bias bench at -40 and 85 C, 1.62
+       and 1.98 V, at every corner in signoff/minroc.toml and at the
+       crossing corners in crossings/minroc.toml), ready_held_mismatch and
+       start_ratio_mismatch (30 samples at -40 C and 1.98 V at every CI
+       corner); start_ratio 8.01 at xff_passive_high, -40 C, 1.98 V
+       (`signoff sim`)
    * - X2
      - The bias testbench watched 6.4 us after EN, so at slow_cold (ready
        at 8.2 us) and xss_cold it printed no ready current and took idd
