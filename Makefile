@@ -67,10 +67,11 @@ check: test signoff
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
 # Each block's shortest bench runs once at every crossing corner, two at a
-# time, and then the trim search runs alone, because it starts three
-# simulations of its own. The search sets its own temperatures and supplies,
-# so it runs only where the process and passives differ from CI's corners
-# (xff_hot_low has fast_hot's). CODE is the trim code found at tt.
+# time, and then the trim searches run two at a time, because each starts
+# three simulations of its own. The search sets its own temperatures and
+# supplies, so only a corner's process and passives reach it (xff_hot_low
+# gives fast_hot's, and is run so that every crossing corner has its
+# freq_pvt). CODE is the trim code found at tt.
 # CORE=schematic runs core_loop on the core's schematic; otherwise it runs on
 # the extracted core, or on the schematic with a failure listed where the
 # drawn core fails LVS.
@@ -79,7 +80,7 @@ CORE              ?= drawn
 CROSSING_DIR      := build/crossings
 CROSSING_CORNERS  := xss_cold xff_hot_low xss_passive_low xff_passive_high
 CROSSING_BENCHES  := trim_code trim_ends trim_dc bias opamp comp loop_ref loop_int core_loop
-CROSSING_SEARCHES := xss_cold/trim xss_passive_low/trim xff_passive_high/trim
+CROSSING_SEARCHES := xss_cold/trim xff_hot_low/trim xss_passive_low/trim xff_passive_high/trim
 CROSSING_BLOCKS   := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(corner)/$(bench)))
 CROSSING_RUNS     := $(CROSSING_BLOCKS) $(CROSSING_SEARCHES)
 
@@ -94,7 +95,7 @@ crossings: netlists layout | kit
 	  echo $$? > $(CROSSING_DIR)/logs/core.lvs.rc; \
 	fi
 	-$(MAKE) --no-print-directory -j2 -k crossing-blocks
-	-$(MAKE) --no-print-directory -j1 -k crossing-searches
+	-$(MAKE) --no-print-directory -j2 -k crossing-searches
 	@$(PYTHON) crossings/table.py $(CROSSING_DIR) $(CROSSING_RUNS) --core $(CORE) > $(CROSSING_DIR)/table.txt; \
 	status=$$?; cat $(CROSSING_DIR)/table.txt; exit $$status
 

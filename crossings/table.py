@@ -32,16 +32,20 @@ def read_run(folder, corner, bench):
 
     failures = [] if status == 0 else [f"signoff sim exited with {status}"]
     figures, rows = [], []
-    lead = f"{bench} {corner}: "
+    # a row with temperatures or supplies of its own prints one line for each
+    lead = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: \w+=\S+)*): (.*)$")
     for line in text.splitlines():
+        found = lead.match(line)
         if line.startswith("row "):
             rows.append(line[4:])
-        elif line.startswith(lead):
-            items = line[len(lead):].split(", ")
+        elif found:
+            condition, printed = found.groups()
+            items = printed.split(", ")
             if all(FIGURE.match(item) for item in items):
-                figures += items
+                prefix = condition.strip().replace(" ", ",") + ":" if condition else ""
+                figures += [prefix + item for item in items]
             else:
-                failures.append(line[len(lead):])
+                failures.append(printed)
     if not figures:
         failures.append("no figure printed")
     failures += [f"{item} did not measure" for item in figures if item.endswith("=none")]
