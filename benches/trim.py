@@ -68,6 +68,38 @@ SENSE_TNOM = 27.0
 VDD_TOLERANCE = 1e-3       # V
 TEMP_TOLERANCE = 0.1       # C
 
+# ----------------------------------------------------------------------------
+# Comparator copy on the settled threshold
+# ----------------------------------------------------------------------------
+# A bench copy of minroc_comp, outside the IP, holds both inputs on a
+# buffered copy of V_TH and takes its ib from a copy of the bias cell's
+# comparator sink (xoc1) driven from a buffered nbias, so it runs at the
+# threshold and bias current of the running oscillator without loading either.
+THRESHOLD_NET = "xdut.xcore.vth"
+NBIAS_NET = "xdut.xbias.nbias"
+COPY_LINES = (
+    f"ecopy_vth   copy_vth   0 {THRESHOLD_NET} 0 1",
+    f"ecopy_nbias copy_nbias 0 {NBIAS_NET} 0 1",
+    "xcopy_sink  copy_ib copy_nbias 0 0 sky130_fd_pr__nfet_01v8 w=17.5 l=4 "
+    "ad=5.075 as=5.075 pd=35.58 ps=35.58",
+    "xcopy       copy_vth copy_vth copy_out copy_ib vdd 0 minroc_comp",
+)
+COPY_THRESHOLD = "v(copy_vth)"
+COPY_DEVICES = {"pair_p": "xpair_p", "pair_n": "xpair_n", "tail": "xtail_a"}
+COPY_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+# A copy that missed the inner net would sit on a node of its own at 0 V.
+THRESHOLD_RANGE = (0.2, 0.9)    # V
+
+
+def device_probe(device, quantity):
+    return f"@m.xcopy.{device}.m{COPY_MODEL}[{quantity}]"
+
+
+COPY_PROBES = (COPY_THRESHOLD,) + tuple(device_probe(device, quantity)
+                                        for device in COPY_DEVICES.values()
+                                        for quantity in ("vds", "vdsat"))
+COPY_OPTIONS = {"extra": COPY_LINES, "averaged": COPY_PROBES}
+
 NEEDED_CELLS = ("minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias",
                 "minroc_trim", "minroc_ramp", "minroc_logic", "minroc_core")
 
@@ -109,6 +141,33 @@ def settled_mean(spans):
         return 1.0 / meas.settled_period(spans, MEAN_PERIODS, DRIFT_PERIODS)
     except meas.MeasureError as error:
         raise ShortRun(str(error)) from None
+
+
+def comparator_margins(means):
+    """V_TH and saturation margins, |V_DS| - |V_DSAT|, of the comparator copy."""
+    missing = [probe for probe in COPY_PROBES if probe not in means]
+    if missing:
+        raise BenchError(f"comparator copy lacks {', '.join(missing)}")
+    values = {probe: float(means[probe]) for probe in COPY_PROBES}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("comparator copy gave a value that is not finite")
+    threshold = values[COPY_THRESHOLD]
+    if not THRESHOLD_RANGE[0] <= threshold <= THRESHOLD_RANGE[1]:
+        raise BenchError(f"copied V_TH is {threshold:.3f} V, so the copy missed {THRESHOLD_NET}")
+    margin = {name: abs(values[device_probe(device, "vds")]) - abs(values[device_probe(device, "vdsat")])
+              for name, device in COPY_DEVICES.items()}
+    pair = min(margin["pair_p"], margin["pair_n"])
+    return {"vth": threshold, "pair": pair, "tail": margin["tail"], "device": min(pair, margin["tail"])}
+
+
+def worst_margins(margins):
+    """Thinnest pair, tail and device margins over the points, and the worst point."""
+    if not margins:
+        raise BenchError("no point has comparator margins")
+    worst = min(margins, key=lambda point: margins[point]["device"])
+    return {"point": worst, "device": margins[worst]["device"], "vth": margins[worst]["vth"],
+            "pair": min(each["pair"] for each in margins.values()),
+            "tail": min(each["tail"] for each in margins.values())}
 
 
 def run_time(forecast):
@@ -304,14 +363,25 @@ def measure(name, vectors, temp, vdd, length, averaged=()):
     start, stop = ends[-MEAN_PERIODS] - spans[-MEAN_PERIODS], ends[-1]
     means = {}
     for probe in averaged:
-        if probe not in vectors:
-            raise BenchError(f"{name}: raw file lacks {probe}")
+        # ngspice writes a saved device value as v(@...)
+        stored = f"v({probe})" if probe.startswith("@") else probe
+        if stored not in vectors:
+            raise BenchError(f"{name}: raw file lacks {stored}")
         try:
-            means[probe] = meas.mean_between(time, vectors[probe], start, stop)
+            means[probe] = meas.mean_between(time, vectors[stored], start, stop)
         except meas.MeasureError as error:
             raise BenchError(f"{name}: {probe}: {error}") from None
     return {"frequency": frequency, "vdd": supply, "temp": sensed, "ready": float(ready[0]),
             "spans": spans, "means": means}
+
+
+def write_margins(path, margins):
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["code", "temp_c", "vdd_v", "vth_mv", "pair_margin_mv", "tail_margin_mv"])
+        for (code, temp, vdd), each in margins.items():
+            writer.writerow([code, f"{temp:g}", f"{vdd:.2f}", f"{each['vth'] * 1e3:.1f}",
+                             f"{each['pair'] * 1e3:.1f}", f"{each['tail'] * 1e3:.1f}"])
 
 
 # ----------------------------------------------------------------------------
@@ -323,20 +393,21 @@ def report(point, result):
              f"ready at {result['ready'] * 1e9:.0f} ns")
 
 
-def run_one(bench, point, forecast):
-    result = bench.frequency(*point, forecast)
+def run_one(bench, point, forecast, **options):
+    result = bench.frequency(*point, forecast, **options)
     report(point, result)
     return result
 
 
-def run_all(bench, points, pool, forecasts):
+def run_all(bench, points, pool, forecasts, **options):
     """Simulate every (code, temp, vdd) point, PARALLEL at a time.
 
     A failed point holds its BenchError in place of a result, so that every
     failure is reported together. `forecasts` maps a point to the frequency
-    and ready time expected there.
+    and ready time expected there, and `options` go to every run.
     """
-    futures = {point: pool.submit(bench.frequency, *point, forecasts[point]) for point in points}
+    futures = {point: pool.submit(bench.frequency, *point, forecasts[point], **options)
+               for point in points}
     results = {}
     for point, future in futures.items():
         try:
@@ -348,13 +419,13 @@ def run_all(bench, points, pool, forecasts):
     return results
 
 
-def search_code(bench):
+def search_code(bench, **options):
     """Seven-step search at 27 C and 1.80 V, one run a step."""
     results = {}
 
     def trial(code):
         point = (code, TRIM_TEMP, TRIM_VDD)
-        results[point] = run_one(bench, point, forecast_from(results, *point, FIRST_GUESS))
+        results[point] = run_one(bench, point, forecast_from(results, *point, FIRST_GUESS), **options)
         return results[point]["frequency"]
 
     code, trials = search.binary_search(trial)
@@ -403,7 +474,9 @@ def main():
     if sys.argv[1:]:
         raise BenchError(f"unknown arguments {sys.argv[1:]}")
 
-    code, trials, results = search_code(bench)
+    # The found code's run at 27 C and 1.80 V is one of the trials, so the
+    # trials carry the comparator copy as well.
+    code, trials, results = search_code(bench, **COPY_OPTIONS)
 
     # the code found over supply and temperature
     points = [(code, temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
@@ -413,7 +486,8 @@ def main():
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         # each trigger once, before the runs ask for it
         list(pool.map(lambda point: bench.trigger(*point), sorted({point[1:] for point in missing})))
-        results.update(run_all(bench, missing, pool, {point: nominal for point in missing}))
+        results.update(run_all(bench, missing, pool, {point: nominal for point in missing},
+                               **COPY_OPTIONS))
 
     failures = [str(results[point]) for point in points if isinstance(results[point], Exception)]
     if failures:
@@ -421,6 +495,8 @@ def main():
     nominal = results[(code, TRIM_TEMP, TRIM_VDD)]
     deviations = {point: deviation_pct(results[point]["frequency"]) for point in points}
     temp_points = [(code, temp, TRIM_VDD) for temp in TEMPERATURES]
+    margins = {point: comparator_margins(results[point]["means"]) for point in points}
+    worst = worst_margins(margins)
 
     with open(folder / "trim_points.csv", "w", newline="") as table:
         writer = csv.writer(table)
@@ -430,6 +506,8 @@ def main():
         for point in points:
             writer.writerow(["trimmed", point[0], f"{point[1]:g}", f"{point[2]:.2f}",
                              f"{results[point]['frequency']:.6e}"])
+    write_margins(folder / "comp_margin.csv", margins)
+    progress("thinnest comparator device at {1:g} C, {2:.2f} V".format(*worst["point"]))
 
     print(f"code = {code}")
     print(f"err_27c_pct = {deviation_pct(nominal['frequency']):.4f}")
@@ -437,6 +515,10 @@ def main():
     print(f"temp_dev_max_pct = {max(deviations[point] for point in temp_points):.4f}")
     print(f"vdd_27c_v = {nominal['vdd']:.4f}")
     print(f"temp_27c_c = {nominal['temp']:.3f}")
+    print(f"comp_margin_mv = {worst['device'] * 1e3:.1f}")
+    print(f"comp_pair_margin_mv = {worst['pair'] * 1e3:.1f}")
+    print(f"comp_tail_margin_mv = {worst['tail'] * 1e3:.1f}")
+    print(f"vth_mv = {worst['vth'] * 1e3:.1f}")
     return 0
 
 

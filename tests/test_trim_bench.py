@@ -179,3 +179,86 @@ def test_one_code_prints_its_frequency_and_deviation(monkeypatch, capsys, code):
     assert f"dev_pct = {abs(frequency / 10e6 - 1) * 100:.4f}" in printed
     assert "vdd_v = 1.6200" in printed
     assert "temp_c = 85.000" in printed
+
+
+# ----------------------------------------------------------------------------
+# Comparator copy on the settled threshold
+# ----------------------------------------------------------------------------
+def copy_means(vth=0.51, pair_p=(-0.40, -0.30), pair_n=(-0.40, -0.30), tail=(-0.50, -0.20)):
+    means = {trim.COPY_THRESHOLD: vth}
+    for name, (vds, vdsat) in (("pair_p", pair_p), ("pair_n", pair_n), ("tail", tail)):
+        device = trim.COPY_DEVICES[name]
+        means[trim.device_probe(device, "vds")] = vds
+        means[trim.device_probe(device, "vdsat")] = vdsat
+    return means
+
+
+def test_margin_is_drain_voltage_over_saturation_voltage():
+    margins = trim.comparator_margins(copy_means())
+    assert margins["vth"] == pytest.approx(0.51)
+    assert margins["pair"] == pytest.approx(0.10)
+    assert margins["tail"] == pytest.approx(0.30)
+    assert margins["device"] == pytest.approx(0.10)
+
+
+def test_margin_ignores_the_sign_convention():
+    flipped = {key: abs(value) for key, value in copy_means().items()}
+    assert trim.comparator_margins(flipped)["pair"] == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("thin", ["pair_p", "pair_n"])
+def test_pair_margin_is_the_thinner_side(thin):
+    sides = {"pair_p": (-0.45, -0.30), "pair_n": (-0.45, -0.30)}
+    sides[thin] = (-0.28, -0.30)
+    margins = trim.comparator_margins(copy_means(**sides))
+    assert margins["pair"] == pytest.approx(-0.02)
+    assert margins["device"] == pytest.approx(-0.02)
+
+
+def test_tail_sets_the_device_margin_when_it_is_thinner():
+    margins = trim.comparator_margins(copy_means(tail=(-0.25, -0.20)))
+    assert margins["tail"] == pytest.approx(0.05)
+    assert margins["device"] == pytest.approx(0.05)
+
+
+def test_missing_or_bad_copy_values_fail():
+    means = copy_means()
+    del means[trim.device_probe("xtail_a", "vdsat")]
+    with pytest.raises(trim.BenchError, match="lacks"):
+        trim.comparator_margins(means)
+    with pytest.raises(trim.BenchError, match="not finite"):
+        trim.comparator_margins(copy_means(pair_n=(float("nan"), -0.30)))
+    with pytest.raises(trim.BenchError, match="missed"):
+        trim.comparator_margins(copy_means(vth=0.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_and_thinnest_devices_in_either_order(order):
+    hot = trim.comparator_margins(copy_means(vth=0.49, pair_p=(-0.33, -0.30), tail=(-0.70, -0.20)))
+    cold = trim.comparator_margins(copy_means(vth=0.55, pair_p=(-0.60, -0.30), tail=(-0.26, -0.20)))
+    points = [((64, 85.0, 1.98), hot), ((64, -40.0, 1.62), cold)][::order]
+    worst = trim.worst_margins(dict(points))
+    assert worst["point"] == (64, 85.0, 1.98)
+    assert worst["device"] == pytest.approx(0.03)
+    assert worst["vth"] == pytest.approx(0.49)
+    assert worst["pair"] == pytest.approx(0.03)
+    assert worst["tail"] == pytest.approx(0.06)
+
+
+def test_no_points_fail():
+    with pytest.raises(trim.BenchError):
+        trim.worst_margins({})
+
+
+def test_device_values_are_read_under_their_raw_file_names():
+    time = np.linspace(0, 2e-6, 2001)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * 10e6 * time)
+    vectors = {"time": time, "v(clk)": clock, "v(vdd)": np.full_like(time, 1.8),
+               "v(sense)": np.full_like(time, 1.0), "v(xdut.rdy)": np.where(time > 0.1e-6, 1.8, 0.0)}
+    probe = trim.device_probe("xpair_p", "vds")
+    vectors[f"v({probe})"] = np.full_like(time, -0.42)
+    result = trim.measure("known", vectors, 27.0, 1.8, 2e-6, (probe,))
+    assert result["means"][probe] == pytest.approx(-0.42)
+    del vectors[f"v({probe})"]
+    with pytest.raises(trim.BenchError, match="lacks"):
+        trim.measure("known", vectors, 27.0, 1.8, 2e-6, (probe,))
