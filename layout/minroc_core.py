@@ -67,6 +67,7 @@ TRACK        = 340     # met4 channel track
 TRACK_PITCH  = 700
 SPINE_PITCH  = 1400    # wide, to keep the ramps and outputs apart over the core's height
 TAP_HEIGHT   = 340
+WIDEN_STEP   = 50      # a row's growth on each side while its drop columns do not fit
 IMPLANT      = 125     # nsdm and psdm past diffusion
 WELL         = 180     # nwell past diffusion and tap
 VT_MARGIN    = 180     # lvtn past diffusion
@@ -262,17 +263,10 @@ def mos(layout, name, kind, width, length, gates, strips, body, lvt=False, botto
     return part
 
 
-def finish_lines(part, lines, via1_x, x0, x1):
-    """Draw the met2 lines and give each one a drop column clear of its vias."""
-    keys = list(lines)
-    width_needed = (len(keys) + 1) * COLUMN_PITCH
-    if x1 - x0 < width_needed:
-        extra = (width_needed - (x1 - x0)) // 2 + GRID
-        x0 -= snap(extra)
-        x1 += snap(extra)
+def drop_columns(keys, via1_x, x0, x1):
+    """One column a line, clear of its vias and of the other columns; None if they do not fit."""
     taken = []
-    for key in sorted(keys, key=lambda k: lines[k]):
-        y = lines[key]
+    for key in keys:
         busy = via1_x.get(key, [])
         x = x0 + 400
         while x < x1 - 400:
@@ -280,9 +274,33 @@ def finish_lines(part, lines, via1_x, x0, x1):
                 break
             x += 50
         else:
-            raise RuntimeError(f"{part.cell.name}: no drop column for {key}")
+            return None
         taken.append(x)
-        ends = busy + [x]
+    return taken
+
+
+def finish_lines(part, lines, via1_x, x0, x1):
+    """Draw the met2 lines and give each one a drop column clear of its vias."""
+    keys = sorted(lines, key=lambda k: lines[k])
+    width_needed = (len(keys) + 1) * COLUMN_PITCH
+    if x1 - x0 < width_needed:
+        extra = (width_needed - (x1 - x0)) // 2 + GRID
+        x0 -= snap(extra)
+        x1 += snap(extra)
+
+    # a short row may need to grow on each side before its columns fit
+    for _ in range(2 * COLUMN_PITCH // WIDEN_STEP):
+        columns = drop_columns(keys, via1_x, x0, x1)
+        if columns:
+            break
+        x0 -= WIDEN_STEP
+        x1 += WIDEN_STEP
+    else:
+        raise RuntimeError(f"{part.cell.name}: no drop columns for its lines")
+
+    for key, x in zip(keys, columns):
+        y = lines[key]
+        ends = via1_x.get(key, []) + [x]
         part.rect("met2", min(ends) - 250, y - LINE // 2, max(ends) + 250, y + LINE // 2)
         part.pins.append((key[1], "line", x, y))
     bbox = part.cell.bbox()
@@ -668,22 +686,23 @@ def offset(item, net, turn=db.Trans()):
 # under the NMOS row, and the output and bias leave through the far edge.
 
 NMOS_GAP = 500                            # NMOS parts share one substrate, so no well spacing
+INVERTER_SHIFT = 2500                     # stage2 column to the first NMOS inverter's edge
 
 def comparator(layout):
     part = Part(layout, "minroc_core_comp")
 
     # devices
-    load = mos(layout, "comp_load", "n", 2, 1.5, ["mirror", "mirror"], ["mirror", "vss", "stage1"],
+    load = mos(layout, "comp_load", "n", 3, 1, ["mirror", "mirror"], ["mirror", "vss", "stage1"],
                body="vss", lvt=True)
-    gain = mos(layout, "comp_gain", "n", 2, 1.5, ["stage1"], ["vss", "stage2"], body="vss", lvt=True)
+    gain = mos(layout, "comp_gain", "n", 3, 1, ["stage1"], ["vss", "stage2"], body="vss", lvt=True)
     inv1_n = mos(layout, "comp_inv1_n", "n", 0.42, 0.15, ["stage2"], ["vss", "buffer"], body="vss")
     inv2_n = mos(layout, "comp_inv2_n", "n", 1, 0.15, ["buffer"], ["vss", "out"], body="vss")
 
-    # pair in its own well tied to the tail, one finger a side about the
-    # shared tail strip. Dummies would hang their junctions on stage1, the
-    # slowest node, so the pair has none.
+    # pair in its own well tied to vdd, one finger a side about the shared
+    # tail strip. Dummies would hang their junctions on stage1, the slowest
+    # node, so the pair has none.
     pair = mos(layout, "comp_pair", "p", 1, 0.35, ["inp", "inn"], ["stage1", "tail", "mirror"],
-               body="tail", lvt=True)
+               body="vdd", lvt=True)
     source = mos(layout, "comp_source", "p", 4, 1, ["ib"] * 3, ["stage2", "vdd", "stage2", "vdd"],
                  body="vdd", lvt=True)
     inv1_p = mos(layout, "comp_inv1_p", "p", 0.84, 0.15, ["stage2"], ["vdd", "buffer"], body="vdd")
@@ -699,7 +718,12 @@ def comparator(layout):
     row_n_top = vss_y + max(item.box.height() for item in (load, gain, inv1_n, inv2_n))
     n_load = place(part, load, 0, row_n_top, True)
     n_gain = place(part, gain, n_load.box.right + NMOS_GAP, row_n_top, True, MIRROR)
-    n_inv1 = place(part, inv1_n, n_gain.box.right + NMOS_GAP, row_n_top, True, MIRROR)
+    # The inverters hang from the stage2 column, as the PMOS row does, so
+    # that the columns between the rows keep their spacing when the gain
+    # device's width changes.
+    x = n_gain.pin("stage2")[1].x + INVERTER_SHIFT
+    assert x >= n_gain.box.right + NMOS_GAP, "first inverter over the gain device"
+    n_inv1 = place(part, inv1_n, x, row_n_top, True, MIRROR)
     n_inv2 = place(part, inv2_n, n_inv1.box.right + NMOS_GAP, row_n_top, True, MIRROR)
 
     # channel between the rows
@@ -753,8 +777,10 @@ def comparator(layout):
     ib_x = drop(part, p_bias.pin("ib"), COLUMN // 2)
 
     # supplies
-    vdd_x = width - 500
-    strap(part, vdd_y, [drop(part, pin, vdd_y) for item in (p_source, p_inv1, p_inv2, p_bias)
+    # vdd leaves on the bias unit's own vdd column, clear of the integrator's
+    # output column that rises beside the comparator's far end in the core
+    vdd_x = p_bias.pin("vdd")[1].x
+    strap(part, vdd_y, [drop(part, pin, vdd_y) for item in (p_pair, p_source, p_inv1, p_inv2, p_bias)
                         for pin in item.points["vdd"]] + [drop(part, ("stub", db.Point(vdd_x, edge - COLUMN // 2)), vdd_y)])
     vss_x = p_inv2.box.right + ITEM_GAP // 2
     strap(part, vss_y, [drop(part, pin, vss_y) for item in (n_load, n_gain, n_inv1, n_inv2)
