@@ -87,7 +87,8 @@ COPY_LINES = (
 COPY_THRESHOLD = "v(copy_vth)"
 COPY_DEVICES = {"pair_p": "xpair_p", "pair_n": "xpair_n", "tail": "xtail_a"}
 COPY_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
-# A copy that missed the inner net would sit on a node of its own at 0 V.
+# A misspelt net leaves the copy's input floating, which ngspice refuses.
+# A V_TH outside this range means that the copy sits on some other net.
 THRESHOLD_RANGE = (0.2, 0.9)    # V
 
 

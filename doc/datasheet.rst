@@ -183,14 +183,15 @@ integrator op-amp between them. Each ramp input runs as one straight column
 from the sampling switch to the comparator input, beside its pin, and every
 core-level route is placed by the script net by net. The integrator
 op-amp's input pair is common-centroid (ABBA, three times, with a dummy at
-each end). The core measures 126.0 um by 99.5 um. It passes the kit's
+each end). The core measures 126.0 um by 100.4 um. It passes the kit's
 KLayout DRC deck and Magic's full rules with no error, and Magic's
 extraction matches the schematic in Netgen.
 
 The table below gives the drawn core's figures after extraction, from
-`signoff run signoff/minroc_core.toml` in the clean-clone CI run of commit
-64f0a77. The whole-oscillator benches of signoff/minroc.toml simulate this
-extracted core in place of its schematic.
+`signoff run signoff/minroc_core.toml` with the comparator's pair in a well
+on vdd (MINROC Design Notes, section 1.2, item 4). No clean-clone CI run has
+been made of that change yet. The whole-oscillator benches of
+signoff/minroc.toml simulate this extracted core in place of its schematic.
 
 .. list-table:: Drawn core after extraction
    :header-rows: 1
@@ -201,17 +202,17 @@ extracted core in place of its schematic.
      - fast_hot
      - Limit
    * - comparator delay, 10 mV/ns ramp (core_comp_delay)
-     - 7.82 ns
-     - 9.07 ns
-     - 6.88 ns
+     - 8.11 ns
+     - 9.14 ns
+     - 7.44 ns
      - at most 10 ns
    * - integrator loop phase margin (pm_integrator_drawn)
      - 75.7 deg
      - 83.2 deg
-     - 67.9 deg
+     - 67.8 deg
      - at least 55 deg
    * - wiring on r1 and on r2 (ramp_wiring)
-     - 4.50 fF
+     - 4.57 fF
      -
      -
      - at most 20 fF

@@ -38,6 +38,187 @@ and fast_hot.
 3. The tail had 37 mV of margin at 0.7 V input on slow_cold. The bias
    devices were widened to 8 um (74 mV).
 
+4. The comp bench judged the input pair's headroom with both inputs at
+   0.6 V, but the integrator settles V_TH well under V_REF, and the pair's
+   sources follow it down. The trim bench now measures the comparator at
+   the settled threshold: a bench copy of minroc_comp, outside the IP, has
+   both inputs on a buffered copy of V_TH (xdut.xcore.vth, which keeps its
+   name in the extracted core) and takes ib from a copy of the bias cell's
+   xoc1 on a buffered nbias, so it runs at the oscillator's own threshold
+   and bias current. The V_DS and V_DSAT of its pair and tail are averaged
+   over the measured periods of each of the nine trimmed points, and the
+   row comp_margin (at least 50 mV) takes the thinnest device at the worst
+   point. A wrong net name leaves the copy on a floating node, and ngspice
+   then stops with a singular matrix, so the run fails. The search trials
+   carry the copy too, because the found code's run at 27 C and 1.80 V is
+   one of them. The copy moved the frequency at tt, code 64, by 1.5 ppm
+   and added 0.5 and 4 % to the CPU of two pairs of runs.
+
+   V_TH settled at 470 to 527 mV over every point of the three corners, and
+   at 85 C the pair left saturation (figures below, before the fix). Cause:
+   the pair's V_SD is V_TH + V_SG - V_GS of the NMOS load, and V_SG less the
+   overdrive is the pair's threshold, which with its well on the tail is
+   almost nothing for the 1/0.35 um pfet_01v8_lvt on ff at 85 C (BSIM4 gives
+   0.04 V at 0.51 V input), while the 2/1.5 um loads needed 0.65 V of V_GS.
+   Fix: the pair's well is tied to vdd, whose body effect raises the
+   threshold by 0.1 to 0.2 V, and the mirror loads and the gain device are
+   3/1 um instead of 2/1.5 um. The loads keep their 3 um2, so the offset
+   stays as before, and every NMOS of the first two stages is still the same
+   device at the same current. Body effect alone left 29 mV at 0.52 V input
+   on ff at 85 C and 1.62 V (an operating point with 6 uA into ib), and the
+   loads alone 15 mV. The tail loses what the body effect gives the pair, 35
+   to 45 mV at -40 C and 1.62 V, which the tail had to spare there. The
+   figures below come from `signoff sim signoff/minroc.toml trim --corner C
+   -j 3` before (the commit that added the copy) and after the fix.
+
+   .. list-table:: Comparator at the settled threshold, trim bench, mV
+      :header-rows: 1
+
+      * - Corner and code
+        - comp_margin_mv
+        - Worst point
+        - vth_mv
+        - comp_pair_margin_mv
+        - comp_tail_margin_mv
+      * - fast_hot 12, before
+        - -61.5
+        - 85 C, 1.62 V
+        - 519.8
+        - -61.5
+        - 358.2
+      * - fast_hot 12, after
+        - 101.4
+        - 85 C, 1.62 V
+        - 516.1
+        - 101.4
+        - 314.5
+      * - tt 64, before
+        - 26.0
+        - 85 C, 1.62 V
+        - 502.9
+        - 26.0
+        - 323.2
+      * - tt 64, after
+        - 181.6
+        - 85 C, 1.62 V
+        - 497.9
+        - 181.6
+        - 278.8
+      * - slow_cold 114, before
+        - 111.4
+        - 85 C, 1.62 V
+        - 482.2
+        - 111.4
+        - 282.7
+      * - slow_cold 114, after
+        - 239.6
+        - -40 C, 1.62 V
+        - 470.2
+        - 257.9
+        - 239.6
+
+   The same runs found the same codes, with freq_pvt at 0.792, 0.493 and
+   0.776 % at fast_hot, tt and slow_cold (0.815, 0.467 and 0.792 % before)
+   and err_27c_pct at 0.220, 0.200 and 0.089 % (0.248, 0.178 and 0.108 %).
+   Every trimmed point ran about 0.02 % faster. ief_rejection at fast_hot
+   gave 0.0228 % (`signoff sim signoff/minroc.toml ief_rejection --corner
+   fast_hot`), against 0.023 % in the clean-clone CI run of commit
+   64f0a77. On the extracted core, `signoff run signoff/minroc_core.toml`
+   gave core_comp_delay 8.11, 9.14 and 7.44 ns at tt, slow_cold and
+   fast_hot (7.82, 9.07 and 6.88 ns before) and pm_integrator_drawn 75.7,
+   83.2 and 67.8 degrees. The comparator is drawn with its pair's well on
+   vdd, and the core grew from 99.5 to 100.4 um in height.
+
+   The comp bench, with its own 5 uA bias, was run at each corner's
+   measured V_TH at both supply ends (`signoff sim CONFIG comp --corner C
+   --at vdd=1.62,1.98 --at vth=A,B`, before and after the fix, each at its
+   own measured V_TH). The crossing corners were not searched. Each takes
+   the V_TH that the CI corner with the same transistors measured at its
+   temperature: slow_cold's -40 C points for xss_cold, fast_hot's 85 C
+   points for xff_hot_low, slow_cold's 27 C points for xss_passive_low and
+   fast_hot's 27 C points for xff_passive_high. The comp bench has no
+   passives, so xss_cold repeats slow_cold and xff_hot_low repeats
+   fast_hot. Its own bias runs lower than the bias cell's at 85 C, so it
+   reads about 18 mV more pair margin than the trim bench there.
+
+   .. list-table:: comp bench at the measured V_TH, mV
+      :header-rows: 1
+
+      * - Corner, supply
+        - V_TH before, after
+        - Pair before
+        - Pair after
+        - Tail before
+        - Tail after
+      * - tt, 1.62 V
+        - 498, 495
+        - 132.6
+        - 269.0
+        - 335.1
+        - 287.7
+      * - tt, 1.98 V
+        - 512, 508
+        - 141.0
+        - 325.9
+        - 667.2
+        - 586.8
+      * - slow_cold and xss_cold, 1.62 V
+        - 472, 470
+        - 322.9
+        - 426.2
+        - 226.7
+        - 191.0
+      * - slow_cold and xss_cold, 1.98 V
+        - 494, 492
+        - 338.8
+        - 489.6
+        - 550.1
+        - 480.2
+      * - fast_hot and xff_hot_low, 1.62 V
+        - 520, 516
+        - -43.4
+        - 119.4
+        - 429.3
+        - 379.3
+      * - fast_hot and xff_hot_low, 1.98 V
+        - 527, 523
+        - -41.6
+        - 172.3
+        - 768.4
+        - 685.2
+      * - xss_passive_low, 1.62 V
+        - 477, 473
+        - 206.0
+        - 332.9
+        - 268.7
+        - 226.1
+      * - xss_passive_low, 1.98 V
+        - 495, 491
+        - 217.9
+        - 395.7
+        - 596.6
+        - 517.7
+      * - xff_passive_high, 1.62 V
+        - 516, 513
+        - 56.9
+        - 200.4
+        - 399.4
+        - 350.1
+      * - xff_passive_high, 1.98 V
+        - 527, 523
+        - 62.7
+        - 252.8
+        - 734.6
+        - 654.6
+
+   At its default 0.6 V the comp bench now gives pair and tail margins of
+   382.6 and 357.5 mV at tt, 538.8 and 90.0 mV at slow_cold and 238.6 and
+   624.0 mV at fast_hot (230.3 and 417.6, 451.0 and 114.3, 28.5 and
+   710.9 mV before), with delay_ns 6.16, 6.68 and 5.75 ns (5.89, 6.64 and
+   5.15 ns). At 0.7 V input on slow_cold the tail keeps 19.0 mV. The trim
+   bench was not run at the crossing corners, and trim_ends, startup,
+   supply, mismatch and the model bench were not run after the change.
+
 1.3 Bias
 --------
 
@@ -1188,4 +1369,7 @@ The thinnest margins are trim_reach_low at xss_passive_low (9.107 MHz) and
 the comparator's input-pair headroom at xff_hot_low (33.7 mV, 28.5 mV at
 fast_hot), which has no row. The lowest phase margins are loop_ref and
 loop_int at xss_passive_low, ss transistors against low passives, the only
-place where they fall under every CI corner's.
+place where they fall under every CI corner's. The headroom was taken at
+0.6 V input, and at the threshold that the loop really settles at the pair
+left saturation on ff at 85 C. Section 1.2, item 4, gives the row
+comp_margin and the fix.

@@ -340,3 +340,19 @@ has not been made is said to be open.
      - Covered by D3.
      - trim_ends at the four crossing corners (9.287 MHz at xff_hot_low,
        9.107 MHz at xss_passive_low, `make crossings`)
+   * - X4
+     - The comp bench read the input pair's headroom at 0.6 V input
+       (28.5 mV at fast_hot, 33.7 mV at xff_hot_low), but the loop settles
+       V_TH at 516 to 527 mV on ff. At fast_hot, 85 C and 1.62 V the pair sat
+       61.5 mV short of saturation at the settled threshold, and no row
+       judged it.
+     - serious
+     - The pair's well is on vdd, whose body effect lifts its threshold by
+       0.1 to 0.2 V, and the mirror loads and gain device are 3/1 um with their
+       3 um2 kept. Row comp_margin (at least 50 mV) judges a bench copy of
+       the comparator at the settled V_TH and bias current in the trim
+       bench (design notes, section 1.2, item 4).
+     - comp_margin from the trim bench at fast_hot, tt and slow_cold
+       (101.4, 181.6 and 239.6 mV, `signoff sim`); comp bench at every CI
+       and crossing corner at the measured V_TH, both supply ends; the trim
+       bench at the crossing corners is open

@@ -35,10 +35,10 @@ TEST, GATE ───────────────────────
 | minroc_runit | cells/minroc_runit.spice | unit resistor whose make-up every string, R_P and bias resistor share |
 | minroc_ramp | cells/minroc_ramp.spice | two 0.985 pF MIM ramps, NMOS steering and discharge |
 | minroc_core | cells/minroc_core.spice | integrator (op-amp, 0.5 pF Cint, reset switch), two 0.25 pF sampling capacitors with bottom-plate switches and dummies, two comparators |
-| minroc_comp | cells/minroc_comp.spice | two-stage continuous-time comparator, 1/0.35 um pfet_01v8_lvt input pair |
+| minroc_comp | cells/minroc_comp.spice | two-stage continuous-time comparator, 1/0.35 um pfet_01v8_lvt input pair in a well on vdd, 3/1 um NMOS mirror and gain device |
 | minroc_logic | cells/minroc_logic.spice | SR latch, seven-unit phase delay line, break-before-make steering, glitch-free CLK gate, CLK buffer |
 | minroc | cells/minroc.spice | top level, with estimated wire loads on the nets outside the core |
-| minroc_core layout | layout/minroc_core.py | drawn core: side 2 the mirror image of side 1 (sampling capacitor, switches, comparator, ramp pin), common-centroid op-amp pair with dummies, 126.0 by 99.5 um |
+| minroc_core layout | layout/minroc_core.py | drawn core: side 2 the mirror image of side 1 (sampling capacitor, switches, comparator, ramp pin), common-centroid op-amp pair with dummies, 126.0 by 100.4 um |
 | minroc_counter | rtl/minroc_counter.sv | GATE synchroniser, 16-bit cycle counter, serial shifter with a start bit (SystemVerilog, sky130hd) |
 
 ## Results
@@ -110,6 +110,28 @@ signoff/minroc_core.toml. ief_rejection's pure-delay and pure-offset cases
 the bias cases there. The mismatch bench's and the jitter bench's split by
 part are in MINROC Design Notes, section 1.9, and the drawn core's
 figures in section 1.10.
+
+After that run the comparator's input pair was moved to a well on vdd and
+its NMOS loads and gain device became 3/1 um, so that the pair stays
+saturated at the threshold that the loop settles at, and the row
+comp_margin was added (MINROC Design Notes, section 1.2, item 4). No
+clean-clone CI run has been made of this change. The rows below come from
+`signoff sim signoff/minroc.toml trim --corner C -j 3` at each corner, on
+the extracted core.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|-----|-------|----|-----------|----------|--------|
+| comp_margin | at least 50 mV | 181.6 mV | 239.6 mV | 101.4 mV | met |
+| freq_pvt | at most 2.5 % | 0.493 % | 0.776 % | 0.792 % | met |
+| freq_trimmed_27c | at most 0.5 % | 0.200 % | 0.089 % | 0.220 % | met |
+
+`signoff run signoff/minroc_core.toml` passed with core_comp_delay at
+8.11, 9.14 and 7.44 ns, pm_integrator_drawn at 75.7, 83.2 and 67.8 degrees
+(tt, slow_cold, fast_hot) and ramp_wiring at 4.57 fF, and ief_rejection
+gave 0.0228 % at fast_hot (`signoff sim`). trim_ends, startup, supply,
+mismatch, the model bench and ief_rejection at tt and slow_cold were not
+run after the change, so the table above them still holds the CI run's
+figures.
 
 ## CI time
 
