@@ -1404,3 +1404,91 @@ place where they fall under every CI corner's. The headroom was taken at
 0.6 V input, and at the threshold that the loop really settles at the pair
 left saturation on ff at 85 C. Section 1.2, item 4, gives the row
 comp_margin and the fix.
+
+4. The third run (`make crossings CODE=64` of commit c212ced, with the
+   bias start-up of item 3, attempt 3, and the comparator of section 1.2,
+   item 4) met every row at every crossing corner: 40 runs, none failed,
+   41.2 minutes of wall time and 109 core-minutes of CPU on 8 cores, two
+   other simulations sharing the machine. The trim search now runs at all
+   four crossing corners, two at a time. xff_hot_low's process and passives
+   are fast_hot's, so its search repeats fast_hot's and gives the same
+   figures. This run predates the shared nodesets and the operating-point
+   check of section 1.5, so its benches did not yet refuse gmin or source
+   stepping that failed. trim_dc's cut deck still refused the transient
+   fallback, and none of its runs took it.
+
+.. list-table:: Crossing corners, third run
+   :header-rows: 1
+
+   * - Figure
+     - xss_cold
+     - xff_hot_low
+     - xss_passive_low
+     - xff_passive_high
+   * - freq_pvt (trim), at most 2.5 %
+     - 0.565 % (code 67)
+     - 0.793 % (code 12)
+     - 0.915 % (code 17)
+     - 0.462 % (code 107)
+   * - comp_margin (trim), at least 50 mV
+     - 216.5 (tail)
+     - 101.4 (pair)
+     - 191.2
+     - 112.2
+   * - start_ratio (bias), at least 3
+     - 10.67
+     - 10.64
+     - 12.33
+     - 8.01
+   * - ready_held (bias), at least 0 ns
+     - 0.730
+     - 0.543
+     - 0.730
+     - 0.543
+   * - trim_reach_low, at most 9.4 MHz
+     - 6.978
+     - 9.289
+     - 9.109
+     - 5.590
+   * - trim_reach_high, at least 10.6 MHz
+     - 13.728
+     - 18.598
+     - 17.902
+     - 11.170
+   * - trim_dc span down and up, reversals
+     - 28.93, 39.81 %, 0
+     - 29.40, 41.35 %, 0
+     - 28.91, 39.70 %, 0
+     - 29.38, 41.10 %, 0
+   * - pm_reference (loop_ref), at least 55 deg
+     - 68.54
+     - 68.10
+     - 64.92
+     - 80.62
+   * - pm_integrator (loop_int), at least 55 deg
+     - 74.51
+     - 70.18
+     - 69.38
+     - 82.52
+   * - pm_integrator_drawn (core_loop), at least 55 deg
+     - 77.74
+     - 68.32
+     - 69.30
+     - 82.37
+   * - comparator delay (comp), at most 10 ns
+     - 6.677
+     - 5.692
+     - 6.679
+     - 5.692
+   * - code 64, untrimmed (trim --code 64), no row
+     - 9.819 MHz
+     - 13.159 MHz
+     - 12.815 MHz
+     - 7.916 MHz
+
+The xff_passive_high case of item 3 now holds: its search found code 107
+with freq_pvt 0.462 %, and ready stayed high until EN fell at every
+temperature and supply. The thinnest margins left are trim_reach_low at
+xss_passive_low (9.109 MHz, 3.1 % under the 9.4 MHz limit), the pair's
+headroom at ff and 85 C (101.4 mV) and start_ratio at xff_passive_high,
+-40 C and 1.98 V (8.01).
