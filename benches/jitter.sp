@@ -7,6 +7,7 @@ MINROC jitter: charging-current noise at code 64
 * minroc.noise.
 
 .include $ROOT/cells/minroc_iref.spice
+.include $ROOT/benches/nodesets.spice
 
 * .noise aborts under KLU, so the sparse solver is named here in case the
 * default ever changes. The combined models, which signoff loads, give the
@@ -46,6 +47,10 @@ xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim
 xlint   ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc1    ib_c1 ib_c1 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* running-state guesses
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
 * ----------------------------------------------------------------------------
 * Ramp 1 charging, ramp 2 held in discharge

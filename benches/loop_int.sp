@@ -6,6 +6,8 @@ MINROC loop_int: integrator loop gain in both switch phases
 * instance, capacitors and switch), opened at the op-amp output by double
 * injection. The transfer runs on the core itself.
 
+.include $ROOT/benches/nodesets.spice
+
 * ----------------------------------------------------------------------------
 * Supply, reference, bias
 * ----------------------------------------------------------------------------
@@ -25,6 +27,10 @@ xbiasc  en rdyc ib_refc ib_intc ib_c1c ib_c2c ib_casc bot vdd 0 minroc_bias
 xlrefc  ib_refc ib_refc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcasc  ib_casc ib_casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* running-state guesses of both bias cells
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_biasc  xbiasc.ngate xbiasc.pgate xbiasc.cascode xbiasc.nbias xbiasc.start running_bias
+
 * ----------------------------------------------------------------------------
 * Integrator replica, opened at the op-amp output
 * ----------------------------------------------------------------------------
@@ -35,6 +41,9 @@ xcint   sum   vth   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * reset switch held open; 10 GOhm only sets the summing node's DC level
 rdc     vth   sum   10g
 xrst    sum   0     vth 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The replica follows V_REF at DC through the 10 GOhm, which Newton does not
+* find from its own start.
+.nodeset v(vth)=0.6 v(sum)=0.6
 * Cs on its summing-node switch, closed in phase 1 and open in phase 2
 vsw     gsw   0     {vdd}
 xsw     cst   gsw   sum 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -4,6 +4,7 @@ MINROC loop_ref: reference loop gain at codes 0, 64 and 127
 * ============================================================================
 
 .include $ROOT/cells/minroc_iref.spice
+.include $ROOT/benches/nodesets.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference, enable, trim pins
@@ -49,13 +50,10 @@ xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 xst     iout vdd ramp 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vramp   ramp  0     0.4
 
-* Nodesets from the operating point at slow_cold, code 0. Newton once failed
-* there from its own start (gmin and source stepping too), and ngspice's
-* transient fallback can leave the AC analysis on an unsettled point. With
-* these guesses Newton or its gmin stepping converges at every corner, code
-* and rdy state.
-.nodeset v(xiref.vg)=0.548 v(xiref.cf)=0.548 v(xiref.g1)=0.548 v(xiref.d0)=0.989 v(force)=0.605
-.nodeset v(sense)=0.6 v(bot)=0.24
+* Running-state guesses. ngspice's transient fallback could leave the AC
+* analysis on an unsettled point, and a run that takes it is refused.
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ MINROC mismatch: untrimmed frequency shift of one sample
 * ============================================================================
 
 .include $ROOT/cells/minroc_iref.spice
+.include $ROOT/benches/nodesets.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and enable
@@ -36,6 +37,10 @@ xiref   vref sense force_amp bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref
 xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim
 vforce  force_amp force 0
 vsink   bot   sink  0
+
+* running-state guesses
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
 * ramp held at mid swing, charging current read here
 vramp   iout  0     0.4

@@ -76,10 +76,8 @@ def reference_branch(code):
         "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias",
         "xiref   vref sense force bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref",
         "xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim",
-        # Without these guesses Newton and its stepping failed at slow_cold,
-        # and the transient fallback left the gate filter 7 mV off.
-        ".nodeset v(xbias.ngate)=0.5 v(xbias.pgate)={vdd - 0.9} v(xbias.cascode)=0.67 v(xbias.nbias)=0.64",
-        ".nodeset v(sense)=0.6 v(force)=0.61",
+        "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias",
+        "xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch",
     ]
 
 
@@ -88,6 +86,7 @@ def bias_alone():
     return [
         "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias",
         "vbot    bot   0     0.38",
+        "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias",
         "xlref   ib_ref ib_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlcas   ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
     ]
@@ -193,7 +192,7 @@ class ModelBench(Bench):
         self.vdd = vdd
 
     def deck(self, title, body, control):
-        return (self.top(title, self.temp, self.vdd) + supplies() + body
+        return (self.top(title, self.temp, self.vdd) + supplies() + [self.nodesets] + body
                 + [".control", "set num_threads=1", "option klu", *control, ".endc"] + self.tail())
 
     def charging_current(self):
@@ -218,8 +217,6 @@ class ModelBench(Bench):
         self.simulate(name, self.deck(
             f"MINROC model: charging current at code {CODE}", body,
             [f"save {probes}", f"tran 10n {ends[-1]:.6g}", f"write {name}.raw {probes}"]))
-        if "Transient op" in (self.folder / f"{name}.log").read_text(errors="replace"):
-            raise BenchError(f"{name}: the operating point came from ngspice's transient fallback")
         vectors = read_raw(self.folder / f"{name}.raw")
 
         # Each level's current is a mean over the second half of its hold,

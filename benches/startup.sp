@@ -9,6 +9,7 @@ MINROC startup: whole oscillator from EN rising, and its settled period
 
 .param code=64 t_enable=1u
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/nodesets.spice
 .csparam v_en={vdd}
 .csparam t_en={t_enable}
 
@@ -17,6 +18,11 @@ MINROC startup: whole oscillator from EN rising, and its settled period
 * a microsecond after t = 0. The start-up run has EN low at its operating
 * point, where the ready switch empties the capacitor within a nanosecond.
 .ic v(xdut.xbias.ramp)={0.6 * vdd} v(xdut.xbias.late_b)={vdd}
+
+* Running-state guesses for the settled run. With EN low the bias cell has
+* only its off state, which Newton still finds from them.
+xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias xdut.xbias.start running_bias
+xrunning_branch xdut.xiref.vg xdut.xiref.cf xdut.xiref.g1 xdut.xiref.d0 xdut.sense xdut.force xdut.bot running_branch
 
 .control
 set num_threads=1

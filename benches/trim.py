@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minroc import meas, rawfile, search  # noqa: E402
+from minroc import meas, oplog, rawfile, search  # noqa: E402
 from scripts.gen_trim import RATIO as STRING_RATIO  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -100,6 +100,14 @@ COPY_PROBES = (COPY_THRESHOLD,) + tuple(device_probe(device, quantity)
                                         for device in COPY_DEVICES.values()
                                         for quantity in ("vds", "vdsat"))
 COPY_OPTIONS = {"extra": COPY_LINES, "averaged": COPY_PROBES}
+
+# running-state guesses on the oscillator's own node names
+RUNNING_GUESSES = (
+    "xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias "
+    "xdut.xbias.start running_bias",
+    "xrunning_branch xdut.xiref.vg xdut.xiref.cf xdut.xiref.g1 xdut.xiref.d0 xdut.sense xdut.force "
+    "xdut.bot running_branch",
+)
 
 NEEDED_CELLS = ("minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias",
                 "minroc_trim", "minroc_ramp", "minroc_logic", "minroc_core")
@@ -206,6 +214,7 @@ class Bench:
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+        self.nodesets = (ROOT / "benches" / "nodesets.spice").read_text()
         self.triggers = {}
         self.lock = threading.Lock()
         self.check_netlist()
@@ -244,6 +253,10 @@ class Bench:
             raise BenchError(f"{name}: ngspice reported '{line}', see {log}")
         if done.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+        try:
+            oplog.check(text)
+        except oplog.OperatingPointError as error:
+            raise BenchError(f"{name}: {error}, see {log}") from None
         return text
 
     # ------------------------------------------------------------------------
@@ -310,6 +323,8 @@ class Bench:
         lines = self.top(f"{self.title}: code {code}{suffix} at {temp:g} C, {vdd:g} V", temp, vdd) + [
             f".param code={code} t_enable=1n",
             self.harness,
+            self.nodesets,
+            *RUNNING_GUESSES,
             f"isense  0     sense {SENSE_CURRENT:g}",
             f"rsense  sense 0     {SENSE_OHMS:g} tc1={SENSE_TC:g}",
             f".ic v(xdut.xbias.ramp)={start:.4f} v(xdut.xbias.late_b)={vdd:g}",

@@ -7,6 +7,7 @@ MINROC trim_dc: settled charging current over all 128 codes
 * post step refuses any run whose log shows the fallback.
 
 .include $ROOT/cells/minroc_iref.spice
+.include $ROOT/benches/nodesets.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and enable
@@ -50,19 +51,95 @@ xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 * ramp held at mid swing, charging current read here
 vramp   iout  0     0.4
 
-* Guesses near the bias and loop levels at code 64, on lines through the
-* three corners' values against their supplies. They spare most codes
-* ngspice's gmin stepping.
-.param lift={vdd - 1.62}
-.nodeset v(xbias.ngate)={0.555 - 0.358 * lift} v(xbias.pgate)={vdd - 0.938 + 0.442 * lift}
-.nodeset v(xbias.cascode)={0.689 - 0.172 * lift} v(xbias.nbias)={0.662 - 0.186 * lift}
-.nodeset v(sense)=0.6 v(force)=0.61 v(xiref.vg)={0.44 + 1.61 * lift}
-.nodeset v(xiref.cf)={0.44 + 1.61 * lift} v(xiref.g1)={0.44 + 1.61 * lift}
+* running-state guesses
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
+
+* Guesses of this bench alone, for the drains, ready logic and op-amp nodes
+* that the 128 operating points share. The control section moves them and
+* the shared ones to its own first solution, because from the shared guesses
+* alone every code at slow_cold needed gmin stepping and some fell back.
+.param ns_drain1=0.11 ns_drain2=0.11 ns_drain_ip=0.11 ns_rtop=0.07 ns_ramp={vdd} ns_late_b=0
+.param ns_ready={vdd} ns_ready_b=0 ns_pre={vdd - 1.06} ns_s0={vdd - 0.14} ns_s1={vdd - 0.14} ns_d1={vdd - 0.84}
+.param ns_cbs={vdd - 0.28} ns_rail={vdd} ns_amp_tail={vdd - 0.30} ns_amp_n1=0.65 ns_amp_nd=0.65 ns_amp_nz=0.65
+.nodeset v(xbias.drain1)={ns_drain1} v(xbias.drain2)={ns_drain2} v(xbias.drain_ip)={ns_drain_ip} v(xbias.rtop)={ns_rtop}
+.nodeset v(xbias.ramp)={ns_ramp} v(xbias.late_b)={ns_late_b} v(xbias.ready)={ns_ready} v(xbias.ready_b)={ns_ready_b}
+.nodeset v(xiref.pre)={ns_pre} v(xiref.s0)={ns_s0} v(xiref.s1)={ns_s1} v(xiref.d1)={ns_d1}
+.nodeset v(xiref.cbs)={ns_cbs} v(xiref.rail)={ns_rail} v(xiref.xamp.tail)={ns_amp_tail} v(xiref.xamp.n1)={ns_amp_n1}
+.nodeset v(xiref.xamp.nd)={ns_amp_nd} v(xiref.xamp.nz)={ns_amp_nz}
 
 .control
 set num_threads=1
 option klu
 option reltol=1e-6
+option itl1=1000
+op
+
+* guesses from the first solution
+let solved = v(xbias.ngate)
+alterparam ns_ngate = $&solved
+let solved = v(xbias.pgate)
+alterparam ns_pgate = $&solved
+let solved = v(xbias.cascode)
+alterparam ns_cascode = $&solved
+let solved = v(xbias.nbias)
+alterparam ns_nbias = $&solved
+let solved = v(xbias.start)
+alterparam ns_start = $&solved
+let solved = v(xiref.vg)
+alterparam ns_vg = $&solved
+let solved = v(xiref.cf)
+alterparam ns_cf = $&solved
+let solved = v(xiref.g1)
+alterparam ns_g1 = $&solved
+let solved = v(xiref.d0)
+alterparam ns_d0 = $&solved
+let solved = v(sense)
+alterparam ns_sense = $&solved
+let solved = v(force)
+alterparam ns_force = $&solved
+let solved = v(bot)
+alterparam ns_bot = $&solved
+let solved = v(xbias.drain1)
+alterparam ns_drain1 = $&solved
+let solved = v(xbias.drain2)
+alterparam ns_drain2 = $&solved
+let solved = v(xbias.drain_ip)
+alterparam ns_drain_ip = $&solved
+let solved = v(xbias.rtop)
+alterparam ns_rtop = $&solved
+let solved = v(xbias.ramp)
+alterparam ns_ramp = $&solved
+let solved = v(xbias.late_b)
+alterparam ns_late_b = $&solved
+let solved = v(xbias.ready)
+alterparam ns_ready = $&solved
+let solved = v(xbias.ready_b)
+alterparam ns_ready_b = $&solved
+let solved = v(xiref.pre)
+alterparam ns_pre = $&solved
+let solved = v(xiref.s0)
+alterparam ns_s0 = $&solved
+let solved = v(xiref.s1)
+alterparam ns_s1 = $&solved
+let solved = v(xiref.d1)
+alterparam ns_d1 = $&solved
+let solved = v(xiref.cbs)
+alterparam ns_cbs = $&solved
+let solved = v(xiref.rail)
+alterparam ns_rail = $&solved
+let solved = v(xiref.xamp.tail)
+alterparam ns_amp_tail = $&solved
+let solved = v(xiref.xamp.n1)
+alterparam ns_amp_n1 = $&solved
+let solved = v(xiref.xamp.nd)
+alterparam ns_amp_nd = $&solved
+let solved = v(xiref.xamp.nz)
+alterparam ns_amp_nz = $&solved
+reset
+option klu
+option reltol=1e-6
+option itl1=1000
 op
 let level = v(vdd)
 set supply_level = $&level

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from minroc import jitter, rawfile
+from minroc import jitter, oplog, rawfile
 
 RAW_NAME = "jitter.raw"
 F_OSC = 10e6
@@ -117,8 +117,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    # The reader's, the jitter module's and this file's errors are all ValueError.
+    # The reader's, the log check's, the jitter module's and this file's errors
+    # are all ValueError.
     try:
+        oplog.check_file(Path(args.folder) / oplog.LOG_NAME)
         found = figures(args.folder)
     except ValueError as error:
         print(f"jitter: {error}", file=sys.stderr)

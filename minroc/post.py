@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from minroc import jitter, meas, rawfile
+from minroc import jitter, meas, oplog, rawfile
 
 SETTLE_TOLERANCE = 1e-3
 SPREAD_PERIODS = 32
@@ -150,19 +150,10 @@ def en_fall(folder):
 
 CODES = 128
 CUT_CODES = (0, 64, 127)
-FALLBACK = "Transient op"
 
 
 def sweep(folder, codes):
-    """Codes and charging currents of a trim_dc run, refused on any transient fallback."""
-    log = folder / "run.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise meas.MeasureError(f"cannot read {log}: {error}") from error
-    if FALLBACK in text:
-        raise meas.MeasureError(f"{text.count(FALLBACK)} operating points came from ngspice's "
-                                f"transient fallback")
+    """Codes and charging currents of a trim_dc run."""
     vectors = rawfile.read(folder / "trim_dc.raw")
     found = np.real(vectors["codes"])
     if found.size != len(codes) or np.any(found != np.asarray(codes)):
@@ -204,7 +195,6 @@ def trim_dc_cut(folder):
         "span_down_pct": 100 * (1 - low / nominal),
         "span_up_pct": 100 * (high / nominal - 1),
         "reversals": int(np.sum(current[1:] <= current[:-1])),
-        "fallback_ops": 0,
     })
     return figures
 
@@ -214,9 +204,12 @@ def main(argv=None):
     parser.add_argument("bench", choices=["startup", "supply", "trim_dc", "trim_dc_cut", "en_fall"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
+    folder = Path(args.folder)
     try:
-        figures = globals()[args.bench](Path(args.folder))
-    except (rawfile.RawFileError, meas.MeasureError) as error:
+        # every bench here starts from a DC operating point
+        oplog.check_file(folder / oplog.LOG_NAME)
+        figures = globals()[args.bench](folder)
+    except (rawfile.RawFileError, meas.MeasureError, oplog.OperatingPointError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

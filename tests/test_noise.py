@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 CURRENT = 12e-6
 DENSITY = 1e-12
@@ -24,8 +26,10 @@ STRING_DEVICE = "onoise_r.xtrim.xh0.rbody"
 SOURCE_DEVICE = "onoise_rref"
 
 
-def write_raw(path, frequency, columns):
-    """An ASCII noise raw file with the given vectors, in order."""
+def write_raw(path, frequency, columns, log="op_newton.log"):
+    """An ASCII noise raw file with the given vectors, in order, beside an
+    ngspice log of its operating point."""
+    shutil.copy(CASES / log, path.parent / "run.log")
     names = list(columns)
     lines = [
         "Title: synthetic jitter spectrum",
@@ -181,6 +185,14 @@ def test_garbled_value_fails(tmp_path):
     white(tmp_path)
     raw = tmp_path / "jitter.raw"
     raw.write_text(raw.read_text().replace("1.000000000000e-12", "1.0x0e-12", 1))
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "period_ppm" not in done.stdout
+
+
+def test_operating_point_from_the_transient_fallback_fails(tmp_path):
+    white(tmp_path)
+    shutil.copy(CASES / "op_fallback.log", tmp_path / "run.log")
     done = run(tmp_path)
     assert done.returncode != 0
     assert "period_ppm" not in done.stdout

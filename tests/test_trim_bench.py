@@ -262,3 +262,32 @@ def test_device_values_are_read_under_their_raw_file_names():
     del vectors[f"v({probe})"]
     with pytest.raises(trim.BenchError, match="lacks"):
         trim.measure("known", vectors, 27.0, 1.8, 2e-6, (probe,))
+
+# Operating point of each run
+# ----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def logged_bench(tmp_path, monkeypatch, log):
+    """A bench whose ngspice only writes the given case log."""
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in trim.NEEDED_CELLS))
+
+    def ngspice(command, cwd, stdout, **options):
+        stdout.write((CASES / log).read_text(errors="replace"))
+        return trim.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(trim.subprocess, "run", ngspice)
+    return trim.Bench(tmp_path, tmp_path / "header.spice", netlist)
+
+
+def test_run_by_newton_is_taken(tmp_path, monkeypatch):
+    bench = logged_bench(tmp_path, monkeypatch, "op_newton.log")
+    assert "Circuit:" in bench.simulate("c064", ["* deck"])
+
+
+@pytest.mark.parametrize("log", ["op_fallback.log", "op_garbled.log"])
+def test_fallback_or_garbled_log_fails_the_run(tmp_path, monkeypatch, log):
+    bench = logged_bench(tmp_path, monkeypatch, log)
+    with pytest.raises(trim.BenchError, match="c064"):
+        bench.simulate("c064", ["* deck"])

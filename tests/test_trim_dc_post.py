@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,11 +12,12 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 RATIO = 1.0054
 NAMES = ("codes", "current", "supply", "bot", "force", "sense_error", "m0_source", "m0_drain")
 
 
-def write_sweep(folder, current, codes=None, log="Note: Dynamic gmin stepping completed\n"):
+def write_sweep(folder, current, codes=None, log="op_newton.log"):
     codes = np.arange(128) if codes is None else codes
     points = len(codes)
     columns = {
@@ -36,7 +38,7 @@ def write_sweep(folder, current, codes=None, log="Note: Dynamic gmin stepping co
         lines.append(f" {point}\t{columns[NAMES[0]][point]:.12e}")
         lines += [f"\t{columns[name][point]:.12e}" for name in NAMES[1:]]
     (folder / "trim_dc.raw").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text(log)
+    shutil.copy(CASES / log, folder / "run.log")
 
 
 def geometric():
@@ -78,7 +80,7 @@ def test_one_large_step_and_a_reversal(tmp_path, code):
 
 
 def test_transient_fallback_fails(tmp_path):
-    write_sweep(tmp_path, geometric(), log="Warning: source stepping failed\nNote: Transient op started\n")
+    write_sweep(tmp_path, geometric(), log="op_fallback.log")
     done = run(tmp_path)
     assert done.returncode != 0
     assert "step_max_pct" not in done.stdout
@@ -117,7 +119,6 @@ def test_cut_sweep(tmp_path):
     assert found["span_up_pct"] == pytest.approx(100 * (RATIO ** 63 - 1), rel=1e-6)
     assert found["span_down_pct"] == pytest.approx(100 * (1 - RATIO ** -64), rel=1e-6)
     assert found["reversals"] == 0
-    assert found["fallback_ops"] == 0
 
 
 @pytest.mark.parametrize("swapped", [(0, 1), (1, 2)])
@@ -130,7 +131,7 @@ def test_cut_reversal_in_either_pair(tmp_path, swapped):
 
 
 def test_cut_transient_fallback_fails(tmp_path):
-    write_sweep(tmp_path, geometric()[CUT], codes=CUT, log="Note: Transient op started\n")
+    write_sweep(tmp_path, geometric()[CUT], codes=CUT, log="op_fallback.log")
     done = run(tmp_path, "trim_dc_cut")
     assert done.returncode != 0
     assert "i_code0_ua" not in done.stdout

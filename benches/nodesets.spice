@@ -1,0 +1,50 @@
+* ============================================================================
+* nodesets.spice   Running-state guesses for DC operating points
+* ============================================================================
+* The bias cell also has a zero-current state, and where Newton fails ngspice
+* takes a transient that can stop short of either state. A bench that takes
+* an operating point with EN high places these cells on the nodes as it names
+* them (xrunning_bias xbias.ngate xbias.pgate ... running_bias). ngspice
+* carries each nodeset to the net on its port, and a port on a misspelt net
+* gives a nodeset on a non-existent node, which minroc.oplog refuses.
+*
+* The ranges come from the running state at tt, slow_cold, fast_hot and the
+* four crossing corners, over 1.62 to 1.98 V and codes 0 to 127, and for
+* ngate from -40 to 85 C at each. ngate and pgate sit in the middle of their
+* ranges, because a guess near one end sent an operating point at the other
+* end to the transient fallback. Every other value is the one within its
+* range from which Newton converged at the most corners.
+
+* ----------------------------------------------------------------------------
+* Guesses
+* ----------------------------------------------------------------------------
+* Parameters, so that a bench with many operating points can move them to its
+* own first solution (alterparam, then reset).
+.param ns_ngate={0.49}          $ unit V_GS in weak inversion, 0.41 (ff, 85 C) to 0.57 V (ss, -40 C)
+.param ns_pgate={vdd - 0.87}    $ lvt mirror V_SG, 0.78 to 0.97 V under vdd
+.param ns_cascode={0.66}        $ diode xmcb, 0.63 to 0.70 V
+.param ns_nbias={0.65}          $ diode xmb, 0.60 to 0.67 V
+.param ns_start={0.02}          $ the detector holds start within a few mV of ground
+.param ns_vg={vdd - 1.06}       $ rail less M0's degeneration and V_SG, 0.82 to 1.34 V under vdd
+.param ns_cf={vdd - 1.06}       $ R_F carries no DC current, so cf sits at vg
+.param ns_g1={vdd - 1.06}       $ the ramp source's gate takes vg before rdy and cf after it
+.param ns_d0={vdd - 0.84}       $ cascode gate ib_cas plus its V_SG, 0.62 to 1.12 V under vdd
+.param ns_sense={0.6}           $ the loop holds the sensed tap at V_REF
+.param ns_force={0.61}          $ sense plus the sense tree's drop, 0.60 to 0.68 V
+.param ns_bot={0.37}            $ (I - I_P) R_P, 0.21 V at code 0 to 0.57 V at code 127
+
+* ----------------------------------------------------------------------------
+* Bias cell
+* ----------------------------------------------------------------------------
+.subckt running_bias ngate pgate cascode nbias start
+.nodeset v(ngate)={ns_ngate} v(pgate)={ns_pgate} v(cascode)={ns_cascode}
+.nodeset v(nbias)={ns_nbias} v(start)={ns_start}
+.ends running_bias
+
+* ----------------------------------------------------------------------------
+* Reference op-amp, M0 and the string
+* ----------------------------------------------------------------------------
+.subckt running_branch vg cf g1 d0 sense force bot
+.nodeset v(vg)={ns_vg} v(cf)={ns_cf} v(g1)={ns_g1} v(d0)={ns_d0}
+.nodeset v(sense)={ns_sense} v(force)={ns_force} v(bot)={ns_bot}
+.ends running_branch
