@@ -395,6 +395,30 @@ and fast_hot.
     78.7 degrees at slow_cold and 71.7 degrees at fast_hot after the change,
     where the CI run of commit 999b1a2 had given 62.1 degrees at fast_hot.
 
+14. Operating points. Every bench that takes a DC operating point with EN
+    high relies on Newton finding the running state of a circuit that also
+    has a zero-current state, and ngspice, when Newton and its gmin and
+    source stepping fail, quietly takes a transient instead. The running
+    state's guesses now live in one file, benches/nodesets.spice, as
+    parameters with the range that each covers over the corners, placed
+    on each bench's own node names by two small subcircuits, and every such
+    bench refuses a log that shows the transient fallback, a failed source
+    stepping or a nodeset on a node that does not exist (minroc.oplog, run
+    as a post step of the decks and inside the command benches). trim_dc
+    takes 128 operating points, and from the shared guesses alone every one
+    of them needed gmin stepping at slow_cold with the new start-up
+    detector and 9 fell back to a transient. It now moves the shared
+    guesses, and its own for the bias drains, ready logic and reference
+    op-amp, to its first solution (alterparam, then reset) and raises
+    itl1 to 1000. Over tt, slow_cold, fast_hot and 30 mismatch samples at
+    tt, 6 of some 4,300 operating points needed gmin stepping and none
+    fell back, and the bench's CPU fell from about 15 to 9.8 core-minutes
+    (`signoff sim signoff/minroc.toml trim_dc`). loop_ref, loop_int, jitter,
+    opamp, comp and bias at slow_cold and fast_hot, and loop_ref, loop_int
+    and trim_dc at the four crossing corners, passed the check
+    (`signoff sim`). The whole-oscillator benches are checked by the
+    clean-clone CI run.
+
 1.6 Core layout
 ---------------
 
@@ -1326,7 +1350,8 @@ from crossings/minroc.toml and crossings/minroc_core.toml.
    in the operating points rather than in the cell, since with the same
    cell every one of them converges from nodesets of the bias, ready and
    reference nodes with itl1 raised to 1000 (one needed gmin stepping).
-   Section 1.5 describes the shared nodesets that every bench now takes.
+   Section 1.5, item 14, describes the shared nodesets that every bench
+   now takes.
 
 The figures of the second run are listed below beside those of the nearest
 CI corner (`signoff sim signoff/minroc.toml BENCH`), before the detector

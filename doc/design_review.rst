@@ -363,4 +363,21 @@ has not been made is said to be open.
      - comp_margin from the trim bench at fast_hot, tt and slow_cold
        (101.4, 181.6 and 239.6 mV, `signoff sim`); comp bench at every CI
        and crossing corner at the measured V_TH, both supply ends; the trim
-       bench at the crossing corners is open
+       bench at the four crossing corners (101.4 to 216.5 mV, third crossing
+       run, design notes, section 1.11, item 4)
+   * - X5
+     - Benches that take a DC operating point relied on Newton finding the
+       running state of a circuit that also has a zero-current state. With
+       the stronger start-up detector every one of trim_dc's 129
+       operating points at slow_cold needed gmin stepping and 9 came from
+       ngspice's transient fallback; the supply bench did not look for the
+       fallback, and two benches kept their own copies of the guesses.
+     - serious
+     - One file of running-state nodesets that every such bench includes;
+       minroc.oplog refuses the transient fallback, failed source stepping
+       and nodesets on missing nodes in every such bench; trim_dc moves its
+       guesses to its own first solution (design notes, section 1.5,
+       item 14).
+     - trim_dc at tt, slow_cold, fast_hot and 30 samples (no fallback, 6
+       gmin steppings); loop_ref, loop_int and trim_dc at the crossing
+       corners; tests/test_oplog.py; the clean-clone CI run
