@@ -101,6 +101,10 @@ COPY_PROBES = (COPY_THRESHOLD,) + tuple(device_probe(device, quantity)
                                         for quantity in ("vds", "vdsat"))
 COPY_OPTIONS = {"extra": COPY_LINES, "averaged": COPY_PROBES}
 
+# bias nodes whose guesses each run takes from its own ready run
+BIAS_GUESSES = ("ngate", "pgate", "cascode", "nbias", "start")
+BIAS_PROBES = " ".join(f"v(xbias.{name})" for name in BIAS_GUESSES)
+
 # running-state guesses on the oscillator's own node names
 RUNNING_GUESSES = (
     "xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias "
@@ -216,6 +220,7 @@ class Bench:
         self.harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
         self.nodesets = (ROOT / "benches" / "nodesets.spice").read_text()
         self.triggers = {}
+        self.bias_guesses = {}
         self.lock = threading.Lock()
         self.check_netlist()
 
@@ -280,9 +285,9 @@ class Bench:
             ".control",
             "set num_threads=1",
             "option klu",
-            "save v(rdy) v(xbias.ramp)",
+            f"save v(rdy) v(xbias.ramp) {BIAS_PROBES}",
             f"tran 1n {READY_RUN:g}",
-            f"write {raw.name} v(rdy) v(xbias.ramp)",
+            f"write {raw.name} v(rdy) v(xbias.ramp) {BIAS_PROBES}",
             ".endc",
         ] + self.tail()
         self.simulate(name, lines)
@@ -291,10 +296,24 @@ class Bench:
         if rising.size == 0:
             raise BenchError(f"{name}: ready never rose in {READY_RUN * 1e6:g} us")
         level = float(np.interp(rising[0], vectors["time"], vectors["v(xbias.ramp)"]))
+        guesses = {name: float(vectors[f"v(xbias.{name})"][-1]) for name in BIAS_GUESSES}
         with self.lock:
             self.triggers[key] = level
+            self.bias_guesses[key] = guesses
         progress(f"ready trigger at {temp:g} C, {vdd:.2f} V: {level:.3f} V")
         return level
+
+    def own_bias_guesses(self, temp, vdd):
+        """The shared bias guesses moved to the ready run's settled bias.
+
+        The later .param wins in ngspice. From the shared guesses alone the
+        operating point with the comparators' bias halved fell back to a
+        transient at slow_cold.
+        """
+        self.trigger(temp, vdd)
+        with self.lock:
+            guesses = self.bias_guesses[(temp, vdd)]
+        return ".param " + " ".join(f"ns_{name}={value:.5f}" for name, value in guesses.items())
 
     # ------------------------------------------------------------------------
     # Whole oscillator at one code, temperature and supply
@@ -324,6 +343,7 @@ class Bench:
             f".param code={code} t_enable=1n",
             self.harness,
             self.nodesets,
+            self.own_bias_guesses(temp, vdd),
             *RUNNING_GUESSES,
             f"isense  0     sense {SENSE_CURRENT:g}",
             f"rsense  sense 0     {SENSE_OHMS:g} tc1={SENSE_TC:g}",

@@ -239,25 +239,24 @@ prints the frequency and its deviation from 10.0 MHz.
 freq_pvt is judged by the trim bench itself, with its seven-step search at
 27 C and 1.80 V and its nine points over supply and temperature. Because the
 bench sets its own temperatures and supplies, only a corner's process and
-passives reach it. It runs at xss_cold, xss_passive_low and
-xff_passive_high, and not at xff_hot_low, whose process and passives are
-those of fast_hot. core_loop runs on the extracted core when it matches its
-schematic, and otherwise on the schematic, with the LVS failure listed.
-`make crossings CORE=schematic` asks for the schematic outright. The other
-benches run two at a time, and then the three trim searches run one after
-another, because each starts three simulations of its own. The whole target
-took 50.8 minutes of wall time and 81.2 core-minutes of CPU on 8 cores, of
-which the three trim searches took 40 minutes.
+passives reach it, so the search at xff_hot_low repeats fast_hot's. It runs
+at all four corners so that each has its own freq_pvt and comp_margin.
+core_loop runs on the extracted core when it matches its schematic, and
+otherwise on the schematic, with the LVS failure listed. `make crossings
+CORE=schematic` asks for the schematic outright. The other benches run two
+at a time, and then the four trim searches two at a time, because each
+starts three simulations of its own.
 
-In that run every row was met except freq_pvt at xff_passive_high, where the
-trim search's point at -40 C and 1.98 V gave no frequency because ready never
-rose: the start-up detector of minroc_bias sinks no more than its pull-up
-there, so the start-up kick stays on and holds the ready ramp at ground. The
-row ready_held (ready stays high until EN falls, at -40 and 85 C and 1.62 and
-1.98 V) now stands in both configurations and holds at CI's corners. Two
-mends fixed the case but made ngspice's DC operating points at slow_cold
-fall back to a transient, so the case stands open in signoff/pending. MINROC
-Design Notes, section 1.11, lists every figure of the run and both attempts.
+The last run (`make crossings` of commit c212ced, on the start-up and
+comparator of MINROC Design Notes, sections 1.3 and 1.2) met every row at
+every crossing corner, 40 runs with none failed, in 41.2 minutes of wall
+time and 109 core-minutes of CPU on 8 cores. freq_pvt was 0.565, 0.793,
+0.915 and 0.462 % at xss_cold, xff_hot_low, xss_passive_low and
+xff_passive_high, and the start-up held at every temperature and supply,
+with start_ratio at least 8.01 (xff_passive_high, -40 C, 1.98 V), where
+the run before had found ready falling with EN high. That run predates the
+shared nodesets and the operating-point check. MINROC Design Notes,
+section 1.11, lists every figure of the three runs.
 
 Each run's log is kept in build/crossings/logs, and the table of every
 figure and signoff's row lines in build/crossings/table.txt. The target
@@ -267,10 +266,5 @@ unmeasured or missed a row, or if the drawn core failed LVS.
 ## Open items
 
 Every row of the specification that is not met yet, and every part that is not
-built yet, stands in [signoff/pending](signoff/pending), which CI prints. It
-holds one item of the project's own, found at the crossing corners: at ff
-transistors with high passives, -40 C and 1.98 V the bias cell's ready
-falls while EN is high (ready_held -4906 ns in crossings/minroc.toml), so
-the oscillator does not run there. signoff does not judge such a key, so
-the `SIGNOFF PASS` above does not cover it, and no release is cut while it
-stands.
+built yet, stands in [signoff/pending](signoff/pending), which CI prints. The
+list is empty: every row of both configurations is met at every CI corner.
