@@ -90,12 +90,12 @@ CMOS.
 
 While EN is low the bias cell is off and the ramps, the integrator and the
 latch are held in reset. When EN rises the bias cell starts through its own
-start-up branch. Its ready output (rdy) rises about 3 to 8 us later, once the
-currents run: 4.74 us at tt and 3.03 us at fast_hot in the bias block bench
-(signoff sim); at slow_cold rdy comes later than that bench's 6.5 us window.
-In the startup bench of the clean-clone CI run of commit 08aa097 rdy rose
-8.13 us after EN at slow_cold and the first CLK edge came 8.22 us after EN
-(tt 4.73 and 4.80 us, fast_hot 3.02 and 3.08 us). Until rdy rises the
+start-up branch, whose detector can sink at least 8 times what its pull-up
+gives once the bias runs, so the kick cannot return while EN is high. Its
+ready output (rdy) rises about 3.5 to 9.5 us later, once the currents run.
+In the startup bench of the clean-clone CI run of commit 7013f9c rdy rose
+9.22 us after EN at slow_cold and the first CLK edge came 9.32 us after EN
+(tt 5.38 and 5.45 us, fast_hot 3.49 and 3.55 us). Until rdy rises the
 integrator op-amp is powered with its capacitor shorted, so V_TH sits at V_REF, ramp 1 is held empty and the latch
 is reset. Until rdy the ramp source takes the reference op-amp's output
 directly while the filter capacitor is precharged from it through

@@ -416,8 +416,14 @@ and fast_hot.
     (`signoff sim signoff/minroc.toml trim_dc`). loop_ref, loop_int, jitter,
     opamp, comp and bias at slow_cold and fast_hot, and loop_ref, loop_int
     and trim_dc at the four crossing corners, passed the check
-    (`signoff sim`). The whole-oscillator benches are checked by the
-    clean-clone CI run.
+    (`signoff sim`). In the first clean-clone CI run of the change (commit
+    ebf1ef1) the check refused one operating point: ief_rejection's case
+    with the comparators' bias halved at slow_cold fell back to a
+    transient from the shared guesses, and converged (by gmin stepping)
+    from guesses at that corner's bias. Every whole-oscillator run now
+    takes its bias guesses (ngate, pgate, cascode, nbias, start) from the
+    settled end of the bias-only run that the trim bench already makes
+    for its ready trigger at the same temperature and supply.
 
 1.6 Core layout
 ---------------

@@ -376,8 +376,9 @@ has not been made is said to be open.
      - One file of running-state nodesets that every such bench includes;
        minroc.oplog refuses the transient fallback, failed source stepping
        and nodesets on missing nodes in every such bench; trim_dc moves its
-       guesses to its own first solution (design notes, section 1.5,
-       item 14).
+       guesses to its own first solution, and every whole-oscillator run
+       takes its bias guesses from the bias-only run at its own
+       temperature and supply (design notes, section 1.5, item 14).
      - trim_dc at tt, slow_cold, fast_hot and 30 samples (no fallback, 6
        gmin steppings); loop_ref, loop_int and trim_dc at the crossing
        corners; tests/test_oplog.py; the clean-clone CI run

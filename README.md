@@ -43,12 +43,10 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 64f0a77
-(`bash .ci/run` with an empty HOME, 2026-12-25, 8 cores). Both
-configurations ended `SIGNOFF PASS`: signoff/minroc.toml with every row met
-and all three planted faults caught, and signoff/minroc_core.toml with the
-drawn core clean in DRC and LVS, its four rows met and its layout fault
-caught. The whole-oscillator benches (trim, trim_ends, startup, supply,
+The figures below come from the clean-clone CI run of commit 7013f9c
+(`bash .ci/run` with an empty HOME, 2026-12-26, 8 cores). signoff/minroc.toml
+ended `SIGNOFF PASS` with every row met and all three planted faults caught.
+The whole-oscillator benches (trim, trim_ends, startup, supply, en_fall,
 mismatch, ief_rejection and the model bench) simulate the core as drawn and
 extracted by Magic, with the other blocks' schematics and estimated wire
 loads on the nets outside the core; the column Netlist says so for each row
@@ -58,122 +56,105 @@ real-number model, with parameters from block runs on the extracted core,
 with the whole oscillator on the extracted core. signoff words every
 whole-oscillator row as met on the schematic, since the blocks other than
 the core are schematics. Worst is the worst over the corners tt, slow_cold
-and fast_hot, or over 30 fixed-seed mismatch samples at tt.
+and fast_hot, or over 30 fixed-seed mismatch samples (at tt, or at every CI
+corner where the row says so).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |-----|-------|-------|-------|---------|--------|
-| freq_trimmed_27c | at most 0.5 % | 0.178 % (code 64) | tt | extracted core | met |
-| freq_pvt | at most 2.5 % | 0.818 % | fast_hot | extracted core | met (tt 0.465, slow_cold 0.792) |
-| trim_reach_low | at most 9.4 MHz | 9.338 MHz | fast_hot | extracted core | met, 0.7 % margin (tt 7.095, slow_cold 5.43) |
-| trim_reach_high | at least 10.6 MHz | 10.679 MHz | slow_cold | extracted core | met, 0.7 % margin (tt 14.07, fast_hot 18.665) |
+| freq_trimmed_27c | at most 0.5 % | 0.199 % (code 64) | tt | extracted core | met |
+| freq_pvt | at most 2.5 % | 0.792 % | fast_hot | extracted core | met (tt 0.493, slow_cold 0.777) |
+| trim_reach_low | at most 9.4 MHz | 9.341 MHz | fast_hot | extracted core | met, 0.6 % margin (tt 7.097, slow_cold 5.430) |
+| trim_reach_high | at least 10.6 MHz | 10.681 MHz | slow_cold | extracted core | met, 0.8 % margin (tt 14.07, fast_hot 18.67) |
 | trim_span_down | at least 20 % | 28.9 % | slow_cold | schematic | met (tt 29.2, fast_hot 29.4) |
 | trim_span_up | at least 25 % | 39.8 % | slow_cold | schematic | met (tt 40.4, fast_hot 41.1) |
-| trim_step | at most 0.6 % | 0.55 % | fast_hot | schematic | met (tt 0.541, slow_cold 0.537) |
+| trim_step | at most 0.6 % | 0.550 % | fast_hot | schematic | met (tt 0.541, slow_cold 0.537) |
 | trim_monotonic | 0 steps | 0 | all | schematic | met |
-| trim_step_mismatch | at most 0.6 % | 0.573 % | 30 samples | schematic | met |
+| trim_step_mismatch | at most 0.6 % | 0.572 % | 30 samples | schematic | met |
 | trim_monotonic_mismatch | 0 steps | 0 | 30 samples | schematic | met |
-| mismatch_sigma | sigma at most 1.5 % | 0.801 % | 30 samples | extracted core | met |
-| pm_reference | at least 55 deg | 70.1 deg | fast_hot | schematic | met, in both rdy states (tt 74.1, slow_cold 72.4) |
+| mismatch_sigma | sigma at most 1.5 % | 0.764 % | 30 samples | extracted core | met |
+| pm_reference | at least 55 deg | 69.7 deg | fast_hot | schematic | met, in both rdy states (tt 74.0, slow_cold 72.4) |
 | pm_integrator | at least 55 deg | 71.9 deg | fast_hot | schematic | met (tt 76.2, slow_cold 78.7) |
-| pm_integrator_drawn | at least 55 deg | 67.9 deg | fast_hot | extracted core | met (tt 75.7, slow_cold 83.2) |
-| settle | at most 20 us | 8.63 us | slow_cold | extracted core | met (tt 5.11, fast_hot 3.31) |
-| limit_cycle | at most 0.1 % | 0.00832 % | fast_hot | extracted core | met (tt 0.00544, slow_cold 0.00439) |
-| glitch_free | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65) |
-| idd | at most 350 uA | 183 uA | tt | extracted core | met |
-| model_match | at most 1 % | 0.496 % | fast_hot | model against extracted core | met (tt 0.432, slow_cold 0.443) |
+| settle | at most 20 us | 9.72 us | slow_cold | extracted core | met (tt 5.76, fast_hot 3.78) |
+| limit_cycle | at most 0.1 % | 0.0121 % | fast_hot | extracted core | met (tt 0.00658, slow_cold 0.00510) |
+| glitch_free | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65.0) |
+| idd | at most 350 uA | 182 uA | tt | extracted core | met |
+| model_match | at most 1 % | 0.503 % | fast_hot | model against extracted core | met (tt 0.430, slow_cold 0.453) |
 | test_count | at most 1 count | 0.964 | tt | model | met |
 | counter_bench | 0 failed checks | 0 | tt | model | met |
 | counter_reset | 0 unknown outputs | 0 | tt | Icarus, RTL | met |
 | flow_setup | at least 0 ns | 21.3 ns | slow, routed | routed counter | met |
 | flow_hold | at least 0 ns | 0.171 ns | fast, routed | routed counter | met |
 | flow_violations | 0 | 0 | routed | routed counter | met |
-| ief_rejection | at most 0.05 % | 0.023 % | fast_hot | extracted core | met (tt 0.018, slow_cold 0.0219) |
-| ready_held | at least 0 ns | 0.428 ns | fast_hot, 85 C, 1.98 V | schematic | met at CI's corners, at -40 and 85 C and 1.62 and 1.98 V; missed at a crossing corner (Open items) |
-| en_fall_first_pulse, en_fall_second_pulse, restart_pulse, restart_ready_held | at least 20, 20, 20 and 0 ns | | | extracted core | new rows, to be filled from the next clean-clone CI run |
-| freq_temp_stretch (stretch) | at most 1 % | 0.606 % | fast_hot | extracted core | met (tt 0.178, slow_cold 0.534) |
-| jitter_stretch (stretch) | at most 200 ppm | 164.8 ppm | tt | schematic | met, estimate from .noise (slow_cold 164.2, fast_hot 160.2) |
-
-signoff/minroc_core.toml adds the rows below, on the extracted core alone.
-
-| Row | Limit | Worst | Where | Netlist | Status |
-|-----|-------|-------|-------|---------|--------|
-| core_comp_delay | at most 10 ns | 9.07 ns | slow_cold | extracted core | met (tt 7.82, fast_hot 6.88) |
-| ramp_wiring | at most 20 fF | 4.50 fF | extraction | extracted core | met |
-| ramp_wiring_skew | at most 5 fF | 0.00 fF | extraction | extracted core | met |
+| ief_rejection | at most 0.05 % | 0.0233 % | fast_hot | extracted core | met (tt 0.0223, slow_cold 0.0195) |
+| comp_margin | at least 50 mV | 101.4 mV | fast_hot, 85 C, 1.62 V (pair, V_TH 516 mV) | extracted core, bench copy of the comparator | met (tt 181.6, slow_cold 239.6, tail) |
+| ready_held | at least 0 ns | 0.543 ns | fast_hot, 85 C, 1.98 V | schematic | met at -40 and 85 C, 1.62 and 1.98 V |
+| start_ratio | at least 3 | 9.28 | slow_cold, -40 C, 1.98 V | schematic | met (12 points, up to 34.4) |
+| ready_held_mismatch | at least 0 ns | 0.544 ns | fast_hot, -40 C, 1.98 V, sample 7 | schematic | met, 30 samples at each CI corner |
+| start_ratio_mismatch | at least 3 | 9.03 | slow_cold, -40 C, 1.98 V, sample 21 | schematic | met, 30 samples at each CI corner |
+| en_fall_first_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65.1) |
+| en_fall_second_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 50.3, slow_cold 65.4) |
+| restart_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 50.3, slow_cold 66.6) |
+| restart_ready_held | at least 0 ns | 0.948 ns | tt | extracted core | met (slow_cold 65.3, fast_hot 32.3) |
+| freq_temp_stretch (stretch) | at most 1 % | 0.576 % | fast_hot | extracted core | met (tt 0.199, slow_cold 0.511) |
+| jitter_stretch (stretch) | at most 200 ppm | 164.7 ppm | tt | schematic | met, estimate from .noise (slow_cold 164.2, fast_hot 160.2) |
 
 The trim search codes were 64 at tt, 114 at slow_cold and 12 at fast_hot.
 The planted faults were each caught in the same run: the reference Miller
 capacitor at one tenth by pm_reference, Cs1's summing-node phase crossed to
-Cs2's at the top level by model_match, the counter restarting at 0 by the
-counter bench, and the missing via from the MIM top plates by LVS in
-signoff/minroc_core.toml. ief_rejection's pure-delay and pure-offset cases
-(tt only) moved the frequency by 0.0008 and 0.0003 %, against 0.018 % for
-the bias cases there. The mismatch bench's and the jitter bench's split by
-part are in MINROC Design Notes, section 1.9, and the drawn core's
-figures in section 1.10.
+Cs2's at the top level by model_match, and the counter restarting at 0 by
+the counter bench. Every bench that takes a DC operating point refused any
+that came from ngspice's transient fallback or from failed source stepping
+(minroc.oplog), and none did in this run. The mismatch bench's and the
+jitter bench's split by part are in MINROC Design Notes, section 1.9, the
+drawn core's figures in section 1.10, the comparator's headroom in
+section 1.2, item 4, and the bias start-up in section 1.11, item 3.
 
-After that run the comparator's input pair was moved to a well on vdd and
-its NMOS loads and gain device became 3/1 um, so that the pair stays
-saturated at the threshold that the loop settles at, and the row
-comp_margin was added (MINROC Design Notes, section 1.2, item 4). No
-clean-clone CI run has been made of this change. The rows below come from
-`signoff sim signoff/minroc.toml trim --corner C -j 3` at each corner, on
-the extracted core.
+signoff/minroc_core.toml adds the rows below, on the extracted core alone,
+and ended `SIGNOFF PASS` in the same run, with the drawn core clean in DRC
+and LVS and the missing via from the MIM top plates caught by LVS.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|-----|-------|----|-----------|----------|--------|
-| comp_margin | at least 50 mV | 181.6 mV | 239.6 mV | 101.4 mV | met |
-| freq_pvt | at most 2.5 % | 0.493 % | 0.776 % | 0.792 % | met |
-| freq_trimmed_27c | at most 0.5 % | 0.200 % | 0.089 % | 0.220 % | met |
-
-`signoff run signoff/minroc_core.toml` passed with core_comp_delay at
-8.11, 9.14 and 7.44 ns, pm_integrator_drawn at 75.7, 83.2 and 67.8 degrees
-(tt, slow_cold, fast_hot) and ramp_wiring at 4.57 fF, and ief_rejection
-gave 0.0228 % at fast_hot (`signoff sim`). trim_ends, startup, supply,
-mismatch, the model bench and ief_rejection at tt and slow_cold were not
-run after the change, so the table above them still holds the CI run's
-figures.
+| Row | Limit | Worst | Where | Netlist | Status |
+|-----|-------|-------|-------|---------|--------|
+| core_comp_delay | at most 10 ns | 9.14 ns | slow_cold | extracted core | met (tt 8.11, fast_hot 7.44) |
+| pm_integrator_drawn | at least 55 deg | 67.8 deg | fast_hot | extracted core | met (tt 75.7, slow_cold 83.2) |
+| ramp_wiring | at most 20 fF | 4.57 fF | extraction | extracted core | met |
+| ramp_wiring_skew | at most 5 fF | 0.00 fF | extraction | extracted core | met |
 
 ## CI time
 
 `bash .ci/run` of that clean clone, measured with GNU time, took
-29.3 minutes of wall time and 163.5 core-minutes of CPU (9725.7 s user and
-85.6 s system) on 8 cores, against targets of 40 minutes and 200
+31.2 minutes of wall time and 167.9 core-minutes of CPU (9975.5 s user and
+98.6 s system) on 8 cores, against targets of 40 minutes and 200
 core-minutes. The CPU of each bench below was sampled once a second from
 /proc by `scripts/ci_cpu.py`, which wrapped the same run and accounts for
-159.7 of the 163.5 core-minutes (the flow works outside the run folders,
+163.2 of the 167.9 core-minutes (the flow works outside the run folders,
 and processes shorter than a second are missed). signoff ran eight benches
 at once, and the trim bench and ief_rejection up to three simulations of
 their own.
 
 | Bench | Runs | CPU |
 |-------|------|-----|
-| trim | 3 corners | 60.8 core-min (tt 19.9, slow_cold 20.7, fast_hot 20.3) |
-| startup | 3 corners | 25.6 core-min (tt 8.6, slow_cold 9.6, fast_hot 7.3) |
-| trim_dc | 3 corners, 30 samples | 15.0 core-min |
-| ief_rejection | 3 corners | 13.3 core-min (tt 5.3 with five cases, slow_cold 3.6, fast_hot 4.4) |
-| faults (three planted faults) | 3 corners each | 12.8 core-min |
-| model | 3 corners | 10.7 core-min |
-| trim_ends | 3 corners | 8.0 core-min |
-| make sim, pytest, layout, extraction and set-up | once each | 3.8 core-min |
-| supply | tt | 3.3 core-min |
-| mismatch | 30 samples | 3.3 core-min |
-| loop_ref, loop_int, jitter, bias (ready_held) | 3 corners | 2.5 core-min |
+| trim | 3 corners | 59.4 core-min (tt 19.4, slow_cold 20.0, fast_hot 20.0) |
+| startup | 3 corners | 23.9 core-min (tt 7.8, slow_cold 9.2, fast_hot 6.8) |
+| ief_rejection | 3 corners | 15.5 core-min (tt 6.7 with five cases, slow_cold 4.3, fast_hot 4.5) |
+| model | 3 corners | 14.0 core-min |
+| faults (three planted faults) | 3 corners each | 11.5 core-min |
+| trim_dc | 3 corners, 30 samples | 9.1 core-min |
+| trim_ends | 3 corners | 7.5 core-min |
+| en_fall | 3 corners | 5.9 core-min |
+| bias (12 points and 90 mismatch samples) | 3 corners | 4.3 core-min |
+| mismatch | 30 samples | 4.2 core-min |
+| supply | tt | 3.1 core-min |
+| make sim, pytest, layout, extraction and set-up | once each | 3.1 core-min |
+| loop_ref, loop_int, jitter | 3 corners | 1.3 core-min |
 | minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, core_wiring, fault) | 3 corners | 0.6 core-min |
 
-An earlier clean-clone run of commit 21b9d3a, with five cases of
-ief_rejection at every corner and other simulations sharing the machine,
-took 184.7 core-minutes as sampled before its faults check failed (MINROC
-Design Notes, section 1.10, items 8 and 9). The machine's speed moves by a
-fifth or more between runs of the same work. On a 2-core machine this run
-needs about 82 minutes of wall time, since the CPU is what counts there;
-that has not been run.
-
-The en_fall bench was not in that run. Alone, `/usr/bin/time -v signoff sim
-signoff/minroc.toml en_fall --corner C -j 1` took 88, 121 and 93 s of CPU
-(user and system) at tt, slow_cold and fast_hot, so it adds about
-5 core-minutes to CI. Most of each run is the restart's own ready delay,
-since the waits around EN's edges are a few periods each.
+The machine's speed moves by a fifth or more between runs of the same work.
+On a 2-core machine this run needs about 85 minutes of wall time, since the
+CPU is what counts there; that has not been run. An earlier clean-clone run
+of commit ebf1ef1 ended `SIGNOFF FAIL`, because the new operating-point
+check refused ief_rejection's halved-bias case at slow_cold (MINROC Design
+Notes, section 1.5, item 14); commit 7013f9c mended it.
 
 ## Tools
 
@@ -200,11 +181,11 @@ make check    # pytest, then `signoff run` on every configuration in signoff/
 
 `make sim` runs 8 us of the whole oscillator at tt, 27 C and 1.80 V with EN
 rising at 0.5 us, at trim code 64, the code that the trim bench found at tt
-in the clean-clone CI run of commit 64f0a77, with the core as drawn: it
+in the clean-clone CI run of commit 7013f9c, with the core as drawn: it
 first has signoff extract the core's layout (`signoff extract
 signoff/minroc_core.toml minroc_core`, which also matches it against the
 schematic) and simulates that netlist in place of the core's schematic. It
-printed `code 64: 10.0178 MHz over the last 16 periods (extracted core
+printed `code 64: 10.0198 MHz over the last 16 periods (extracted core
 build/extracted/minroc_core.spice)` in that run, after about 3 minutes of
 one core. It needs `PDK_ROOT` to name the folder that holds sky130A. The
 make targets and scripts that read the kit take it from `PDK_ROOT` alone
