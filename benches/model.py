@@ -561,6 +561,10 @@ def main():
     path = folder / "minroc_model.params"
     write_parameters(path, parameters, f"minroc_model parameters from block runs at {corner} "
                                        f"({temp:g} C, {vdd:g} V)")
+    # the whole file, so that the model can be run at this corner without the bench
+    progress(f"{path.name} at {corner}:")
+    for line in path.read_text().splitlines():
+        progress(f"    {line}")
     model = model_frequency(folder, path)
     progress(f"model at code {CODE}: {model / 1e6:.5f} MHz")
 
