@@ -119,5 +119,8 @@ $(addprefix crossing/,$(CROSSING_RUNS)): crossing/%:
 	  --out $(CROSSING_DIR)/runs/$$corner.$$bench > $(CROSSING_DIR)/logs/$$corner.$$bench.log 2>&1; \
 	echo $$? > $(CROSSING_DIR)/logs/$$corner.$$bench.rc
 
+datasheet-curves:
+	$(PYTHON) scripts/datasheet_plots.py
+
 clean:
 	rm -rf build
