@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup kit netlists layout sim test signoff check crossings clean
+.PHONY: all setup kit netlists layout sim test signoff check crossings datasheet clean
 
 all: netlists layout
 
@@ -119,8 +119,20 @@ $(addprefix crossing/,$(CROSSING_RUNS)): crossing/%:
 	  --out $(CROSSING_DIR)/runs/$$corner.$$bench > $(CROSSING_DIR)/logs/$$corner.$$bench.log 2>&1; \
 	echo $$? > $(CROSSING_DIR)/logs/$$corner.$$bench.rc
 
-datasheet-curves:
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Tables, curves and their data from a finished sign-off run in BUILD, whose
+# name RUN is printed on every table and curve.
+BUILD ?= build/signoff
+GDS   ?= $(BUILD)/../layout/minroc_core.gds
+
+datasheet:
+	@[ -n "$(RUN)" ] || { echo "RUN must name the run, e.g. RUN='clean-clone CI run of commit 1234567'" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_data.py $(BUILD) --run "$(RUN)"
+	$(PYTHON) scripts/area.py $(BUILD) --gds $(GDS) --run "$(RUN)"
 	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON) scripts/datasheet_tables.py
 
 clean:
 	rm -rf build

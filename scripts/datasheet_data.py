@@ -27,6 +27,8 @@ WRITER = "scripts/datasheet_data.py"
 NOMINAL_CODE = 64
 TRIM_TEMPS = (-40, 27, 85)
 TRIM_VDDS = (1.62, 1.80, 1.98)
+CONFIGS = ("minroc", "minroc_core")
+VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
 MISMATCH_CORNER = "tt"
 MISMATCH_FIGURE = "mismatch.freq_shift_pct"
 
@@ -90,6 +92,9 @@ def figure_lines(path, progress=False):
     """
     found = []
     for line in read_text(path).splitlines():
+        # the model bench indents the parameter file that it prints
+        if progress and line[:1].isspace():
+            continue
         match = FIGURE.match(line.strip())
         if match:
             number(match.group(2), path, line)
@@ -372,6 +377,12 @@ def collect(spec):
     tables.append(("model_params.csv", "", ("corner", "name", "value"), rows))
 
     tables.append(("figures.csv", "", ("corner", "bench", "name", "value"), bench_figures(spec, names)))
+
+    for config in CONFIGS:
+        path = spec.parent.parent / config / "spec" / "values.csv"
+        rows = read_table(path, VALUES_HEADER)
+        tables.append((f"values_{config}.csv", f"copy of {config}/spec/values.csv",
+                       VALUES_HEADER, [[row[key] for key in VALUES_HEADER] for row in rows]))
     return tables
 
 
