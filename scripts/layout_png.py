@@ -5,23 +5,21 @@
 """Render a GDS file to a small PNG with KLayout's layout view."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minroc import kit  # noqa: E402
+
+LAYER_PROPERTIES = Path("libs.tech") / "klayout" / "tech" / "sky130A.lyp"
 
 
 def layer_properties():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    properties = Path(root) / LAYER_PROPERTIES
-    if not properties.is_file():
-        sys.exit(f"{properties} does not exist")
-    return properties
+    return kit.kit_file(LAYER_PROPERTIES)
 
 
 def main():

@@ -5,7 +5,6 @@
 """Run the whole oscillator at tt from EN rising and plot CLK and the ramps."""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,11 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minroc import meas, rawfile  # noqa: E402
+from minroc import kit, meas, rawfile  # noqa: E402
 
 CELLS = ["minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias", "minroc_trim",
          "minroc_ramp", "minroc_logic", "minroc_core", "minroc_iref", "minroc"]
-LIB = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+LIB = Path("libs.tech") / "combined" / "sky130.lib.spice"
 
 # code found by the trim bench at tt (see the README's results)
 TRIMMED_CODE = 64
@@ -29,13 +28,7 @@ PERIODS = 16
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    library = Path(root) / LIB
-    if not library.is_file():
-        sys.exit(f"{library} does not exist")
-    return library
+    return kit.kit_file(LIB)
 
 
 def deck(code, stop, raw, library, core):
