@@ -58,21 +58,6 @@ def startup(folder):
     }
 
 
-def supply(folder):
-    vectors = rawfile.read(folder / "supply.raw")
-    time, clk = vectors["time"], vectors["v(clk)"]
-    half = level(vectors)
-    rising = meas.crossings(time, clk, half, +1)
-    rising = rising[rising >= time[-1] - 2e-6]
-    if rising.size < 11:
-        raise meas.MeasureError("fewer than ten settled periods at the end of the run")
-    start, stop = rising[0], rising[-1]
-    keep = (time >= start) & (time <= stop)
-    current = -vectors["i(vdd)"]
-    mean = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
-    return {"idd_ua": mean * 1e6, "freq_mhz": 1e-6 * (rising.size - 1) / (stop - start)}
-
-
 EDGES_BEFORE_FALL = 3
 
 
@@ -201,7 +186,7 @@ def trim_dc_cut(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["startup", "supply", "trim_dc", "trim_dc_cut", "en_fall"])
+    parser.add_argument("bench", choices=["startup", "trim_dc", "trim_dc_cut", "en_fall"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
