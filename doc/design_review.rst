@@ -262,7 +262,8 @@ has not been made is said to be open.
      - minor
      - The trim bench refused the run ("ready never rose"), as the startup
        bench's post step does; with the transmission gates the same run
-       converged. supply does not check for it.
+       converged. The supply bench, now built on the trim bench's runs,
+       refuses a fallback in the same way (minroc.oplog).
      - trim_ends at slow_cold (5.44 and 10.73 MHz, `signoff sim`)
    * - D1
      - Ramp wiring skew. The first drawn core put 35 fF of wiring on r1 and

@@ -48,7 +48,7 @@ BLOCKS = (
     ("trim", "trim string and its switches"),
     ("core", "integrator and comparators"),
     ("logic", "latch, switch phases and CLK driver"),
-    ("top", "SDO driver"),
+    ("top", "SDO driver gate, top level"),
 )
 
 # ----------------------------------------------------------------------------
