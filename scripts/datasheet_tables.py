@@ -42,6 +42,7 @@ NETLISTS = {
 # ----------------------------------------------------------------------------
 # Supply current by block
 # ----------------------------------------------------------------------------
+SLEEP_CORNER = "fast_hot"
 BLOCKS = (
     ("bias", "bias cell and start-up"),
     ("iref", "current reference, ramp source and VREF filter"),
@@ -108,6 +109,8 @@ def run_name():
 def show(value, digits=4):
     if value == 0:
         return "0"
+    if abs(value) >= 10 ** digits:
+        return f"{value:.0f}"
     text = f"{value:.{digits}g}"
     return text if "e" not in text else f"{value:.3e}"
 
@@ -236,16 +239,20 @@ def figure(found, corner, bench, name):
 def supply_table(found):
     rows = []
     total = figure(found, "tt", "supply", "idd_ua")
-    parts = 0.0
+    asleep = figure(found, SLEEP_CORNER, "supply", "idd_off_na")
+    parts = [0.0, 0.0]
     for block, what in BLOCKS:
         value = figure(found, "tt", "supply", f"idd_{block}_ua")
-        parts += value
-        rows.append([what, f"{value:.2f}", f"{100 * value / total:.1f}"])
-    rows.append(["total, from the supply source", f"{total:.2f}", "100"])
-    if abs(parts - total) > 0.01 * total:
-        raise TableError(f"the blocks' currents add to {parts:.2f} uA, not {total:.2f} uA")
-    return list_table("Supply current by block at tt, code 64", ["Block", "Current (uA)", "Share (%)"],
-                      rows, widths=[60, 20, 20])
+        leak = figure(found, SLEEP_CORNER, "supply", f"idd_off_{block}_na")
+        parts[0] += value
+        parts[1] += leak
+        rows.append([what, f"{value:.2f}", f"{100 * value / total:.1f}", f"{leak:.1f}"])
+    rows.append(["total, from the supply source", f"{total:.2f}", "100", f"{asleep:.1f}"])
+    for part, whole in zip(parts, (total, asleep)):
+        if abs(part - whole) > 0.01 * whole:
+            raise TableError(f"the blocks' currents add to {part:.4g}, not {whole:.4g}")
+    header = ["Block", "Running at tt (uA)", "Share (%)", f"EN low at {SLEEP_CORNER} (nA)"]
+    return list_table("Supply current by block", header, rows, widths=[46, 18, 14, 22])
 
 
 def sensitivity(points, corner, temp):
@@ -266,6 +273,8 @@ def corner_table(found, points):
     rows = [
         ["supply current, running at code 64 (uA)"] +
         [f"{figure(found, corner, 'supply', 'idd_ua'):.1f}" for corner in CORNERS],
+        ["frequency at code 64 (MHz)"] +
+        [f"{figure(found, corner, 'supply', 'freq_mhz'):.3f}" for corner in CORNERS],
         ["supply current with EN low (nA)"] +
         [show(figure(found, corner, "supply", "idd_off_na"), 3) for corner in CORNERS],
         ["EN rising to ready (us)"] +
