@@ -1,10 +1,11 @@
-MINROC jitter: charging-current noise at code 64
+MINROC jitter: charging-current noise at the trimmed code
 * ============================================================================
-* jitter.sp   Charging-current noise spectrum at code 64
+* jitter.sp   Charging-current noise spectrum at one trim code
 * ============================================================================
 * ngspice devices are silent in transient, so period_ppm is an estimate from
 * .noise of the charging current, put through sqrt(S_i f_osc / 2) / I by
-* minroc.noise.
+* minroc.noise. benches/jitter.py runs this deck with .param code set to the
+* corner's trimmed code.
 
 .include $ROOT/cells/minroc_iref.spice
 .include $ROOT/benches/nodesets.spice
@@ -24,17 +25,24 @@ ven     ens   0     {vdd}
 ren     ens   en    1k
 
 * ----------------------------------------------------------------------------
-* Trim pins at code 64
+* Trim pins at the set code, and the ramp switch levels
 * ----------------------------------------------------------------------------
+vt0     ts0   0     {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vt1     ts1   0     {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2     ts2   0     {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3     ts3   0     {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt4     ts4   0     {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vt5     ts5   0     {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vt6     ts6   0     {vdd * (floor(code / 64) - 2 * floor(code / 128))}
+rt0     ts0   t0    1k
+rt1     ts1   t1    1k
+rt2     ts2   t2    1k
+rt3     ts3   t3    1k
+rt4     ts4   t4    1k
+rt5     ts5   t5    1k
+rt6     ts6   t6    1k
 vlow    lows  0     0
 vhigh   highs 0     {vdd}
-rt0     lows  t0    1k
-rt1     lows  t1    1k
-rt2     lows  t2    1k
-rt3     lows  t3    1k
-rt4     lows  t4    1k
-rt5     lows  t5    1k
-rt6     highs t6    1k
 
 * ----------------------------------------------------------------------------
 * Reference branch with its bias

@@ -1036,6 +1036,69 @@ and fast_hot.
     of the run before (freq_trimmed_27c 0.2021 % against 0.2019 %, freq_pvt
     0.5668 % against 0.5661 %).
 
+11. The jitter bench ran its .noise deck at code 64 at every corner, but the
+    part runs at code 64 only at tt. The trim search finds code 114 at
+    slow_cold and code 12 at fast_hot, so the fast_hot estimate was made at
+    13.98 uA, 33 % more charging current than the trimmed part carries
+    (10.54 uA), and read low. The jitter bench is now a command bench
+    (benches/jitter.py) that finds the corner's trimmed code first. At 27 C
+    and 1.80 V, where the trim bench searches, one DC sweep of the reference
+    branch (the trim_dc deck with a temperature sensor added) gives the
+    charging current of every code, and one whole-oscillator transient gives
+    the frequency at code 64. The period is the ramp charge over the
+    current, so the trimmed code is taken as the one whose current is
+    nearest I(64) x 10 MHz / f(64). This stands in for the seven-step search
+    and can differ from it by a code, because the search keeps a bit up to
+    10.028 MHz. The .noise deck then runs at that code at the corner's own
+    temperature and supply, and period_ppm is still an estimate from .noise.
+    The codes found are those of the trim bench in the clean-clone CI run of
+    commit 7013f9c. The figures before and after the change are listed
+    below (`signoff sim` of the jitter bench at each corner).
+
+    .. list-table:: Jitter estimate at code 64 and at the trimmed code
+       :header-rows: 1
+
+       * - Figure
+         - tt
+         - slow_cold
+         - fast_hot
+       * - code, before
+         - 64
+         - 64
+         - 64
+       * - code, after (jitter_code)
+         - 64
+         - 114
+         - 12
+       * - frequency at code 64, 27 C, 1.80 V (freq_code64_mhz)
+         - 10.020 MHz
+         - 7.662 MHz
+         - 13.239 MHz
+       * - charging current, before
+         - 12.02 uA
+         - 10.32 uA
+         - 13.98 uA
+       * - charging current, after
+         - 12.02 uA
+         - 13.46 uA
+         - 10.54 uA
+       * - period_ppm, before
+         - 164.7
+         - 164.2
+         - 160.2
+       * - period_ppm, after
+         - 164.7
+         - 141.7
+         - 196.0
+
+    At fast_hot the stretch row now holds by 4.0 ppm. The bench takes 119,
+    97 and 143 s of CPU at tt, slow_cold and fast_hot (`/usr/bin/time` of
+    `signoff sim`), against about 3 s for the former deck, which adds some
+    6 core-minutes to a CI run. Most of it is the transient at code 64
+    (108 s at fast_hot, against 14 s for the sweep and 2 s for the noise
+    run), which lasts 1.6 us because it is sized from the trim bench's
+    first guess of 7.0 MHz.
+
 1.10 Drawn core in the whole oscillator
 ---------------------------------------
 
