@@ -363,12 +363,14 @@ def collect(spec):
         frequency, density = noise_spectrum(folder)
         spectra += [[name, f"{f:.6g}", f"{1e12 * d:.6g}"] for f, d in zip(frequency, density)]
         found = noise.figures(folder)
-        estimates.append([name] + [f"{found[key]:.6g}" for key in
-                                   ("period_ppm", "density_pa_rthz", "charge_current_ua")]
+        log = folder / "command.log"
+        code = figure(figures_of(log, progress=True), "jitter_code", log)
+        estimates.append([name, f"{code:.0f}"] + [f"{found[key]:.6g}" for key in
+                                                  ("period_ppm", "density_pa_rthz", "charge_current_ua")]
                          + [f"{noise.F_OSC / 2:g}"])
     tables.append(("noise.csv", "", ("corner", "freq_hz", "density_pa_rthz"), spectra))
-    tables.append(("jitter.csv", "", ("corner", "period_ppm", "density_pa_rthz", "charge_current_ua",
-                                      "band_hz"), estimates))
+    tables.append(("jitter.csv", "", ("corner", "code", "period_ppm", "density_pa_rthz",
+                                      "charge_current_ua", "band_hz"), estimates))
 
     rows = []
     for name in names:

@@ -211,15 +211,17 @@ def noise_density(data, run, path):
     for index, name in enumerate(corners_of(rows)):
         ppm = column(estimates, "period_ppm", name)
         current = column(estimates, "charge_current_ua", name)
+        code = column(estimates, "code", name)
         if ppm.size != 1:
             raise PlotError(f"jitter.csv holds {ppm.size} rows for {name}")
         ax.loglog(column(rows, "freq_hz", name), column(rows, "density_pa_rthz", name), color=colour(index),
-                  linewidth=1.2, label=f"{name}, I = {current[0]:.1f} \u00b5A, {ppm[0]:.0f} ppm rms")
+                  linewidth=1.2, label=f"{name}, code {code[0]:.0f}, I = {current[0]:.1f} \u00b5A, "
+                                       f"{ppm[0]:.0f} ppm rms")
     lowest = column(rows, "freq_hz").min()
     ax.axvspan(lowest, bands[0], color="0.95", zorder=0)
     ax.axvline(bands[0], color="0.3", linewidth=0.8, linestyle="--",
                label=f"$f_{{osc}}/2$ = {bands[0] / 1e6:g} MHz, top of the averaged band")
-    ax.set_title(r"code 64, jitter $= \sqrt{\bar{S}_i\,f_{osc}/2}\,/\,I$, with $\bar{S}_i$ the mean "
+    ax.set_title(r"trimmed code, jitter $= \sqrt{\bar{S}_i\,f_{osc}/2}\,/\,I$, with $\bar{S}_i$ the mean "
                  r"density below $f_{osc}/2$")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("charging-current noise (pA/\u221aHz)")

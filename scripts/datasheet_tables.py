@@ -352,7 +352,8 @@ CURVES = (
      "from the charging-current, capacitor and offset shifts of each sample (mismatch bench, "
      "extracted core)."),
     ("noise_density.png",
-     "Charging-current noise density at code 64 from .noise, with the period jitter that the "
+     "Charging-current noise density from .noise at the code that each corner is trimmed to, "
+     "with the period jitter that the "
      "charging-current jitter expression gives from it (jitter bench, schematic). It is an "
      "estimate, since a transient holds no device noise."),
 )
