@@ -156,7 +156,7 @@ come from the supply bench, a transient of the whole oscillator at code 64
 in which every block takes its supply through its own ammeter. The EN-low
 figure is the mean over the last microsecond of a run with EN held low from
 the start. The times come from the startup bench, a transient from EN
-rising at the corner's trimmed code. The supply sensitivity is the change
+rising at code 64. The supply sensitivity is the change
 of the trimmed frequency from 1.62 to 1.98 V, over the frequency at
 1.80 V, in the trim bench's transients.
 

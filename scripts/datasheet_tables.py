@@ -345,8 +345,8 @@ CURVES = (
      "frequency at code 64 scaled by that current, and the end codes are marked with their own "
      "transients (trim_ends bench, extracted core)."),
     ("startup.png",
-     "Period error against time from EN rising, against the settled period, at each corner's "
-     "trimmed code (startup bench, extracted core)."),
+     "Period error against time from EN rising, against the settled period, at code 64 at every "
+     "corner (startup bench, extracted core)."),
     ("mismatch_histogram.png",
      "Untrimmed frequency at code 64 over the 30 fixed-seed mismatch samples at tt, combined "
      "from the charging-current, capacitor and offset shifts of each sample (mismatch bench, "
