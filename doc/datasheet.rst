@@ -126,6 +126,9 @@ and SDO with 100 fF.
 ============================
 
 .. generated: run
+
+The tables and curves of this datasheet come from the clean-clone CI run of commit ea15ce0.
+
 .. end generated: run
 
 The tables of this section are written by `scripts/datasheet_tables.py`
@@ -145,6 +148,236 @@ because it is set at tt alone.
 The table below holds every row of the specification, with its limit.
 
 .. generated: characteristics
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+   :widths: 12 34 12 8 8 8 6 12
+
+   * - Row
+     - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Netlist
+   * - ``freq_trimmed_27c``
+     - \|f - 10.0 MHz\| / 10.0 MHz at the code found by the seven-step binary search at 27 C and 1.80 V
+     - at most 0.5 %
+     - 0.1993
+     - -
+     - -
+     - %
+     - extracted core
+   * - ``freq_pvt``
+     - worst \|f - 10.0 MHz\| / 10.0 MHz over 1.62 to 1.98 V and -40 to 85 C, holding the code found at 27 C
+     - at most 2.5 %
+     - 0.4929
+     - 0.7769
+     - 0.7915
+     - %
+     - extracted core
+   * - ``trim_reach_low``
+     - transient frequency at the slowest code, which must lie 6 % under 10.0 MHz
+     - at most 9.4 MHz
+     - 7.097
+     - 5.43
+     - 9.341
+     - MHz
+     - extracted core
+   * - ``trim_reach_high``
+     - transient frequency at the fastest code, which must lie 6 % over 10.0 MHz
+     - at least 10.6 MHz
+     - 14.07
+     - 10.68
+     - 18.67
+     - MHz
+     - extracted core
+   * - ``trim_span_down``
+     - 1 - I(slowest code) / I(nominal code), from DC charging current
+     - at least 20 %
+     - 29.17
+     - 28.92
+     - 29.4
+     - %
+     - schematic
+   * - ``trim_span_up``
+     - I(fastest code) / I(nominal code) - 1, from DC charging current
+     - at least 25 %
+     - 40.44
+     - 39.79
+     - 41.11
+     - %
+     - schematic
+   * - ``trim_step``
+     - largest relative change of DC charging current between adjacent codes, over all 128 codes
+     - at most 0.6 %
+     - 0.5414
+     - 0.5368
+     - 0.5501
+     - %
+     - schematic
+   * - ``trim_monotonic``
+     - adjacent code pairs whose DC charging current does not rise with the code
+     - at most 0 steps
+     - 0
+     - 0
+     - 0
+     - steps
+     - schematic
+   * - ``trim_step_mismatch``
+     - largest step over all codes, in every mismatch sample (worst of 30 mismatch samples)
+     - at most 0.6 %
+     - 0.5719
+     - -
+     - -
+     - %
+     - schematic
+   * - ``trim_monotonic_mismatch``
+     - non-rising code steps, in every mismatch sample (worst of 30 mismatch samples)
+     - at most 0 steps
+     - 0
+     - -
+     - -
+     - steps
+     - schematic
+   * - ``mismatch_sigma``
+     - untrimmed frequency shift combined from charging current, ramp capacitance and op-amp offset of one sample (sigma of 30 mismatch samples)
+     - at most 1.5 %
+     - 0.7644
+     - -
+     - -
+     - %
+     - extracted core
+   * - ``pm_reference``
+     - phase margin of the current-reference op-amp loop
+     - at least 55 deg
+     - 73.98
+     - 72.39
+     - 69.71
+     - deg
+     - schematic
+   * - ``pm_integrator``
+     - phase margin of the integrator op-amp loop, the worse of its two switch phases
+     - at least 55 deg
+     - 76.15
+     - 78.7
+     - 71.86
+     - deg
+     - schematic
+   * - ``settle``
+     - time from enable rising until every later period lies within 0.1 % of the final period
+     - at most 20 us
+     - 5.76
+     - 9.721
+     - 3.781
+     - us
+     - extracted core
+   * - ``limit_cycle``
+     - peak-to-peak spread of the last 32 periods of the start-up run
+     - at most 0.1 %
+     - 0.006579
+     - 0.005103
+     - 0.01208
+     - %
+     - extracted core
+   * - ``glitch_free``
+     - narrowest high or low pulse on CLK from enable rising to the end of the run
+     - at least 20 ns
+     - 49.77
+     - 65.04
+     - 37.57
+     - ns
+     - extracted core
+   * - ``idd``
+     - mean supply current over settled periods of a transient, clock output loaded
+     - at most 350 uA
+     - 182.5
+     - -
+     - -
+     - uA
+     - extracted core
+   * - ``model_match``
+     - \|f(model) - f(transistors)\| / f(transistors), model parameters taken from block runs at the same corner
+     - at most 1 %
+     - 0.4299
+     - 0.4525
+     - 0.5032
+     - %
+     - model against extracted core
+   * - ``test_count``
+     - counter reading against the model's frequency times the 100 us window
+     - at most 1 counts
+     - 0.9635
+     - -
+     - -
+     - counts
+     - model and RTL
+   * - ``counter_bench``
+     - failed checks of the self-checking counter bench
+     - at most 0 checks
+     - 0
+     - -
+     - -
+     - checks
+     - model and RTL
+   * - ``counter_reset``
+     - outputs still unknown after reset in Icarus
+     - at most 0 outputs
+     - 0
+     - -
+     - -
+     - outputs
+     - model and RTL
+   * - ``flow_setup``
+     - worst setup slack of the routed counter at the slow and fast corners with a 5 % derate
+     - at least 0 ns
+     - 21.3
+     - -
+     - -
+     - ns
+     - routed counter
+   * - ``flow_hold``
+     - worst hold slack of the routed counter at the slow and fast corners with a 5 % derate
+     - at least 0 ns
+     - 0.171
+     - -
+     - -
+     - ns
+     - routed counter
+   * - ``flow_violations``
+     - detailed-routing violations of the routed counter
+     - at most 0 markers
+     - 0
+     - -
+     - -
+     - markers
+     - routed counter
+   * - ``freq_temp_stretch``
+     - worst \|f - 10.0 MHz\| / 10.0 MHz over -40 to 85 C at 1.80 V, holding the code found at 27 C (stretch row, gates nothing)
+     - at most 1 %
+     - 0.1993
+     - 0.5114
+     - 0.5762
+     - %
+     - extracted core
+   * - ``jitter_stretch``
+     - period jitter estimated from .noise of the charging current with the charging-current jitter expression (stretch row, gates nothing)
+     - at most 200 ppm rms
+     - 164.7
+     - 141.7
+     - 196
+     - ppm rms
+     - schematic
+   * - ``pm_integrator_drawn``
+     - phase margin of the integrator loop on the extracted core, the worse of its two switch phases
+     - at least 55 deg
+     - 75.69
+     - 83.21
+     - 67.83
+     - deg
+     - extracted core
+
 .. end generated: characteristics
 
 4.2 Supply current and timing
@@ -161,11 +394,100 @@ of the trimmed frequency from 1.62 to 1.98 V, over the frequency at
 1.80 V, in the trim bench's transients.
 
 .. generated: corners
+
+.. list-table:: Supply current and timing at each corner
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - supply current, running at code 64 (uA)
+     - 182.5
+     - 129.0
+     - 250.3
+   * - frequency at code 64 (MHz)
+     - 10.020
+     - 7.641
+     - 13.232
+   * - supply current with EN low (nA)
+     - 10.7
+     - 0.337
+     - 2002
+   * - EN rising to ready (us)
+     - 5.38
+     - 9.22
+     - 3.49
+   * - EN rising to the first CLK rising edge (us)
+     - 5.45
+     - 9.32
+     - 3.55
+   * - EN rising to settled within 0.1 % (us)
+     - 5.76
+     - 9.72
+     - 3.78
+   * - CLK duty cycle (%)
+     - 50.1
+     - 49.7
+     - 50.3
+   * - supply sensitivity of the trimmed frequency at 27 C (%/V)
+     - +1.619
+     - +1.541
+     - +1.653
+   * - supply sensitivity, largest magnitude from -40 to 85 C (%/V)
+     - +1.680
+     - +1.598
+     - +1.841
+
 .. end generated: corners
 
-The running current at tt is split by block as follows.
+The supply current is split by block below, running at tt and with EN low
+at fast_hot, where the sleep current is highest. With EN low every block is
+off, so the current is the leakage of the 1.8 V devices. It rises steeply
+with temperature and in the fast process, and at fast_hot about half of it
+flows in the logic. The running current at slow_cold and fast_hot is that
+at code 64, so it belongs to the untrimmed frequency in the table above.
 
 .. generated: supply
+
+.. list-table:: Supply current by block
+   :header-rows: 1
+   :widths: 46 18 14 22
+
+   * - Block
+     - Running at tt (uA)
+     - Share (%)
+     - EN low at fast_hot (nA)
+   * - bias cell and start-up
+     - 5.51
+     - 3.0
+     - 150.4
+   * - current reference, ramp source and VREF filter
+     - 53.34
+     - 29.2
+     - 115.6
+   * - trim string and its switches
+     - 0.00
+     - 0.0
+     - 258.2
+   * - integrator and comparators
+     - 111.88
+     - 61.3
+     - 489.1
+   * - latch, switch phases and CLK driver
+     - 11.79
+     - 6.5
+     - 988.6
+   * - SDO driver gate, top level
+     - 0.00
+     - 0.0
+     - 0.0
+   * - total, from the supply source
+     - 182.53
+     - 100
+     - 2001.9
+
 .. end generated: supply
 
 4.3 Design rows
@@ -177,6 +499,132 @@ restart after EN falls, the rejection of comparator delay by the
 integrated-error feedback, and the drawn core.
 
 .. generated: design rows
+
+.. list-table:: Design rows
+   :header-rows: 1
+   :widths: 12 34 12 8 8 8 6 12
+
+   * - Row
+     - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Netlist
+   * - ``ief_rejection``
+     - frequency shift at code 64 when both comparators' bias current is halved or doubled at the bias outputs, the larger of the two
+     - at most 0.05 %
+     - 0.0223
+     - 0.0195
+     - 0.0233
+     - %
+     - extracted core
+   * - ``idd_off``
+     - mean supply current over the last microsecond of a 2 us run with EN held low from the operating point
+     - at most 3000 nA
+     - 10.71
+     - 0.3372
+     - 2002
+     - nA
+     - extracted core
+   * - ``comp_margin``
+     - \|V_DS\| - \|V_DSAT\| of the thinnest comparator input-pair or tail device, on a bench copy of the comparator at the settled V_TH and bias current, worst of the nine trimmed supply and temperature points
+     - at least 50 mV
+     - 181.6
+     - 239.6
+     - 101.4
+     - mV
+     - extracted core
+   * - ``ready_held``
+     - EN falling to ready falling; negative where ready fell while EN was still high (worst over -40 and 85 C, 1.62 and 1.98 V)
+     - at least 0 ns
+     - 0.6188
+     - 0.7295
+     - 0.5428
+     - ns
+     - schematic
+   * - ``start_ratio``
+     - current the start-up detector can sink over what its pull-up gives, in the running state (worst over -40 and 85 C, 1.62 and 1.98 V)
+     - at least 3 x
+     - 9.958
+     - 9.281
+     - 10.64
+     - x
+     - schematic
+   * - ``ready_held_mismatch``
+     - ready_held over 30 fixed-seed mismatch samples at -40 C and 1.98 V (at -40 C, 1.98 V, worst of 30 mismatch samples)
+     - at least 0 ns
+     - 0.606
+     - 0.6959
+     - 0.5439
+     - ns
+     - schematic
+   * - ``start_ratio_mismatch``
+     - start_ratio over 30 fixed-seed mismatch samples at -40 C and 1.98 V (at -40 C, 1.98 V, worst of 30 mismatch samples)
+     - at least 3 x
+     - 9.695
+     - 9.03
+     - 10.36
+     - x
+     - schematic
+   * - ``en_fall_first_pulse``
+     - narrowest high or low CLK pulse from a period before EN's first fall until EN rises again
+     - at least 20 ns
+     - 49.79
+     - 65.12
+     - 37.58
+     - ns
+     - extracted core
+   * - ``en_fall_second_pulse``
+     - narrowest high or low CLK pulse from a period before EN's second fall to the end of the run
+     - at least 20 ns
+     - 50.27
+     - 65.4
+     - 37.59
+     - ns
+     - extracted core
+   * - ``restart_pulse``
+     - narrowest high or low CLK pulse between EN rising again, with the bias restarting from off, and EN's second fall
+     - at least 20 ns
+     - 50.27
+     - 66.62
+     - 37.59
+     - ns
+     - extracted core
+   * - ``restart_ready_held``
+     - EN's second fall to ready falling, after the restart; negative where ready fell while EN was still high
+     - at least 0 ns
+     - 0.9478
+     - 65.3
+     - 32.27
+     - ns
+     - extracted core
+   * - ``core_comp_delay``
+     - a 10 mV/ns ramp crossing V_TH to the comparator output at half supply, worse of comp1 and comp2
+     - at most 10 ns
+     - 8.11
+     - 9.144
+     - 7.444
+     - ns
+     - extracted core
+   * - ``ramp_wiring``
+     - extracted capacitance on a ramp node, to ground and to every other net, larger of r1 and r2
+     - at most 20 fF
+     - 4.571
+     - -
+     - -
+     - fF
+     - extracted core
+   * - ``ramp_wiring_skew``
+     - difference between the extracted capacitance on r1 and on r2
+     - at most 5 fF
+     - 0
+     - -
+     - -
+     - fF
+     - extracted core
+
 .. end generated: design rows
 
 5 Typical performance curves
@@ -192,9 +640,30 @@ lifts them, and end at the reference.
 
    Figure 1. CLK, both ramps and V_TH in steady state at tt, code 64, with
    the extracted core, from `make sim` (`scripts/sim.py`) in the
-   clean-clone CI run of commit 64f0a77.
+   clean-clone CI run of commit ea15ce0.
 
 .. generated: curves
+
+.. figure:: freq_vs_temp.png
+
+   Figure 2. Trimmed frequency against temperature at 1.62, 1.80 and 1.98 V, holding each corner's code from the search at 27 C and 1.80 V (trim bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+
+.. figure:: freq_vs_code.png
+
+   Figure 3. Frequency and step against trim code, all 128 codes at each corner. The steps come from the DC charging current (trim_dc bench, schematic), the frequency is the transient frequency at code 64 scaled by that current, and the end codes are marked with their own transients (trim_ends bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+
+.. figure:: startup.png
+
+   Figure 4. Period error against time from EN rising, against the settled period, at code 64 at every corner (startup bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+
+.. figure:: mismatch_histogram.png
+
+   Figure 5. Untrimmed frequency at code 64 over the 30 fixed-seed mismatch samples at tt, combined from the charging-current, capacitor and offset shifts of each sample (mismatch bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+
+.. figure:: noise_density.png
+
+   Figure 6. Charging-current noise density from .noise at the code that each corner is trimmed to, with the period jitter that the charging-current jitter expression gives from it (jitter bench, schematic). It is an estimate, since a transient holds no device noise. From the clean-clone CI run of commit ea15ce0.
+
 .. end generated: curves
 
 6 Operation
@@ -306,9 +775,61 @@ resistor bodies with their heads, MIM plates with their enclosure), with no
 spacing or routing. The drawn core's outline is about 5.4 times its own
 device footprints, which gives an idea of what routing will add. The
 counter's figure is the die of its OpenROAD run, and it is placed in the
-digital top. The table is written by `scripts/area.py`.
+digital top. `scripts/area.py` writes the figures (doc/data/area.csv) from
+the schematics, the core's GDS and the flow's report.
 
 .. generated: area
+
+.. list-table:: Block areas
+   :header-rows: 1
+   :widths: 26 12 14 12 36
+
+   * - Block
+     - Source
+     - Devices (um2)
+     - Area (um2)
+     - Basis
+   * - minroc_bias (``xbias``)
+     - estimated
+     - 4840
+     - 4840
+     - device footprints, no spacing or routing
+   * - minroc_iref (``xiref``)
+     - estimated
+     - 11160
+     - 11160
+     - device footprints, no spacing or routing
+   * - minroc_trim (``xtrim``)
+     - estimated
+     - 7566
+     - 7566
+     - device footprints, no spacing or routing
+   * - minroc_ramp (``xramp``)
+     - estimated
+     - 1003
+     - 1003
+     - device footprints, no spacing or routing
+   * - minroc_core (``xcore``)
+     - drawn
+     - 2326
+     - 12653
+     - outline 126.0 x 100.4 um
+   * - minroc_logic (``xlogic``)
+     - estimated
+     - 212
+     - 212
+     - device footprints, no spacing or routing
+   * - minroc_counter (``counter``)
+     - routed
+     - -
+     - 5737
+     - die of the OpenROAD flow, placed in the digital top
+   * - total
+     - 
+     - 
+     - 43171
+     - sum of the rows above
+
 .. end generated: area
 
 9 Behavioural model
@@ -345,4 +866,88 @@ lines and no bench. At each corner model_match compares the model with the
 whole oscillator on the extracted core (section 4.1).
 
 .. generated: model
+
+.. list-table:: Model parameters at each corner
+   :header-rows: 1
+   :widths: 18 30 14 14 14 10
+
+   * - Name
+     - Meaning
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - ``current``
+     - charging current at current_code
+     - 1.201647e-05
+     - 1.032029e-05
+     - 1.398080e-05
+     - A
+   * - ``current_code``
+     - code at which current was held
+     - 64
+     - 64
+     - 64
+     - 
+   * - ``trim_ratio``
+     - current ratio between adjacent codes
+     - 1.005400e+00
+     - 1.005400e+00
+     - 1.005400e+00
+     - 
+   * - ``ramp_cap``
+     - ramp capacitance, MIM and wiring
+     - 1.273834e-12
+     - 1.430597e-12
+     - 1.125917e-12
+     - F
+   * - ``sample_cap``
+     - sampling capacitance
+     - 2.760291e-13
+     - 3.097794e-13
+     - 2.443765e-13
+     - F
+   * - ``integrator_cap``
+     - integrating capacitance
+     - 4.999126e-13
+     - 5.641341e-13
+     - 4.395904e-13
+     - F
+   * - ``reference``
+     - V_REF
+     - 6.000000e-01
+     - 6.000000e-01
+     - 6.000000e-01
+     - V
+   * - ``offset``
+     - integrator input offset
+     - -2.454775e-04
+     - -6.381875e-05
+     - -4.312009e-04
+     - V
+   * - ``hold_offset``
+     - held peak above the summing node
+     - 4.575898e-03
+     - 4.787268e-03
+     - -8.190054e-04
+     - V
+   * - ``injected_charge``
+     - switch charge into a starting ramp
+     - 2.038321e-15
+     - 8.377237e-16
+     - -3.343411e-15
+     - C
+   * - ``comparator_delay``
+     - comparator delay at a 10 mV/ns ramp
+     - 7.825344e-09
+     - 1.036436e-08
+     - 6.196337e-09
+     - s
+   * - ``steering_delay``
+     - latch to current steering
+     - 3.751704e-09
+     - 5.295293e-09
+     - 3.014962e-09
+     - s
+
 .. end generated: model

@@ -12,8 +12,9 @@ and S2 come from a second reading of the plan. Cases N1 and N2 were added when
 later work changed the architecture, and N3 to N7 when the project was run
 from a fresh clone and its sign-off was fitted to CI. Cases D1 to D5 come
 from putting the extracted core into the whole-oscillator benches and from
-the comparator change that came with it, and X1 onward from the crossing
-corners (MINROC Design Notes, sections 1.10 and 1.11). Cases C1 to C8 come
+the comparator change that came with it, X1 to X5 from the crossing
+corners (MINROC Design Notes, sections 1.10 and 1.11), and X6 from the
+datasheet's noise curve. Cases C1 to C8 come
 from the change of the charging-current reference (source degeneration of
 M0 and the ramp source, and the ramp source's gate filter): C1 is the
 margin that the change was made for, and C2 to C7 come from a review of the
@@ -383,3 +384,15 @@ has not been made is said to be open.
      - trim_dc at tt, slow_cold, fast_hot and 30 samples (no fallback, 6
        gmin steppings); loop_ref, loop_int and trim_dc at the crossing
        corners; tests/test_oplog.py; the clean-clone CI run
+   * - X6
+     - The jitter estimate ran at code 64 at every corner, where the part
+       runs at its trimmed code. At fast_hot the trimmed code 12 carries
+       10.5 uA against 14.0 uA at code 64, and the estimate read 160 ppm
+       where the trimmed part gives 196 ppm.
+     - moderate
+     - The jitter bench finds the corner's trimmed code from a DC sweep of
+       every code and one whole-oscillator run at code 64, and runs .noise
+       there (design notes, section 1.9, item 11). jitter_stretch still
+       holds at fast_hot, by 4 ppm.
+     - jitter at tt, slow_cold and fast_hot in the clean-clone CI run of
+       commit ea15ce0 (164.7, 141.7 and 196.0 ppm at codes 64, 114 and 12)

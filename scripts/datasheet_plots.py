@@ -14,6 +14,7 @@ import numpy as np
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "doc" / "data"
@@ -225,6 +226,8 @@ def noise_density(data, run, path):
                  r"density below $f_{osc}/2$")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("charging-current noise (pA/\u221aHz)")
+    ax.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    ax.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
     ax.grid(color="0.9", linewidth=0.5, which="major")
     ax.legend(loc="upper right")
     finish(figure, run, path)

@@ -43,17 +43,23 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7013f9c
+The figures below come from the clean-clone CI run of commit ea15ce0
 (`bash .ci/run` with an empty HOME, 2026-12-26, 8 cores). signoff/minroc.toml
 ended `SIGNOFF PASS` with every row met and all three planted faults caught.
-The whole-oscillator benches (trim, trim_ends, startup, supply, en_fall,
+The datasheet (doc/datasheet.rst, section 4) gives every row's figure at
+each corner, written by `scripts/datasheet_tables.py` from the values that
+signoff recorded in this run, with the supply current by block, the current
+with EN low, the wake-up times and the supply sensitivity. The
+whole-oscillator benches (trim, trim_ends, startup, supply, en_fall,
 mismatch, ief_rejection and the model bench) simulate the core as drawn and
 extracted by Magic, with the other blocks' schematics and estimated wire
 loads on the nets outside the core; the column Netlist says so for each row
 ("extracted core"). Rows whose benches hold no core (trim_dc, loop_ref,
 loop_int, jitter, bias) come from schematics. model_match compares the
 real-number model, with parameters from block runs on the extracted core,
-with the whole oscillator on the extracted core. signoff words every
+with the whole oscillator on the extracted core. The jitter bench takes
+its trimmed code from a DC sweep and a whole-oscillator run on the extracted
+core, and its .noise run is on the schematic. signoff words every
 whole-oscillator row as met on the schematic, since the blocks other than
 the core are schematics. Worst is the worst over the corners tt, slow_cold
 and fast_hot, or over 30 fixed-seed mismatch samples (at tt, or at every CI
@@ -77,7 +83,7 @@ corner where the row says so).
 | settle | at most 20 us | 9.72 us | slow_cold | extracted core | met (tt 5.76, fast_hot 3.78) |
 | limit_cycle | at most 0.1 % | 0.0121 % | fast_hot | extracted core | met (tt 0.00658, slow_cold 0.00510) |
 | glitch_free | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65.0) |
-| idd | at most 350 uA | 182 uA | tt | extracted core | met |
+| idd | at most 350 uA | 182.5 uA | tt | extracted core | met |
 | model_match | at most 1 % | 0.503 % | fast_hot | model against extracted core | met (tt 0.430, slow_cold 0.453) |
 | test_count | at most 1 count | 0.964 | tt | model | met |
 | counter_bench | 0 failed checks | 0 | tt | model | met |
@@ -86,6 +92,7 @@ corner where the row says so).
 | flow_hold | at least 0 ns | 0.171 ns | fast, routed | routed counter | met |
 | flow_violations | 0 | 0 | routed | routed counter | met |
 | ief_rejection | at most 0.05 % | 0.0233 % | fast_hot | extracted core | met (tt 0.0223, slow_cold 0.0195) |
+| idd_off | at most 3000 nA | 2002 nA | fast_hot | extracted core | met, EN held low (tt 10.7, slow_cold 0.34) |
 | comp_margin | at least 50 mV | 101.4 mV | fast_hot, 85 C, 1.62 V (pair, V_TH 516 mV) | extracted core, bench copy of the comparator | met (tt 181.6, slow_cold 239.6, tail) |
 | ready_held | at least 0 ns | 0.543 ns | fast_hot, 85 C, 1.98 V | schematic | met at -40 and 85 C, 1.62 and 1.98 V |
 | start_ratio | at least 3 | 9.28 | slow_cold, -40 C, 1.98 V | schematic | met (12 points, up to 34.4) |
@@ -96,9 +103,10 @@ corner where the row says so).
 | restart_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 50.3, slow_cold 66.6) |
 | restart_ready_held | at least 0 ns | 0.948 ns | tt | extracted core | met (slow_cold 65.3, fast_hot 32.3) |
 | freq_temp_stretch (stretch) | at most 1 % | 0.576 % | fast_hot | extracted core | met (tt 0.199, slow_cold 0.511) |
-| jitter_stretch (stretch) | at most 200 ppm | 164.7 ppm | tt | schematic | met, estimate from .noise (slow_cold 164.2, fast_hot 160.2) |
+| jitter_stretch (stretch) | at most 200 ppm | 196.0 ppm | fast_hot | schematic | met, estimate from .noise at each corner's trimmed code (tt 164.7 at code 64, slow_cold 141.7 at code 114, fast_hot at code 12) |
 
-The trim search codes were 64 at tt, 114 at slow_cold and 12 at fast_hot.
+The trim search codes were 64 at tt, 114 at slow_cold and 12 at fast_hot,
+and the jitter bench chose the same codes.
 The planted faults were each caught in the same run: the reference Miller
 capacitor at one tenth by pm_reference, Cs1's summing-node phase crossed to
 Cs2's at the top level by model_match, and the counter restarting at 0 by
@@ -123,38 +131,39 @@ and LVS and the missing via from the MIM top plates caught by LVS.
 ## CI time
 
 `bash .ci/run` of that clean clone, measured with GNU time, took
-31.2 minutes of wall time and 167.9 core-minutes of CPU (9975.5 s user and
-98.6 s system) on 8 cores, against targets of 40 minutes and 200
+29.9 minutes of wall time and 178.7 core-minutes of CPU (10615.7 s user and
+108.2 s system) on 8 cores, against targets of 40 minutes and 200
 core-minutes. The CPU of each bench below was sampled once a second from
 /proc by `scripts/ci_cpu.py`, which wrapped the same run and accounts for
-163.2 of the 167.9 core-minutes (the flow works outside the run folders,
+173.5 of the 178.7 core-minutes (the flow works outside the run folders,
 and processes shorter than a second are missed). signoff ran eight benches
 at once, and the trim bench and ief_rejection up to three simulations of
 their own.
 
 | Bench | Runs | CPU |
 |-------|------|-----|
-| trim | 3 corners | 59.4 core-min (tt 19.4, slow_cold 20.0, fast_hot 20.0) |
-| startup | 3 corners | 23.9 core-min (tt 7.8, slow_cold 9.2, fast_hot 6.8) |
-| ief_rejection | 3 corners | 15.5 core-min (tt 6.7 with five cases, slow_cold 4.3, fast_hot 4.5) |
-| model | 3 corners | 14.0 core-min |
-| faults (three planted faults) | 3 corners each | 11.5 core-min |
-| trim_dc | 3 corners, 30 samples | 9.1 core-min |
+| trim | 3 corners | 61.2 core-min (tt 19.9, slow_cold 20.6, fast_hot 20.7) |
+| startup | 3 corners | 24.5 core-min (tt 7.7, slow_cold 9.6, fast_hot 7.2) |
+| ief_rejection | 3 corners | 15.2 core-min (tt 6.5 with five cases, slow_cold 4.3, fast_hot 4.3) |
+| model | 3 corners | 14.1 core-min |
+| faults (three planted faults) | 3 corners each | 11.1 core-min |
+| trim_dc | 3 corners, 30 samples | 8.9 core-min |
 | trim_ends | 3 corners | 7.5 core-min |
-| en_fall | 3 corners | 5.9 core-min |
-| bias (12 points and 90 mismatch samples) | 3 corners | 4.3 core-min |
+| jitter (sweep, code-64 transient, .noise) | 3 corners | 6.7 core-min |
+| supply (running and EN low) | 3 corners | 5.7 core-min |
+| en_fall | 3 corners | 5.3 core-min |
 | mismatch | 30 samples | 4.2 core-min |
-| supply | tt | 3.1 core-min |
-| make sim, pytest, layout, extraction and set-up | once each | 3.1 core-min |
-| loop_ref, loop_int, jitter | 3 corners | 1.3 core-min |
+| bias (12 points and 90 mismatch samples) | 3 corners | 4.1 core-min |
+| make sim, pytest, layout, extraction and set-up | once each | 3.3 core-min |
+| loop_ref, loop_int | 3 corners | 1.3 core-min |
 | minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, core_wiring, fault) | 3 corners | 0.6 core-min |
 
 The machine's speed moves by a fifth or more between runs of the same work.
-On a 2-core machine this run needs about 85 minutes of wall time, since the
-CPU is what counts there; that has not been run. An earlier clean-clone run
-of commit ebf1ef1 ended `SIGNOFF FAIL`, because the new operating-point
-check refused ief_rejection's halved-bias case at slow_cold (MINROC Design
-Notes, section 1.5, item 14); commit 7013f9c mended it.
+On a 2-core machine this run needs about 90 minutes of wall time, since the
+CPU is what counts there; that has not been run. The supply bench now runs
+at every corner (for idd_off) and the jitter bench finds its trimmed code
+with a whole-oscillator run, which together added about 9 core-minutes to
+the clean-clone run of commit 7013f9c (167.9 core-minutes, 31.2 minutes).
 
 ## Tools
 
@@ -193,6 +202,14 @@ and stop with a message where it is unset.
 `.ci/run` runs `make sim` and then `make check`. While designing, one bench
 at one corner is run with `signoff sim signoff/minroc.toml BENCH --corner
 tt`.
+
+The datasheet's tables, curves and their data in doc/data are written from
+a finished sign-off run by `make datasheet BUILD=path/build/signoff
+RUN='clean-clone CI run of commit 1234567'`, which runs
+`scripts/datasheet_data.py`, `scripts/area.py`, `scripts/datasheet_plots.py`
+and `scripts/datasheet_tables.py` in turn. It must run before a later
+`signoff run` empties that build folder. Raw files and waveforms stay in the
+build folder, and only the reduced CSV files are committed.
 
 ## Crossing corners
 
