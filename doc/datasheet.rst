@@ -938,7 +938,7 @@ whole oscillator on the extracted core (section 4.1).
      - -3.343411e-15
      - C
    * - ``comparator_delay``
-     - comparator delay at a 10 mV/ns ramp
+     - comparator delay on a ramp charged by current
      - 7.825344e-09
      - 1.036436e-08
      - 6.196337e-09

@@ -66,7 +66,7 @@ PARAMETERS = (
     ("offset", "V", "integrator input offset"),
     ("hold_offset", "V", "held peak above the summing node"),
     ("injected_charge", "C", "switch charge into a starting ramp"),
-    ("comparator_delay", "s", "comparator delay at a 10 mV/ns ramp"),
+    ("comparator_delay", "s", "comparator delay on a ramp charged by current"),
     ("steering_delay", "s", "latch to current steering"),
 )
 
