@@ -128,6 +128,15 @@ and LVS and the missing via from the MIM top plates caught by LVS.
 | ramp_wiring | at most 20 fF | 4.57 fF | extraction | extracted core | met |
 | ramp_wiring_skew | at most 5 fF | 0.00 fF | extraction | extracted core | met |
 
+## Release check
+
+`signoff run --release` was run on both configurations in the same clean
+clone after its CI run, on commit ea15ce0. signoff/minroc.toml ended
+`SIGNOFF PASS` (spec 35 of 35, faults 3 of 3) and signoff/minroc_core.toml
+ended `SIGNOFF PASS` (DRC, LVS, pex, spec 5 of 5, fault 1 of 1), in
+27.4 minutes for both on 8 cores. Nothing stands in signoff/pending, and no
+row needed an out-of-reach record.
+
 ## CI time
 
 `bash .ci/run` of that clean clone, measured with GNU time, took
