@@ -101,6 +101,23 @@ COPY_PROBES = (COPY_THRESHOLD,) + tuple(device_probe(device, quantity)
                                         for quantity in ("vds", "vdsat"))
 COPY_OPTIONS = {"extra": COPY_LINES, "averaged": COPY_PROBES}
 
+# ----------------------------------------------------------------------------
+# Supply term and its parts
+# ----------------------------------------------------------------------------
+# The frequency is the ramp current over the ramp node's capacitance over the
+# effective swing that the current must deliver. The current is the ramp
+# source cascode's channel current, whose mean over whole periods is the
+# charge that reaches the ramps. The capacitance is that current's charge
+# between two ramp levels under the lowest settled V_TH, over their
+# difference, so it holds Cs, the comparator input and the steering path as
+# joined during the ramp. What the switching events add to or take from the
+# swing is left over.
+RAMP_CURRENT = "@m.xdut.xiref.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]"
+RAMP_NODES = ("v(xdut.r1)", "v(xdut.r2)")
+RAMP_WINDOW = (0.20, 0.45)      # V
+SPLIT_PROBES = RAMP_NODES + (RAMP_CURRENT,)
+SPLIT_PARTS = ("current", "capacitance", "switching")
+
 # bias nodes whose guesses each run takes from its own ready run
 BIAS_GUESSES = ("ngate", "pgate", "cascode", "nbias", "start")
 BIAS_PROBES = " ".join(f"v(xbias.{name})" for name in BIAS_GUESSES)
@@ -181,6 +198,58 @@ def worst_margins(margins):
     return {"point": worst, "device": margins[worst]["device"], "vth": margins[worst]["vth"],
             "pair": min(each["pair"] for each in margins.values()),
             "tail": min(each["tail"] for each in margins.values())}
+
+
+def supply_split(low, middle, high):
+    """Supply sensitivity of the frequency and its three parts, in %/V.
+
+    Each argument is a run's result. The total is (f_high - f_low) / f_middle
+    per volt. The current and capacitance parts are the logarithmic changes
+    of the ramp current and of the ramp node's capacitance (with the sign it
+    gives the frequency), per volt, and the switching part is what remains,
+    so the three add up to the total.
+    """
+    span = high["vdd"] - low["vdd"]
+    if not span > 0:
+        raise BenchError(f"supply points {low['vdd']!r} and {high['vdd']!r} do not rise")
+    for result in (low, high):
+        for key in ("frequency", "current", "capacitance"):
+            value = result.get(key)
+            if value is None or not np.isfinite(value) or value <= 0:
+                raise BenchError(f"{key} at {result['vdd']:g} V is {value!r}")
+    if not (np.isfinite(middle["frequency"]) and middle["frequency"] > 0):
+        raise BenchError(f"frequency at {middle['vdd']:g} V is {middle['frequency']!r}")
+    total = 100.0 * (high["frequency"] - low["frequency"]) / middle["frequency"] / span
+    current = 100.0 * np.log(high["current"] / low["current"]) / span
+    capacitance = -100.0 * np.log(high["capacitance"] / low["capacitance"]) / span
+    return {"total": total, "current": current, "capacitance": capacitance,
+            "switching": total - current - capacitance}
+
+
+def temperature_curve(frequencies):
+    """Slope (ppm/K) and curvature (ppm/K2) at TRIM_TEMP of the parabola through
+    three {temperature: frequency} points, relative to the frequency there."""
+    if len(frequencies) != 3 or TRIM_TEMP not in frequencies:
+        raise BenchError(f"a curve needs three temperatures with {TRIM_TEMP:g} C among them")
+    temps = np.array(sorted(frequencies)) - TRIM_TEMP
+    values = np.array([frequencies[temp] for temp in sorted(frequencies)])
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise BenchError("a frequency of the curve is not finite and positive")
+    relative = values / frequencies[TRIM_TEMP] - 1.0
+    curvature, slope, _ = np.linalg.solve(np.vander(temps, 3), relative)
+    return slope * 1e6, curvature * 1e6
+
+
+def largest_magnitude(values):
+    """The key and value of largest magnitude in {key: value}."""
+    if not values or not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("no values, or a value that is not finite")
+    key = max(values, key=lambda each: abs(values[each]))
+    return key, values[key]
+
+
+def temperature_name(temp):
+    return f"m{-temp:.0f}c" if temp < 0 else f"{temp:.0f}c"
 
 
 def run_time(forecast):
@@ -329,16 +398,18 @@ class Bench:
                      f"{length * 1e6:.1f} us; run again for {RUN_TIME_MAX * 1e6:g} us")
             return self.run(code, temp, vdd, RUN_TIME_MAX, suffix + "_long", **options)
 
-    def run(self, code, temp, vdd, length, suffix="", extra=(), averaged=()):
+    def run(self, code, temp, vdd, length, suffix="", extra=(), averaged=(), split=False):
         """One transient. Lines in `extra` join the deck, and the probes in
-        `averaged` are averaged over the measured periods."""
+        `averaged` are averaged over the measured periods. With `split` the
+        ramp current and the ramp node's capacitance are measured too."""
         start = self.trigger(temp, vdd) - READY_MARGIN
         name = f"c{code:03d}_t{temp:+04.0f}_v{vdd:.2f}{suffix}"
         raw = self.folder / f"{name}.raw"
         # EN is high at the operating point, and the ready ramp starts just
         # under its trigger with the Schmitt output pinned high, so ready
         # rises within a few tens of nanoseconds.
-        probes = " ".join(("v(clk)", "v(vdd)", "v(sense)", "v(xdut.rdy)") + tuple(averaged))
+        probes = " ".join(("v(clk)", "v(vdd)", "v(sense)", "v(xdut.rdy)") + tuple(averaged)
+                          + (SPLIT_PROBES if split else ()))
         lines = self.top(f"{self.title}: code {code}{suffix} at {temp:g} C, {vdd:g} V", temp, vdd) + [
             f".param code={code} t_enable=1n",
             self.harness,
@@ -359,7 +430,7 @@ class Bench:
             ".endc",
         ] + self.tail()
         self.simulate(name, lines)
-        return measure(name, read_raw(raw), temp, vdd, length, averaged)
+        return measure(name, read_raw(raw), temp, vdd, length, averaged, split)
 
 
 def read_raw(path):
@@ -369,7 +440,18 @@ def read_raw(path):
         raise BenchError(str(error)) from None
 
 
-def measure(name, vectors, temp, vdd, length, averaged=()):
+def stored_name(vectors, probe):
+    """A probe's name in the raw file: ngspice writes a device value as v(@...)
+    or, for a current, i(@...)."""
+    if not probe.startswith("@"):
+        return probe
+    for name in (f"v({probe})", f"i({probe})"):
+        if name in vectors:
+            return name
+    return f"v({probe})"
+
+
+def measure(name, vectors, temp, vdd, length, averaged=(), split=False):
     time = vectors["time"]
     if time[-1] < length * 0.999:
         raise BenchError(f"{name}: run stopped at {time[-1] * 1e6:.3f} us")
@@ -398,17 +480,37 @@ def measure(name, vectors, temp, vdd, length, averaged=()):
     # probes averaged over exactly the measured periods
     start, stop = ends[-MEAN_PERIODS] - spans[-MEAN_PERIODS], ends[-1]
     means = {}
-    for probe in averaged:
-        # ngspice writes a saved device value as v(@...)
-        stored = f"v({probe})" if probe.startswith("@") else probe
+    for probe in tuple(averaged) + (SPLIT_PROBES if split else ()):
+        stored = stored_name(vectors, probe)
         if stored not in vectors:
             raise BenchError(f"{name}: raw file lacks {stored}")
         try:
             means[probe] = meas.mean_between(time, vectors[stored], start, stop)
         except meas.MeasureError as error:
             raise BenchError(f"{name}: {probe}: {error}") from None
-    return {"frequency": frequency, "vdd": supply, "temp": sensed, "ready": float(ready[0]),
-            "spans": spans, "means": means}
+    result = {"frequency": frequency, "vdd": supply, "temp": sensed, "ready": float(ready[0]),
+              "spans": spans, "means": means}
+    if split:
+        result.update(ramp_figures(name, vectors, start, stop, means[RAMP_CURRENT]))
+    return result
+
+
+def ramp_figures(name, vectors, start, stop, mean_current):
+    """Mean ramp current and the ramp node's capacitance over both ramps."""
+    current = vectors[stored_name(vectors, RAMP_CURRENT)]
+    sign = np.sign(mean_current)
+    if sign == 0:
+        raise BenchError(f"{name}: the ramp current is zero")
+    try:
+        capacitance = [meas.ramp_capacitance(vectors["time"], vectors[node], sign * current,
+                                             *RAMP_WINDOW, start, stop)
+                       for node in RAMP_NODES]
+    except KeyError as error:
+        raise BenchError(f"{name}: raw file lacks {error}") from None
+    except meas.MeasureError as error:
+        raise BenchError(f"{name}: ramp capacitance: {error}") from None
+    return {"current": abs(mean_current), "capacitance": float(np.mean(capacitance)),
+            "capacitance_sides": capacitance}
 
 
 def write_margins(path, margins):
@@ -523,7 +625,7 @@ def main():
         # each trigger once, before the runs ask for it
         list(pool.map(lambda point: bench.trigger(*point), sorted({point[1:] for point in missing})))
         results.update(run_all(bench, missing, pool, {point: nominal for point in missing},
-                               **COPY_OPTIONS))
+                               split=True, **COPY_OPTIONS))
 
     failures = [str(results[point]) for point in points if isinstance(results[point], Exception)]
     if failures:
@@ -543,6 +645,10 @@ def main():
             writer.writerow(["trimmed", point[0], f"{point[1]:g}", f"{point[2]:.2f}",
                              f"{results[point]['frequency']:.6e}"])
     write_margins(folder / "comp_margin.csv", margins)
+    splits = {temp: supply_split(results[(code, temp, SUPPLIES[0])], results[(code, temp, TRIM_VDD)],
+                                 results[(code, temp, SUPPLIES[-1])])
+              for temp in TEMPERATURES}
+    write_split(folder / "supply_split.csv", code, results, splits)
     progress("thinnest comparator device at {1:g} C, {2:.2f} V".format(*worst["point"]))
 
     print(f"code = {code}")
@@ -555,7 +661,38 @@ def main():
     print(f"comp_pair_margin_mv = {worst['pair'] * 1e3:.1f}")
     print(f"comp_tail_margin_mv = {worst['tail'] * 1e3:.1f}")
     print(f"vth_mv = {worst['vth'] * 1e3:.1f}")
+    slope, curvature = temperature_curve({temp: results[(code, temp, TRIM_VDD)]["frequency"]
+                                          for temp in TEMPERATURES})
+    print(f"temp_slope_ppm_k = {slope:+.2f}")
+    print(f"temp_curvature_ppm_k2 = {curvature:+.4f}")
+    print_split(splits)
     return 0
+
+
+def print_split(splits):
+    """Largest magnitude over temperature of the total and of each part, then each value."""
+    totals = {temp: split["total"] for temp, split in splits.items()}
+    temp, _ = largest_magnitude(totals)
+    print(f"supply_sens_pct_v = {abs(totals[temp]):.4f}")
+    print(f"supply_sens_temp_c = {temp:g}")
+    for part in SPLIT_PARTS:
+        _, value = largest_magnitude({each: split[part] for each, split in splits.items()})
+        print(f"supply_{part}_pct_v = {abs(value):.4f}")
+    for temp, split in splits.items():
+        for part in ("total",) + SPLIT_PARTS:
+            label = "sens" if part == "total" else part
+            print(f"supply_{label}_{temperature_name(temp)}_pct_v = {split[part]:+.4f}")
+
+
+def write_split(path, code, results, splits):
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["code", "temp_c", "vdd_v", "freq_hz", "current_a", "capacitance_f"])
+        for temp in TEMPERATURES:
+            for vdd in (SUPPLIES[0], SUPPLIES[-1]):
+                each = results[(code, temp, vdd)]
+                writer.writerow([code, f"{temp:g}", f"{vdd:.2f}", f"{each['frequency']:.6e}",
+                                 f"{each['current']:.6e}", f"{each['capacitance']:.6e}"])
 
 
 if __name__ == "__main__":

@@ -191,3 +191,33 @@ def duty(time, value, level, after=0.0):
             raise MeasureError("a period without exactly one falling edge")
         highs.append((fall[0] - start) / (stop - start))
     return float(np.mean(highs))
+
+
+def ramp_capacitance(time, voltage, current, low, high, start, stop):
+    """Charge over voltage of every rising ramp from `low` to `high` inside a window.
+
+    Each ramp that crosses `low` and then `high`, both between `start` and
+    `stop`, gives the integral of `current` between the two crossings over
+    high - low. Returns the mean over the ramps.
+    """
+    if not high > low:
+        raise MeasureError(f"ramp levels {low!r} to {high!r} do not rise")
+    rising_low = crossings(time, voltage, low, +1)
+    rising_high = crossings(time, voltage, high, +1)
+    values = []
+    for begin in rising_low[(rising_low >= start) & (rising_low < stop)]:
+        later = rising_high[rising_high > begin]
+        if later.size == 0 or later[0] > stop:
+            continue
+        end = float(later[0])
+        falls = crossings(time, voltage, low, -1)
+        if np.any((falls > begin) & (falls < end)):
+            raise MeasureError(f"ramp from {begin:g} s falls back under {low:g} V")
+        charge = mean_between(time, current, float(begin), end) * (end - begin)
+        if not charge > 0:
+            raise MeasureError(f"ramp from {begin:g} s took a charge of {charge:g} C")
+        values.append(charge / (high - low))
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} whole ramps from {low:g} to {high:g} V in the window, "
+                           f"2 needed")
+    return float(np.mean(values))

@@ -220,3 +220,53 @@ def test_paired_error_drops_settling_that_both_runs_share():
 def test_paired_error_refuses_missing_or_garbled_windows(pairs):
     with pytest.raises(meas.MeasureError):
         meas.paired_shift_error(pairs)
+
+
+# ----------------------------------------------------------------------------
+# Ramp capacitance
+# ----------------------------------------------------------------------------
+def sawtooth(current=10e-6, capacitance=1e-12, period=100e-9, length=1e-6):
+    """Ramps from 0.1 V under a constant current, each reset after half a period."""
+    time = np.linspace(0, length, 100001)
+    phase = time % period
+    charging = phase < period / 2
+    voltage = np.where(charging, 0.1 + current / capacitance * phase, 0.0)
+    return time, voltage, np.where(charging, current, 0.0)
+
+
+@pytest.mark.parametrize("capacitance", [0.5e-12, 1e-12, 2e-12])
+def test_ramp_capacitance_of_known_ramps(capacitance):
+    time, voltage, current = sawtooth(capacitance=capacitance)
+    assert meas.ramp_capacitance(time, voltage, current, 0.2, 0.3, 0, 1e-6) == \
+        pytest.approx(capacitance, rel=1e-4)
+
+
+def test_ramp_capacitance_sees_a_factor_of_two_in_current():
+    time, voltage, current = sawtooth()
+    assert meas.ramp_capacitance(time, voltage, 2 * current, 0.2, 0.3, 0, 1e-6) == \
+        pytest.approx(2e-12, rel=1e-4)
+
+
+def test_ramp_capacitance_refuses_swapped_levels():
+    time, voltage, current = sawtooth()
+    with pytest.raises(meas.MeasureError, match="do not rise"):
+        meas.ramp_capacitance(time, voltage, current, 0.3, 0.2, 0, 1e-6)
+
+
+def test_ramp_capacitance_needs_two_whole_ramps():
+    time, voltage, current = sawtooth()
+    with pytest.raises(meas.MeasureError, match="2 needed"):
+        meas.ramp_capacitance(time, voltage, current, 0.2, 0.3, 0.95e-6, 1e-6)
+
+
+def test_ramp_with_no_charge_is_refused():
+    time, voltage, current = sawtooth()
+    with pytest.raises(meas.MeasureError, match="charge"):
+        meas.ramp_capacitance(time, voltage, 0 * current, 0.2, 0.3, 0, 1e-6)
+
+
+def test_ramp_that_falls_back_is_refused():
+    time, voltage, current = sawtooth()
+    voltage = np.where((time % 100e-9 > 12e-9) & (time % 100e-9 < 13e-9), 0.05, voltage)
+    with pytest.raises(meas.MeasureError, match="falls back"):
+        meas.ramp_capacitance(time, voltage, current, 0.2, 0.3, 0, 1e-6)

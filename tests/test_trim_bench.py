@@ -291,3 +291,96 @@ def test_fallback_or_garbled_log_fails_the_run(tmp_path, monkeypatch, log):
     bench = logged_bench(tmp_path, monkeypatch, log)
     with pytest.raises(trim.BenchError, match="c064"):
         bench.simulate("c064", ["* deck"])
+
+
+# ----------------------------------------------------------------------------
+# Supply term and its parts
+# ----------------------------------------------------------------------------
+def point(vdd, frequency, current=12e-6, capacitance=1.3e-12):
+    return {"vdd": vdd, "frequency": frequency, "current": current, "capacitance": capacitance}
+
+
+def test_supply_sensitivity_is_the_change_over_the_middle_per_volt():
+    split = trim.supply_split(point(1.62, 9.99e6), point(1.80, 10.0e6), point(1.98, 10.026e6))
+    assert split["total"] == pytest.approx(100 * 0.036e6 / 10.0e6 / 0.36)
+    assert split["current"] == pytest.approx(0.0)
+    assert split["capacitance"] == pytest.approx(0.0)
+    assert split["switching"] == pytest.approx(split["total"])
+
+
+def test_supply_parts_take_their_signs_and_add_up():
+    low = point(1.62, 10.0e6, current=12.0e-6, capacitance=1.300e-12)
+    high = point(1.98, 10.0e6 * 1.012 / 0.999, current=12.0e-6 * 1.012, capacitance=1.300e-12 * 0.999)
+    split = trim.supply_split(low, point(1.80, 10.0e6), high)
+    assert split["current"] == pytest.approx(100 * np.log(1.012) / 0.36)
+    assert split["capacitance"] == pytest.approx(-100 * np.log(0.999) / 0.36)
+    assert split["capacitance"] > 0
+    assert split["current"] + split["capacitance"] + split["switching"] == pytest.approx(split["total"])
+    # a frequency that falls with supply gives a negative total
+    falling = trim.supply_split(high | {"vdd": 1.62}, point(1.80, 10.0e6), low | {"vdd": 1.98})
+    assert falling["total"] < 0 and falling["current"] < 0
+
+
+@pytest.mark.parametrize("key,value", [("current", None), ("capacitance", 0.0),
+                                       ("frequency", float("nan")), ("current", -1e-6)])
+def test_missing_or_bad_split_values_fail(key, value):
+    low = point(1.62, 9.99e6)
+    low[key] = value
+    with pytest.raises(trim.BenchError):
+        trim.supply_split(low, point(1.80, 10.0e6), point(1.98, 10.01e6))
+
+
+def test_supply_points_in_the_wrong_order_fail():
+    with pytest.raises(trim.BenchError, match="do not rise"):
+        trim.supply_split(point(1.98, 9.99e6), point(1.80, 10.0e6), point(1.62, 10.01e6))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_magnitude_in_either_order(order):
+    values = dict(list({-40.0: 0.12, 27.0: -0.31, 85.0: 0.30}.items())[::order])
+    assert trim.largest_magnitude(values) == (27.0, -0.31)
+
+
+def test_largest_magnitude_of_nothing_fails():
+    with pytest.raises(trim.BenchError):
+        trim.largest_magnitude({})
+    with pytest.raises(trim.BenchError):
+        trim.largest_magnitude({27.0: float("nan")})
+
+
+def test_split_run_measures_current_and_capacitance():
+    time = np.linspace(0, 2e-6, 200001)
+    phase = time % 100e-9
+    clock = np.where(phase < 50e-9, 1.8, 0.0)
+    charging = (phase < 50e-9)
+    ramp = np.where(charging, 0.1 + 10e-6 / 1.3e-12 * phase, 0.0)
+    vectors = {"time": time, "v(clk)": clock, "v(vdd)": np.full_like(time, 1.8),
+               "v(sense)": np.full_like(time, 1.0), "v(xdut.rdy)": np.where(time > 0.1e-6, 1.8, 0.0),
+               "v(xdut.r1)": ramp, "v(xdut.r2)": np.roll(ramp, 5000),
+               f"i({trim.RAMP_CURRENT})": np.full_like(time, -10e-6)}
+    result = trim.measure("known", vectors, 27.0, 1.8, 2e-6, (), split=True)
+    assert result["frequency"] == pytest.approx(10e6)
+    assert result["current"] == pytest.approx(10e-6, rel=1e-3)
+    assert result["capacitance_sides"] == pytest.approx([1.3e-12, 1.3e-12], rel=1e-3)
+    del vectors["v(xdut.r2)"]
+    with pytest.raises(trim.BenchError, match="lacks"):
+        trim.measure("known", vectors, 27.0, 1.8, 2e-6, (), split=True)
+
+
+def test_temperature_names():
+    assert [trim.temperature_name(temp) for temp in trim.TEMPERATURES] == ["m40c", "27c", "85c"]
+
+
+def test_temperature_curve_of_a_known_parabola():
+    def frequency(temp):
+        return 10e6 * (1 - 27e-6 * (temp - 27) - 0.58e-6 * (temp - 27) ** 2)
+    slope, curvature = trim.temperature_curve({temp: frequency(temp) for temp in (85.0, -40.0, 27.0)})
+    assert slope == pytest.approx(-27.0)
+    assert curvature == pytest.approx(-0.58)
+
+
+def test_temperature_curve_needs_its_three_points():
+    with pytest.raises(trim.BenchError):
+        trim.temperature_curve({-40.0: 10e6, 85.0: 9.9e6})
+    with pytest.raises(trim.BenchError):
+        trim.temperature_curve({-40.0: 10e6, 27.0: 0.0, 85.0: 9.9e6})
