@@ -68,11 +68,14 @@ xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_bran
 * would add its own noise.
 vsense  iout  iramp 0
 hsense  isense 0    vsense 1
-xramp   iramp r1 r2 st1 st2 dis1 dis2 0 minroc_ramp
+xramp   iramp r1 r2 st1 st2 dis1 dis2 j1 j2 vdd 0 minroc_ramp
 rst1    highs st1   1k
 rst2    lows  st2   1k
 rdis1   lows  dis1  1k
 rdis2   highs dis2  1k
+* join dummies off, as while a ramp charges
+rj1     highs j1    1k
+rj2     highs j2    1k
 
 * ramp 1 held at mid swing, so the spectrum is the short-circuit current
 vhold   r1    0     0.35

@@ -48,11 +48,14 @@ vramp   iout  0     0.4
 * ----------------------------------------------------------------------------
 * Ramps, switches off
 * ----------------------------------------------------------------------------
-xramp   iout r1 r2 st1 st2 dis1 dis2 0 minroc_ramp
+xramp   iout r1 r2 st1 st2 dis1 dis2 j1 j2 vdd 0 minroc_ramp
 rst1    lows  st1   1k
 rst2    lows  st2   1k
 rdis1   lows  dis1  1k
 rdis2   lows  dis2  1k
+* join dummies off, as while a ramp charges
+rj1     highs j1    1k
+rj2     highs j2    1k
 
 * The ramps float with every switch off, so 1 GOhm sets their DC level. The
 * capacitance is read from the imaginary part of the admittance, which the

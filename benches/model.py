@@ -207,8 +207,9 @@ class ModelBench(Bench):
             steps.append(f"{end:.6g} {level}")
             ends.append(end)
         body = reference_branch(CODE) + [
-            "xramp   iout r1 r2 st1 st2 dis1 dis2 0 minroc_ramp",
-            *switch_pins({"st1": True, "st2": False, "dis1": False, "dis2": True}),
+            "xramp   iout r1 r2 st1 st2 dis1 dis2 j1 j2 vdd 0 minroc_ramp",
+            *switch_pins({"st1": True, "st2": False, "dis1": False, "dis2": True,
+                          "j1": True, "j2": True}),
             f"vhold   r1    0     pwl({' '.join(steps)})",
             *core_in_reset(cs1_on_ramp=True),
         ]
@@ -250,9 +251,10 @@ class ModelBench(Bench):
         drive = f"pwl(0 0 {start:.6g} 0 {top:.6g} {DRIVE_PEAK} {stop:.6g} {DRIVE_PEAK})"
         width, length = integrator_cap_geometry(self.netlist)
         body = bias_alone() + [
-            "xramp   iout r1 r2 st1 st2 dis1 dis2 0 minroc_ramp",
+            "xramp   iout r1 r2 st1 st2 dis1 dis2 j1 j2 vdd 0 minroc_ramp",
             *wire_loads("r1", "r2"),
-            *switch_pins({"st1": False, "st2": False, "dis1": False, "dis2": False}),
+            *switch_pins({"st1": False, "st2": False, "dis1": False, "dis2": False,
+                          "j1": True, "j2": True}),
             f"vd1     d1    0     {drive}",
             f"rd1     d1    r1    {DRIVE_RESISTANCE:g}",
             f"vd2     d2    0     {drive}",
@@ -316,7 +318,7 @@ class ModelBench(Bench):
             "* ramps as the steering and discharge switches' load",
             "vsrc    src   0     0.9",
             "rsrc    src   iin   100k",
-            "xramp   iin r1 r2 st1 st2 dis1 dis2 0 minroc_ramp",
+            "xramp   iin r1 r2 st1 st2 dis1 dis2 s1ramp s2ramp vdd 0 minroc_ramp",
             "cclk    clk   0     100f",
             *(f"c{node:<7}{node:<6} 0     10f" for node in
               ("s1sum", "s2sum", "s1ramp", "s2ramp", "s1bot", "s2bot", "rst")),
@@ -407,7 +409,7 @@ class ModelBench(Bench):
             "cl1ramp l1ramp 0    10f",
             "cl1bot  l1bot 0     3f",
             *switch_pins({"s1sum": False, "s1ramp": False, "s1bot": True}),
-            "xramp   iramp r1 r2 st1 st2 dis1 dis2 0 minroc_ramp",
+            "xramp   iramp r1 r2 st1 st2 dis1 dis2 s1ramp s2ramp vdd 0 minroc_ramp",
             "vmeter  iout  iramp 0",
             *wire_loads("iramp", "r1", "r2"),
             "* comparator outputs into latch-input loads, not into the logic",

@@ -12,7 +12,7 @@ xbias   bias_en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd vss minroc_bias
 xiref   vref sense force bot iramp ib_ref ib_cas bias_en rdy vdd vss minroc_iref
 xtrim   force sense bot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss
 +       minroc_trim
-xramp   iramp r1 r2 st1 st2 dis1 dis2 vss minroc_ramp
+xramp   iramp r1 r2 st1 st2 dis1 dis2 s1ramp s2ramp vdd vss minroc_ramp
 xcore   r1 r2 vref s1sum s2sum s1ramp s2ramp s1bot s2bot rst ib_int ib_c1 ib_c2
 +       c1 c2 vdd vss minroc_core
 xlogic  en rdy c1 c2 clk bias_en st1 st2 dis1 dis2 s1sum s2sum s1ramp s2ramp
