@@ -22,8 +22,8 @@ xdis2   r2 dis2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 * Dummies on the ramp nodes
 * ----------------------------------------------------------------------------
 * Charge that a switch puts on a ramp between its discharge and its sample
-* scales with VDD and moves the period. Each dummy takes that charge back
-* on the complementary edge.
+* follows VDD and moves the period. Each dummy cancels it on the opposite
+* edge, and the dummy's other edge falls after the peak is held.
 
 * local inverters keep each dummy edge on top of its switch edge
 xi1dn   dis1n dis1 vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,9 +41,9 @@ xdd1    r1 dis1n r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xdd2    r2 dis2n r2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * join dummies for the core's top-plate switches (4/0.15 um), whose channel
-* and overlap charge land on the ramp as Cs joins. Three quarters of the
-* switch width nulls that event on the whole oscillator at tt; the full
-* width overshoots by about 0.25 %/V.
+* and overlap charge land on the ramp and Cs as Cs joins. Three quarters of
+* the switch width nulls that charge on the whole oscillator at tt, and the
+* full width overshoots it by 0.2 %/V.
 xjd1    r1 s1rampn r1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xjd2    r2 s2rampn r2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

@@ -680,6 +680,13 @@ with no current flowing, opens the sampling capacitor's bottom plate (5) and
 top plate (6), and finally discharges its ramp and returns the sampling
 capacitor to the summing node (7).
 
+Each ramp node carries two dummies, each driven by a local inverter from
+the gate net of the discharge switch or of the sampling capacitor's
+top-plate switch. They cancel the charge that these switches put on the
+ramp as the discharge opens (1) and as the sampling capacitor joins (2),
+which would otherwise follow VDD. The dummies' other edges come after the
+peak is held (6 and 7), so they do not reach the period.
+
 6.2 Trim string
 ---------------
 

@@ -1586,3 +1586,177 @@ temperature and supply. The thinnest margins left are trim_reach_low at
 xss_passive_low (9.109 MHz, 3.1 % under the 9.4 MHz limit), the pair's
 headroom at ff and 85 C (101.4 mV) and start_ratio at xff_passive_high,
 -40 C and 1.98 V (8.01).
+
+1.12 Switching charge and the supply
+------------------------------------
+
+The trimmed frequency rose by 1.62 %/V from 1.62 to 1.98 V (tt, 27 C,
+code 64, extracted core), against a target of 0.3 %/V. Each figure below
+splits it into three parts from whole-oscillator runs at code 64, made
+with the trim bench's ``Bench`` class at 27 C and 1.62, 1.80 and 1.98 V.
+The parts are the mean charging current of the ramp source's cascode
+(xmc1), the ramp capacitance C_eff between 0.25 and 0.50 V on both ramps,
+and the effective swing I T / (2 C_eff), whose change is the switching
+part. The budget gives
+0.10 %/V to the current, 0.05 %/V to the capacitance and 0.15 %/V to the
+switching charge.
+
+1. Each switching event's share was measured on the whole oscillator in a
+   test copy whose top cell drove the gates of one group of switches
+   through a voltage-controlled source at a fixed 1.8 V swing, with the
+   same edges, so that their charge no longer followed VDD. The share is
+   the figure with the real gates less the figure with the fixed swing.
+   The core's bottom-plate dummies take their gate from local inverters,
+   so the sampling case also fixed those inverters' output swing in a copy
+   of the extracted netlist. The shares at tt are listed below.
+
+   .. list-table:: Share of each switching event, tt, 27 C, code 64, %/V
+      :header-rows: 1
+
+      * - Event
+        - Switches
+        - Switching part
+        - Whole figure
+      * - discharge opening
+        - xdis1, xdis2
+        - -0.118
+        - -0.124
+      * - Cs joining the ramp
+        - xs1r, xs2r (core)
+        - +0.754
+        - +0.639
+      * - steering on and off
+        - xst1, xst2
+        - -0.090
+        - -0.008
+      * - sampling, bottom plate
+        - xs1b, xs2b and their dummies (core)
+        - +0.679
+        - +0.679
+      * - dump into the integrator
+        - xs1s, xs2s (core)
+        - +0.721
+        - +0.721
+      * - every switch gate above at once
+        -
+        - +2.002
+        - +1.986
+
+   The shares add up to within 0.06 %/V of the figure with every gate
+   fixed at once. The rest of the switching part, -0.81 %/V at tt, follows
+   no switch gate. About +0.1 %/V of it is the delay line's speed, found by
+   running the logic on a fixed 1.8 V supply, and the remainder most likely
+   lies in the comparators, whose kick on the ramp and whose threshold
+   (V_TH moves +36 mV/V) follow VDD.
+
+2. The top-plate switch (4/0.15 um) closes when Cs joins its empty ramp.
+   Its channel and overlap charge, W L C_ox (VDD - V_T - V) and C_ov VDD
+   on each side, is drawn from the ramp and Cs together and lifts the
+   ramp's start, so the ramp is shorter at high VDD. Its share, +0.75 %/V,
+   is 3.5 mV/V of the 461 mV effective swing. The discharge switch left
+   -0.89 mV on its ramp as it opened at 1.62 V and -1.16 mV at 1.98 V.
+   The steering switch takes its channel charge from the ramp as it closes
+   and gives it back as it opens, and the share left on the source node at
+   the opening passes to the other ramp as its steering switch closes. Its
+   charge therefore nets out over each half period. With a fixed gate
+   swing the switching part rose by 0.09 %/V and the capacitance part fell
+   by 0.085 %/V, so the whole figure hardly moved, and the steering was left
+   as it was.
+
+3. Each ramp node now carries two NMOS dummies with source and drain on
+   the ramp. A local inverter drives each from its switch's gate net, so
+   the dummy's edge lies on the switch edge. The discharge dummy is
+   0.5/0.15 um, half the switch, since the other half of the switch's
+   channel goes to VSS. The join dummy is 3/0.15 um, which leaves
+   +0.05 %/V of the join's share at tt. At 4 um, the full width of the
+   top-plate switch, it overshot that share by 0.21 %/V (switching part
+   +0.35 %/V). Each dummy's other edge comes when the discharge closes or
+   the top plate opens, after the peak is held, so that edge does not reach
+   the period. minroc_ramp
+   now takes s1ramp, s2ramp and vdd for the inverters. The dummies' own
+   capacitance and the lower start cost 1.4 % of frequency at code 64 at
+   tt, so C1 and C2 went from 22.04 to 21.88 um square (0.985 to
+   0.971 pF). The supply current at tt rose by 0.4 uA. The supply bench
+   counts the ramp cell's inverters with the top cell (idd_top_ua, now
+   0.25 uA), because minroc_ramp has no supply port of its own there.
+
+4. The split before and after the dummies is listed below, at 27 C and
+   code 64 at each corner's process and passives. The runs at 1.62 and
+   1.98 V give the parts, and the whole figure is their change over the
+   frequency at 1.80 V.
+
+   .. list-table:: Supply sensitivity at 27 C, code 64, %/V
+      :header-rows: 1
+
+      * - Corner
+        - Switching before
+        - Switching after
+        - Whole before
+        - Whole after
+        - Current, capacitance after
+      * - tt
+        - +1.197
+        - +0.610
+        - +1.62
+        - +1.03
+        - +0.289, +0.133
+      * - slow_cold
+        - +1.125
+        - +0.591
+        - +1.57
+        - +1.03
+        - +0.324, +0.117
+      * - fast_hot
+        - +1.299
+        - +0.620
+        - +1.70
+        - +1.02
+        - +0.245, +0.155
+
+5. What is left lies in the core's events, the sampling (+0.68 %/V) and
+   the dump (+0.72 %/V), less the -0.81 %/V that follows no switch gate.
+   Read from the ramp waveforms at tt, the held sample against the summing
+   node after the dump moves +1.1 %/V, the ramp's end against the held
+   sample -0.6 %/V (steering off, the bottom-plate opening and the
+   comparator's kick), and the ramp's start, extrapolated from the line
+   between 0.25 and 0.50 V, -0.35 %/V (+0.29 %/V before). About -0.18 %/V
+   of that start comes from the sampling capacitor's voltage before it
+   joins, which the summing-node switch's opening sets. The switching part
+   stays above its budget of 0.15 %/V until the dump and the sampling
+   switch are balanced in the core.
+
+6. The rows that the change could move were rerun with `signoff sim
+   signoff/minroc.toml BENCH --corner CORNER` on the extracted core. Each
+   still meets its limit. The figures are listed below with those of the
+   clean-clone CI run of ea15ce0.
+
+   .. list-table:: Rows rerun after the change
+      :header-rows: 1
+
+      * - Bench, corner
+        - Row
+        - Before
+        - After
+      * - startup, slow_cold
+        - settle, glitch_free
+        - 9.72 us, 65.0 ns
+        - 9.72 us, 64.9 ns
+      * - model, tt
+        - model_match
+        - 0.430 %
+        - 0.419 %
+      * - trim_ends, slow_cold
+        - trim_reach_high
+        - 10.681 MHz
+        - 10.699 MHz
+      * - en_fall, fast_hot
+        - en_fall_first_pulse, restart_pulse
+        - 37.6 ns, 37.6 ns
+        - 37.7 ns, 37.7 ns
+      * - supply, tt
+        - idd, idd_off
+        - 182.5 uA, 10.7 nA
+        - 182.9 uA, 11.4 nA
+
+   Code 64 ran at 10.0125 MHz at tt and 1.80 V, against 10.0198 MHz
+   before.
