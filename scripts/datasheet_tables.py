@@ -255,6 +255,13 @@ def supply_table(found):
     return list_table("Supply current by block", header, rows, widths=[46, 18, 14, 22])
 
 
+SUPPLY_PARTS = (
+    ("current",     "part of the supply sensitivity carried by the ramp current"),
+    ("capacitance", "part carried by the ramp node's capacitance"),
+    ("switching",   "part carried by the switching charge"),
+)
+
+
 def sensitivity(points, corner, temp):
     """Trimmed frequency change from 1.62 to 1.98 V over the frequency at 1.80 V, in %/V."""
     found = {}
@@ -290,6 +297,16 @@ def corner_table(found, points):
         ["supply sensitivity, largest magnitude from -40 to 85 C (%/V)"] +
         [f"{max((sensitivity(points, corner, temp) for temp in temperatures), key=abs):+.3f}"
          for corner in CORNERS],
+    ]
+    for part, what in SUPPLY_PARTS:
+        rows.append([f"{what} at {TRIM_TEMP:g} C (%/V)"] +
+                    [f"{figure(found, corner, 'trim', f'supply_{part}_27c_pct_v'):+.3f}"
+                     for corner in CORNERS])
+    rows += [
+        ["temperature slope of the trimmed frequency at 27 C, 1.80 V (ppm/K)"] +
+        [f"{figure(found, corner, 'trim', 'temp_slope_ppm_k'):+.1f}" for corner in CORNERS],
+        ["temperature curvature of the trimmed frequency, 1.80 V (ppm/K2)"] +
+        [f"{figure(found, corner, 'trim', 'temp_curvature_ppm_k2'):+.3f}" for corner in CORNERS],
     ]
     return list_table("Supply current and timing at each corner", ["Figure", *CORNERS], rows,
                       widths=[55, 15, 15, 15])
