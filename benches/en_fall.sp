@@ -18,7 +18,7 @@ MINROC en_fall: CLK pulses when EN falls at an unrelated phase
 .ic v(xdut.xbias.ramp)={0.6 * vdd} v(xdut.xbias.late_b)={vdd}
 
 * running-state guesses for the operating point with EN high
-xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias xdut.xbias.start running_bias
+xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias xdut.xbias.start xdut.xbias.p1d xdut.xbias.pcas running_bias
 xrunning_branch xdut.xiref.vg xdut.xiref.cf xdut.xiref.g1 xdut.xiref.d0 xdut.sense xdut.force xdut.bot running_branch
 
 .control

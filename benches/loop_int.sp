@@ -28,8 +28,8 @@ xlrefc  ib_refc ib_refc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 xlcasc  ib_casc ib_casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * running-state guesses of both bias cells
-xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
-xrunning_biasc  xbiasc.ngate xbiasc.pgate xbiasc.cascode xbiasc.nbias xbiasc.start running_bias
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias
+xrunning_biasc  xbiasc.ngate xbiasc.pgate xbiasc.cascode xbiasc.nbias xbiasc.start xbiasc.p1d xbiasc.pcas running_bias
 
 * ----------------------------------------------------------------------------
 * Integrator replica, opened at the op-amp output

@@ -52,7 +52,7 @@ vramp   ramp  0     0.4
 
 * Running-state guesses. ngspice's transient fallback could leave the AC
 * analysis on an unsettled point, and a run that takes it is refused.
-xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias
 xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
 .control

@@ -39,7 +39,7 @@ vforce  force_amp force 0
 vsink   bot   sink  0
 
 * running-state guesses
-xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias
 xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
 * ramp held at mid swing, charging current read here

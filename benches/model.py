@@ -76,7 +76,7 @@ def reference_branch(code):
         "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias",
         "xiref   vref sense force bot iout ib_ref ib_cas en rdy vdd 0 minroc_iref",
         "xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim",
-        "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias",
+        "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias",
         "xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch",
     ]
 
@@ -86,7 +86,7 @@ def bias_alone():
     return [
         "xbias   en rdy ib_ref ib_int ib_c1 ib_c2 ib_cas bot vdd 0 minroc_bias",
         "vbot    bot   0     0.38",
-        "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias",
+        "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias",
         "xlref   ib_ref ib_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlcas   ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
     ]

@@ -25,10 +25,12 @@
 .param ns_cascode={0.66}        $ diode xmcb, 0.63 to 0.70 V
 .param ns_nbias={0.65}          $ diode xmb, 0.60 to 0.67 V
 .param ns_start={0.02}          $ the detector holds start within a few mV of ground
+.param ns_p1d={vdd - 0.65}      $ xp1's V_SD under vdd, 0.50 to 0.80 V
+.param ns_pcas={vdd - 1.11}     $ diode xpb, 1.08 to 1.15 V under vdd
 .param ns_vg={vdd - 1.06}       $ rail less M0's degeneration and V_SG, 0.82 to 1.34 V under vdd
 .param ns_cf={vdd - 1.06}       $ R_F carries no DC current, so cf sits at vg
 .param ns_g1={vdd - 1.06}       $ the ramp source's gate takes vg before rdy and cf after it
-.param ns_d0={vdd - 0.84}       $ cascode gate ib_cas plus its V_SG, 0.62 to 1.12 V under vdd
+.param ns_d0={0.80}             $ casg plus the cascode's V_SG, 0.78 to 1.02 V
 .param ns_sense={0.6}           $ the loop holds the sensed tap at V_REF
 .param ns_force={0.61}          $ sense plus the sense tree's drop, 0.60 to 0.68 V
 .param ns_bot={0.37}            $ (I - I_P) R_P, 0.21 V at code 0 to 0.57 V at code 127
@@ -36,9 +38,9 @@
 * ----------------------------------------------------------------------------
 * Bias cell
 * ----------------------------------------------------------------------------
-.subckt running_bias ngate pgate cascode nbias start
+.subckt running_bias ngate pgate cascode nbias start p1d pcas
 .nodeset v(ngate)={ns_ngate} v(pgate)={ns_pgate} v(cascode)={ns_cascode}
-.nodeset v(nbias)={ns_nbias} v(start)={ns_start}
+.nodeset v(nbias)={ns_nbias} v(start)={ns_start} v(p1d)={ns_p1d} v(pcas)={ns_pcas}
 .ends running_bias
 
 * ----------------------------------------------------------------------------

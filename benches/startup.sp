@@ -21,7 +21,7 @@ MINROC startup: whole oscillator from EN rising, and its settled period
 
 * Running-state guesses for the settled run. With EN low the bias cell has
 * only its off state, which Newton still finds from them.
-xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias xdut.xbias.start running_bias
+xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias xdut.xbias.start xdut.xbias.p1d xdut.xbias.pcas running_bias
 xrunning_branch xdut.xiref.vg xdut.xiref.cf xdut.xiref.g1 xdut.xiref.d0 xdut.sense xdut.force xdut.bot running_branch
 
 .control

@@ -108,7 +108,7 @@ BIAS_PROBES = " ".join(f"v(xbias.{name})" for name in BIAS_GUESSES)
 # running-state guesses on the oscillator's own node names
 RUNNING_GUESSES = (
     "xrunning_bias   xdut.xbias.ngate xdut.xbias.pgate xdut.xbias.cascode xdut.xbias.nbias "
-    "xdut.xbias.start running_bias",
+    "xdut.xbias.start xdut.xbias.p1d xdut.xbias.pcas running_bias",
     "xrunning_branch xdut.xiref.vg xdut.xiref.cf xdut.xiref.g1 xdut.xiref.d0 xdut.sense xdut.force "
     "xdut.bot running_branch",
 )

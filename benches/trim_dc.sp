@@ -21,13 +21,16 @@ ren     ens   en    1k
 * ----------------------------------------------------------------------------
 * Trim pins through 1 kOhm, set by the sweep
 * ----------------------------------------------------------------------------
-vt0     ts0   0     0
-vt1     ts1   0     0
-vt2     ts2   0     0
-vt3     ts3   0     0
-vt4     ts4   0     0
-vt5     ts5   0     0
-vt6     ts6   0     0
+* The first operating point, whose solution seeds every code's guesses, is
+* taken at code 127. Seeded from code 0, one code near 117 fell back to a
+* transient at slow_cold.
+vt0     ts0   0     {vdd}
+vt1     ts1   0     {vdd}
+vt2     ts2   0     {vdd}
+vt3     ts3   0     {vdd}
+vt4     ts4   0     {vdd}
+vt5     ts5   0     {vdd}
+vt6     ts6   0     {vdd}
 rt0     ts0   t0    1k
 rt1     ts1   t1    1k
 rt2     ts2   t2    1k
@@ -52,7 +55,7 @@ xlc2    ib_c2 ib_c2 vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 vramp   iout  0     0.4
 
 * running-state guesses
-xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start running_bias
+xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias
 xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
 * Guesses of this bench alone, for the drains, ready logic and op-amp nodes
@@ -60,12 +63,14 @@ xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_bran
 * the shared ones to its own first solution, because from the shared guesses
 * alone every code at slow_cold needed gmin stepping and some fell back.
 .param ns_drain1=0.11 ns_drain2=0.11 ns_drain_ip=0.11 ns_rtop=0.07 ns_ramp={vdd} ns_late_b=0
-.param ns_ready={vdd} ns_ready_b=0 ns_pre={vdd - 1.06} ns_s0={vdd - 0.14} ns_s1={vdd - 0.14} ns_d1={vdd - 0.84}
-.param ns_cbs={vdd - 0.28} ns_rail={vdd} ns_amp_tail={vdd - 0.30} ns_amp_n1=0.65 ns_amp_nd=0.65 ns_amp_nz=0.65
+.param ns_ib_cas={vdd - 1.05}
+.param ns_ready={vdd} ns_ready_b=0 ns_pre={vdd - 1.06} ns_s0={vdd - 0.14} ns_s1={vdd - 0.14} ns_d1=0.88
+.param ns_casg=0.39 ns_rail={vdd} ns_amp_tail={vdd - 0.30} ns_amp_n1=0.65 ns_amp_nd=0.65 ns_amp_nz=0.65
 .nodeset v(xbias.drain1)={ns_drain1} v(xbias.drain2)={ns_drain2} v(xbias.drain_ip)={ns_drain_ip} v(xbias.rtop)={ns_rtop}
 .nodeset v(xbias.ramp)={ns_ramp} v(xbias.late_b)={ns_late_b} v(xbias.ready)={ns_ready} v(xbias.ready_b)={ns_ready_b}
+.nodeset v(ib_cas)={ns_ib_cas}
 .nodeset v(xiref.pre)={ns_pre} v(xiref.s0)={ns_s0} v(xiref.s1)={ns_s1} v(xiref.d1)={ns_d1}
-.nodeset v(xiref.cbs)={ns_cbs} v(xiref.rail)={ns_rail} v(xiref.xamp.tail)={ns_amp_tail} v(xiref.xamp.n1)={ns_amp_n1}
+.nodeset v(xiref.casg)={ns_casg} v(xiref.rail)={ns_rail} v(xiref.xamp.tail)={ns_amp_tail} v(xiref.xamp.n1)={ns_amp_n1}
 .nodeset v(xiref.xamp.nd)={ns_amp_nd} v(xiref.xamp.nz)={ns_amp_nz}
 
 .control
@@ -108,6 +113,12 @@ let solved = v(xbias.drain_ip)
 alterparam ns_drain_ip = $&solved
 let solved = v(xbias.rtop)
 alterparam ns_rtop = $&solved
+let solved = v(xbias.p1d)
+alterparam ns_p1d = $&solved
+let solved = v(xbias.pcas)
+alterparam ns_pcas = $&solved
+let solved = v(ib_cas)
+alterparam ns_ib_cas = $&solved
 let solved = v(xbias.ramp)
 alterparam ns_ramp = $&solved
 let solved = v(xbias.late_b)
@@ -124,8 +135,8 @@ let solved = v(xiref.s1)
 alterparam ns_s1 = $&solved
 let solved = v(xiref.d1)
 alterparam ns_d1 = $&solved
-let solved = v(xiref.cbs)
-alterparam ns_cbs = $&solved
+let solved = v(xiref.casg)
+alterparam ns_casg = $&solved
 let solved = v(xiref.rail)
 alterparam ns_rail = $&solved
 let solved = v(xiref.xamp.tail)

@@ -16,9 +16,15 @@ xenpn    en_buf  en_b    vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 
 * Beta multiplier
 * ----------------------------------------------------------------------------
 * The ratioed NMOS are copies of one unit instance, because nf and width
-* steps do not scale current exactly in these models.
-xp1      ngate   pgate   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=20   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 200 um2 keeps the mirror term near 0.4 % of I_P, lvt for 1.62 V headroom
+* steps do not scale current exactly in these models. xp1 is cascoded from
+* its own gate bias pcas, which sits a fixed V_SG under vdd. With its drain
+* on ngate, xp1's V_SD followed the supply while the diode xp2's did not,
+* and the mirror ratio moved I_P by 1.6 %/V.
+xp1      p1d     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=20   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 200 um2 keeps the mirror term near 0.4 % of I_P, lvt for 1.62 V headroom
 xp2      pgate   pgate   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10   l=20   nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ matched to xp1
+xp1k     ngate   pcas    p1d     p1d  sky130_fd_pr__pfet_01v8_lvt w=20   l=1    nf=1  ad=5.8   as=5.8   pd=40.58 ps=40.58  $ wide, so its V_SG stays well under xpb's; short, so pcas settles fast at start-up
+xpb      pcas    pcas    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10   nf=1  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ narrow, puts xp1 at 0.50 to 0.78 V of V_SD, about twice its V_DSAT
+xpbn     pcas    ngate   vss     vss  sky130_fd_pr__nfet_01v8     w=20   l=2    nf=2  ad=5.8   as=5.8   pd=21.16 ps=21.16  $ quarter of a unit, 0.4 uA
 xm1k     ngate   cascode drain1  vss  sky130_fd_pr__nfet_01v8     w=40   l=2    nf=2  ad=11.6  as=11.6  pd=41.16 ps=41.16  $ cascode so M1 sits at the same V_DS as the I_P sink
 xm1      drain1  ngate   vss     vss  sky130_fd_pr__nfet_01v8     w=80   l=2    nf=10 ad=23.2  as=23.2  pd=85.8  ps=85.8  $ unit, W/L 40 keeps 1.6 uA in weak inversion, 160 um2 for matching
 xm2k     pgate   cascode drain2  vss  sky130_fd_pr__nfet_01v8     w=160  l=0.5  nf=1  ad=46.4  as=46.4  pd=320.6 ps=320.6  $ wide so M2 keeps about 0.1 V of V_DS above the resistor

@@ -58,18 +58,26 @@ xrdyn   rdy_b rdy vss vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
-* both drains at one voltage for every code and supply
-xmc0    force ib_cas d0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmc1    iout ib_cas d1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Both drains sit at one voltage for every code and supply. The gate bias
+* casg is taken from ground, not from vdd, and each well sits on its own
+* source, so that the junctions on force and on the ramp node iout do not
+* move with the supply.
+xmc0    force casg d0 d0    sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmc1    iout casg d1 d1     sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Cascode bias from ib_cas
 * ----------------------------------------------------------------------------
-* The narrow diode drops about 0.25 V more than the cascode, which is M0's
-* margin. Its source resistor gives back the degeneration's drop at code 127
-* on slow_cold, where ib_cas is lowest.
-xrcb    vdd cbs vdd         sky130_fd_pr__res_high_po w=0.35 l=190
-xcb     ib_cas ib_cas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ib_cas is copied into R_G, so casg = I_cas R_G is PTAT and the drains sit
+* near 0.88 V at tt. The cascode's V_SG falls with temperature as casg rises,
+* which keeps the drains between 0.78 and 1.02 V over the corners: M0 keeps
+* 331 mV at slow_cold and code 127, and the cascode stays out of triode at
+* the ramp peak at fast_hot. C_G holds casg against the ramp node's steps,
+* which reach it through the cascode's gate-drain capacitance.
+xcd     ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc     casg ib_cas vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg     casg vss vss          sky130_fd_pr__res_high_po w=0.35 l=207
+xcg     casg vss              sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * ----------------------------------------------------------------------------
 * R_P, 18 units of the string's make-up, 41.9 kOhm

@@ -241,6 +241,21 @@ and fast_hot.
    bias had started and ready fell with EN high. The detector is now two
    units against a four-device pull-up, at least 8 times stronger at every
    corner and crossing corner (section 1.11, item 3, attempt 3).
+7. I_P moved +1.56 %/V between 1.62 and 1.98 V at tt (DC, code 64, ramp
+   node held at 0.36 V), and the charging current +0.29 %/V with it. The
+   mirror xp1 had its drain on ngate, so its V_SD was vdd less 0.48 V, while
+   the diode xp2 sat at its own V_SG, and the channel-length modulation of
+   the pair changed the mirror ratio by about 3 %/V. xp1 is now cascoded by
+   xp1k, whose gate pcas sits a fixed V_SG under vdd on the narrow diode xpb
+   (0.4 uA from a quarter unit on ngate), so xp1 holds 0.50 to 0.78 V of V_SD
+   over the corners, about twice its V_DSAT, whatever the supply. The
+   cascode's well is on its own source, and the shared nodesets carry p1d
+   and pcas. I_P fell 1.0 % at tt, 27 C, and its rise from -40 to 85 C grew
+   from 38.35 to 39.26 %, which moves the charging current's slope by
+   +4.8 ppm/K. Ready rises up to 0.8 us later (10.07 us at slow_cold, -40 C,
+   1.62 V), because pcas must come down before xp1 conducts, and start_ratio
+   is at least 9.10 (slow_cold, -40 C, 1.98 V) against 9.28 before
+   (`signoff sim signoff/minroc.toml bias --corner C --samples 0`).
 
 1.4 Reference loop and trim string
 ----------------------------------
@@ -275,6 +290,70 @@ and fast_hot.
    settled: the sense node moved by under 1 uV, and pm_reference by under
    0.01 degree (tt 70.573 to 70.571 degrees, slow_cold 69.556 both ways,
    fast_hot 68.291 both ways).
+6. The ramp source's cascode xmc1 had its gate bias on a diode from vdd and
+   its well on vdd, so its drain junction on the ramp node saw a reverse bias
+   that followed the supply, and at ff, 85 C and 1.62 V xmc0 held only 71 mV
+   of V_SD. The gate bias casg is now I_cas R_G to ground (ib_cas copied by
+   xcd and xcc into 207 um of res_high_po, 0.31 V at slow_cold, 0.48 V at
+   fast_hot), filtered by a 1 pF MIM capacitor against the ramp node's steps,
+   and both cascode wells sit on their sources. The PTAT rise of casg offsets
+   the fall of the cascode's V_SG with temperature, so the drains sit between
+   0.78 and 1.02 V. At code 127 and 1.62 V M0 keeps 331.8 mV of V_SD at
+   slow_cold (327.1 mV before), and in the whole oscillator the cascode keeps
+   at least 159 mV above the ramp node's highest point at fast_hot's
+   process. The change adds 2.25 uA at tt (bias, reference branch and string
+   at 1.80 V, 27 C). trim_dc now seeds its guesses from code 127, because
+   seeded from code 0 one code near 117 fell back to a transient at
+   slow_cold.
+
+   The supply term was split on the whole oscillator at code 64, 27 C, and
+   1.62, 1.80 and 1.98 V, with the trim bench's own simulation of the
+   extracted core. The parts before and after the two changes are listed
+   below in %/V.
+
+   .. list-table:: Supply term by part, code 64, 27 C
+      :header-rows: 1
+
+      * - Process
+        - Current, before
+        - Current, after
+        - Capacitance, before
+        - Capacitance, after
+        - Switching, before
+        - Switching, after
+      * - tt
+        - +0.289
+        - +0.046
+        - +0.136
+        - -0.009
+        - +1.197
+        - +1.349
+      * - slow_cold
+        - +0.324
+        - +0.054
+        - +0.120
+        - -0.010
+        - +1.125
+        - +1.253
+      * - fast_hot
+        - +0.245
+        - +0.038
+        - +0.157
+        - -0.010
+        - +1.299
+        - +1.461
+
+   In the DC testbench the charging current moves at most 0.07 %/V at code
+   64 (tt, and ss and ff at -40 and 85 C), at most 0.10 %/V at code 0, and
+   at most 0.06 %/V at the trimmed codes of slow_cold (114) and fast_hot
+   (12). At code 127 it moves -0.18 to -0.60 %/V, because M0 and M1 then
+   sit near the edge of saturation at 1.62 V and the two cascodes' drains
+   (force and the ramp node) leave d0 and d1 apart. The switching part
+   grew by 0.13 to 0.16 %/V at every process, for a cause not yet found,
+   and C_eff at code 64 grew by 1.6 fF at tt, probably because the ramp
+   node's junction now sees a smaller reverse bias. trim_reach_high at slow_cold went from
+   10.681 to 10.660 MHz (`signoff sim signoff/minroc.toml trim_ends
+   --corner slow_cold`).
 
 1.5 Whole oscillator
 --------------------
