@@ -4,11 +4,11 @@
 
 .subckt minroc_ramp iin r1 r2 st1 st2 dis1 dis2 s1ramp s2ramp vdd vss
 
-* ramp capacitors, 0.971 pF each, so that the typical corner trims near code
+* ramp capacitors, 0.955 pF each, so that the typical corner trims near code
 * 64 with the extracted core's switches, comparator and wiring and the
 * dummies below on each ramp node; bottom plate grounded
-xc1     r1 vss sky130_fd_pr__cap_mim_m3_1 w=21.88 l=21.88
-xc2     r2 vss sky130_fd_pr__cap_mim_m3_1 w=21.88 l=21.88
+xc1     r1 vss sky130_fd_pr__cap_mim_m3_1 w=21.70 l=21.70
+xc2     r2 vss sky130_fd_pr__cap_mim_m3_1 w=21.70 l=21.70
 
 * steering, NMOS because the ramps start near 0 V
 xst1    iin st1 r1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,11 +40,13 @@ xi2rp   s2rampn s2ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 xdd1    r1 dis1n r1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdd2    r2 dis2n r2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* join dummies for the core's top-plate switches (4/0.15 um), whose channel
-* and overlap charge land on the ramp and Cs as Cs joins. Three quarters of
-* the switch width nulls that charge on the whole oscillator at tt, and the
-* full width overshoots it by 0.2 %/V.
-xjd1    r1 s1rampn r1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xjd2    r2 s2rampn r2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Join dummies for the core's top-plate switches (4/0.15 um), whose channel
+* and overlap charge land on the ramp and Cs as Cs joins. They are sized
+* past that charge, because the dump switch and the bottom plate leave a
+* charge of the same sign in the integrator that no dummy on the ramp can
+* reach one for one. 6 um nulls the switching part on the whole oscillator
+* within 0.12 %/V at every corner and temperature, 3 um leaves +0.75 %/V at tt.
+xjd1    r1 s1rampn r1 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xjd2    r2 s2rampn r2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends minroc_ramp
