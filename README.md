@@ -28,12 +28,12 @@ TEST, GATE ───────────────────────
 
 | Cell | File | Contents |
 |------|------|----------|
-| minroc_bias | cells/minroc_bias.spice | weak-inversion beta multiplier, start-up, bias sinks, PTAT sink I_P, ready delay |
+| minroc_bias | cells/minroc_bias.spice | weak-inversion beta multiplier with a cascoded PMOS mirror, start-up, bias sinks, PTAT sink I_P, ready delay |
 | minroc_opamp | cells/minroc_opamp.spice | two-stage Miller op-amp, pfet_01v8_lvt pair, Miller capacitor and zero resistor as instance parameters |
-| minroc_iref | cells/minroc_iref.spice | reference op-amp (12.8 pF Miller), degenerated and cascoded M0 and 1:1 ramp source, 30 kHz gate filter of the ramp source from rdy, R_P, 2 pF V_REF filter |
+| minroc_iref | cells/minroc_iref.spice | reference op-amp (12.8 pF Miller), degenerated and cascoded M0 and 1:1 ramp source, cascode bias from ground with the cascode wells on their sources, 30 kHz gate filter of the ramp source from rdy, R_P, 2 pF V_REF filter |
 | minroc_trim | cells/minroc_trim.spice | 128-tap geometric string (0.54 % a step), 7-level sense tree, 3-level force tree (generated) |
 | minroc_runit | cells/minroc_runit.spice | unit resistor whose make-up every string, R_P and bias resistor share |
-| minroc_ramp | cells/minroc_ramp.spice | two 0.971 pF MIM ramps, NMOS steering and discharge, dummies for the discharge and top-plate switch charge |
+| minroc_ramp | cells/minroc_ramp.spice | two 0.955 pF MIM ramps, NMOS steering and discharge, dummies for the discharge and top-plate switch charge |
 | minroc_core | cells/minroc_core.spice | integrator (op-amp, 0.5 pF Cint, reset switch), two 0.25 pF sampling capacitors with bottom-plate switches and dummies, two comparators |
 | minroc_comp | cells/minroc_comp.spice | two-stage continuous-time comparator, 1/0.35 um pfet_01v8_lvt input pair in a well on vdd, 3/1 um NMOS mirror and gain device |
 | minroc_logic | cells/minroc_logic.spice | SR latch, seven-unit phase delay line, break-before-make steering, glitch-free CLK gate, CLK buffer |
