@@ -40,7 +40,9 @@ RAMP_CAP_GUESS = 1.25e-12  # F, sets the driven slope near the real one
 LOGIC_EDGE = 0.2e-9        # s, comparator output edge into the logic
 TRANSFER_CYCLES = 7        # ramp 2 charges in the cycled runs
 TRANSFER_SKIP = 2          # first of them left out, while V_TH settles
-TRANSFER_SCALES = (1.00, 1.02)  # ramp 2 times of the two cycled runs, against a first guess
+# The join dummies start each ramp lower, which puts the resting time 4 to 6 %
+# past the first guess.
+TRANSFER_SCALES = (1.02, 1.06)  # ramp 2 times of the two cycled runs, against a first guess
 RAMP1_SHARE = 0.8          # ramp 1 time against ramp 2's, so that ramp 1 without Cs1 ends near 0.6 V
 
 # ----------------------------------------------------------------------------
@@ -78,6 +80,9 @@ def reference_branch(code):
         "xtrim   force sense bot t0 t1 t2 t3 t4 t5 t6 vdd 0 minroc_trim",
         "xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias",
         "xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch",
+        "xrunning_detail xbias.drain1 xbias.drain2 xbias.drain_ip xbias.rtop xbias.ramp xbias.late_b "
+        "xbias.ready xbias.ready_b ib_cas xiref.pre xiref.s0 xiref.s1 xiref.d1 xiref.casg xiref.rail "
+        "xiref.xamp.tail xiref.xamp.n1 xiref.xamp.nd xiref.xamp.nz running_detail",
     ]
 
 

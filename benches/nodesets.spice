@@ -35,6 +35,13 @@
 .param ns_force={0.61}          $ sense plus the sense tree's drop, 0.60 to 0.68 V
 .param ns_bot={0.37}            $ (I - I_P) R_P, 0.21 V at code 0 to 0.57 V at code 127
 
+* Inner nodes, for the block benches that hold the bias and reference branch
+* without the oscillator
+.param ns_drain1=0.11 ns_drain2=0.11 ns_drain_ip=0.11 ns_rtop=0.07 ns_ramp={vdd} ns_late_b=0
+.param ns_ib_cas={vdd - 1.05}
+.param ns_ready={vdd} ns_ready_b=0 ns_pre={vdd - 1.06} ns_s0={vdd - 0.14} ns_s1={vdd - 0.14} ns_d1=0.88
+.param ns_casg=0.39 ns_rail={vdd} ns_amp_tail={vdd - 0.30} ns_amp_n1=0.65 ns_amp_nd=0.65 ns_amp_nz=0.65
+
 * ----------------------------------------------------------------------------
 * Bias cell
 * ----------------------------------------------------------------------------
@@ -50,3 +57,16 @@
 .nodeset v(vg)={ns_vg} v(cf)={ns_cf} v(g1)={ns_g1} v(d0)={ns_d0}
 .nodeset v(sense)={ns_sense} v(force)={ns_force} v(bot)={ns_bot}
 .ends running_branch
+
+* ----------------------------------------------------------------------------
+* Inner nodes of the bias cell and the reference branch
+* ----------------------------------------------------------------------------
+.subckt running_detail drain1 drain2 drain_ip rtop ramp late_b ready ready_b ib_cas pre s0 s1 d1
++ casg rail amp_tail amp_n1 amp_nd amp_nz
+.nodeset v(drain1)={ns_drain1} v(drain2)={ns_drain2} v(drain_ip)={ns_drain_ip} v(rtop)={ns_rtop}
+.nodeset v(ramp)={ns_ramp} v(late_b)={ns_late_b} v(ready)={ns_ready} v(ready_b)={ns_ready_b}
+.nodeset v(ib_cas)={ns_ib_cas}
+.nodeset v(pre)={ns_pre} v(s0)={ns_s0} v(s1)={ns_s1} v(d1)={ns_d1}
+.nodeset v(casg)={ns_casg} v(rail)={ns_rail} v(amp_tail)={ns_amp_tail} v(amp_n1)={ns_amp_n1}
+.nodeset v(amp_nd)={ns_amp_nd} v(amp_nz)={ns_amp_nz}
+.ends running_detail

@@ -128,6 +128,10 @@ RUNNING_GUESSES = (
     "xdut.xbias.start xdut.xbias.p1d xdut.xbias.pcas running_bias",
     "xrunning_branch xdut.xiref.vg xdut.xiref.cf xdut.xiref.g1 xdut.xiref.d0 xdut.sense xdut.force "
     "xdut.bot running_branch",
+    "xrunning_detail xdut.xbias.drain1 xdut.xbias.drain2 xdut.xbias.drain_ip xdut.xbias.rtop "
+    "xdut.xbias.ramp xdut.xbias.late_b xdut.xbias.ready xdut.xbias.ready_b xdut.ib_cas xdut.xiref.pre "
+    "xdut.xiref.s0 xdut.xiref.s1 xdut.xiref.d1 xdut.xiref.casg xdut.xiref.rail xdut.xiref.xamp.tail "
+    "xdut.xiref.xamp.n1 xdut.xiref.xamp.nd xdut.xiref.xamp.nz running_detail",
 )
 
 NEEDED_CELLS = ("minroc_runit", "minroc_opamp", "minroc_comp", "minroc_bias",
@@ -416,6 +420,10 @@ class Bench:
             self.nodesets,
             self.own_bias_guesses(temp, vdd),
             *RUNNING_GUESSES,
+            # the ready ramp's guesses agree with its initial condition: ready
+            # still low. Without the inner nodes' guesses code 127 at ss,
+            # -40 C and 1.62 V found no operating point at all.
+            f".param ns_ramp={start:.4f} ns_late_b={vdd:g} ns_ready=0 ns_ready_b={vdd:g}",
             f"isense  0     sense {SENSE_CURRENT:g}",
             f"rsense  sense 0     {SENSE_OHMS:g} tc1={SENSE_TC:g}",
             f".ic v(xdut.xbias.ramp)={start:.4f} v(xdut.xbias.late_b)={vdd:g}",

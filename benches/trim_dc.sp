@@ -58,20 +58,13 @@ vramp   iout  0     0.4
 xrunning_bias   xbias.ngate xbias.pgate xbias.cascode xbias.nbias xbias.start xbias.p1d xbias.pcas running_bias
 xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_branch
 
-* Guesses of this bench alone, for the drains, ready logic and op-amp nodes
-* that the 128 operating points share. The control section moves them and
-* the shared ones to its own first solution, because from the shared guesses
-* alone every code at slow_cold needed gmin stepping and some fell back.
-.param ns_drain1=0.11 ns_drain2=0.11 ns_drain_ip=0.11 ns_rtop=0.07 ns_ramp={vdd} ns_late_b=0
-.param ns_ib_cas={vdd - 1.05}
-.param ns_ready={vdd} ns_ready_b=0 ns_pre={vdd - 1.06} ns_s0={vdd - 0.14} ns_s1={vdd - 0.14} ns_d1=0.88
-.param ns_casg=0.39 ns_rail={vdd} ns_amp_tail={vdd - 0.30} ns_amp_n1=0.65 ns_amp_nd=0.65 ns_amp_nz=0.65
-.nodeset v(xbias.drain1)={ns_drain1} v(xbias.drain2)={ns_drain2} v(xbias.drain_ip)={ns_drain_ip} v(xbias.rtop)={ns_rtop}
-.nodeset v(xbias.ramp)={ns_ramp} v(xbias.late_b)={ns_late_b} v(xbias.ready)={ns_ready} v(xbias.ready_b)={ns_ready_b}
-.nodeset v(ib_cas)={ns_ib_cas}
-.nodeset v(xiref.pre)={ns_pre} v(xiref.s0)={ns_s0} v(xiref.s1)={ns_s1} v(xiref.d1)={ns_d1}
-.nodeset v(xiref.casg)={ns_casg} v(xiref.rail)={ns_rail} v(xiref.xamp.tail)={ns_amp_tail} v(xiref.xamp.n1)={ns_amp_n1}
-.nodeset v(xiref.xamp.nd)={ns_amp_nd} v(xiref.xamp.nz)={ns_amp_nz}
+* Guesses for the drains, ready logic and op-amp nodes that the 128
+* operating points share. The control section moves them and the shared
+* ones to its own first solution, because from the shared guesses alone
+* every code at slow_cold needed gmin stepping and some fell back.
+xrunning_detail xbias.drain1 xbias.drain2 xbias.drain_ip xbias.rtop xbias.ramp xbias.late_b
++ xbias.ready xbias.ready_b ib_cas xiref.pre xiref.s0 xiref.s1 xiref.d1 xiref.casg xiref.rail
++ xiref.xamp.tail xiref.xamp.n1 xiref.xamp.nd xiref.xamp.nz running_detail
 
 .control
 set num_threads=1

@@ -391,7 +391,11 @@ figure is the mean over the last microsecond of a run with EN held low from
 the start. The times come from the startup bench, a transient from EN
 rising at code 64. The supply sensitivity is the change
 of the trimmed frequency from 1.62 to 1.98 V, over the frequency at
-1.80 V, in the trim bench's transients.
+1.80 V, in the trim bench's transients. Its parts are the logarithmic
+changes of the mean ramp current and of the ramp node's capacitance (charge
+over voltage from 0.20 to 0.45 V), and the switching charge is the rest.
+The temperature slope and curvature are those of the parabola through the
+trimmed frequency at -40, 27 and 85 C and 1.80 V.
 
 .. generated: corners
 
@@ -496,7 +500,8 @@ at code 64, so it belongs to the untrimmed frequency in the table above.
 The rows below are the design's own margins, held in CI beside the
 specification's. They guard the start-up, the comparator's headroom, the
 restart after EN falls, the rejection of comparator delay by the
-integrated-error feedback, and the drawn core.
+integrated-error feedback, the supply sensitivity of the trimmed frequency
+and its three parts, and the drawn core.
 
 .. generated: design rows
 
@@ -682,10 +687,20 @@ capacitor to the summing node (7).
 
 Each ramp node carries two dummies, each driven by a local inverter from
 the gate net of the discharge switch or of the sampling capacitor's
-top-plate switch. They cancel the charge that these switches put on the
+top-plate switch. They take back the charge that these switches put on the
 ramp as the discharge opens (1) and as the sampling capacitor joins (2),
-which would otherwise follow VDD. The dummies' other edges come after the
-peak is held (6 and 7), so they do not reach the period.
+which would otherwise follow VDD. The join dummy (6 um against the 4 um
+switch) is sized past the join charge, so that the ramp's start also
+balances the charge that the summing-node and bottom-plate switches leave
+in the integrator. The dummies' other edges come after the peak is held
+(6 and 7), so they do not reach the period.
+
+The charging current holds its value over supply as well. The bias cell's
+PMOS mirror is cascoded, so the PTAT current I_P does not follow VDD, and
+the ramp source's cascode takes its gate from a PTAT voltage to ground,
+with its well on its own source, so that its junction on the ramp node
+does not follow VDD either. The supply sensitivity of the trimmed
+frequency and its three parts are given in section 4.2.
 
 6.2 Trim string
 ---------------

@@ -601,6 +601,19 @@ and fast_hot.
    It still runs slow at every corner, because the cycled runs need 0.3 to
    0.5 % more charge than the running oscillator.
 
+2. After the ramp's join dummies (section 1.12) the model bench stopped at
+   tt and fast_hot: the resting ramp time lay outside the two cycled runs
+   (share 2.05 and 2.78 against at most 2), because each ramp now starts
+   lower and rests 4 to 6 % past the first guess. The cycled runs moved
+   from 1.00 and 1.02 to 1.02 and 1.06 times the guess. At slow_cold the
+   block run of the charging current, with the bias and reference branch
+   alone, needed the transient fallback, which the bench refuses, for the
+   inner nodes of the new cascode bias. The guesses for those nodes, which
+   trim_dc held for itself, moved to the shared nodesets (subcircuit
+   running_detail), and both benches take them. `signoff sim
+   signoff/minroc.toml model --corner tt,slow_cold,fast_hot` then met
+   model_match with 0.411, 0.447 and 0.457 %.
+
 1.8 Sign-off time
 -----------------
 
@@ -1666,28 +1679,67 @@ xss_passive_low (9.109 MHz, 3.1 % under the 9.4 MHz limit), the pair's
 headroom at ff and 85 C (101.4 mV) and start_ratio at xff_passive_high,
 -40 C and 1.98 V (8.01).
 
-1.12 Switching charge and the supply
-------------------------------------
+1.12 Supply sensitivity
+-----------------------
 
-The trimmed frequency rose by 1.62 %/V from 1.62 to 1.98 V (tt, 27 C,
-code 64, extracted core), against a target of 0.3 %/V. Each figure below
-splits it into three parts from whole-oscillator runs at code 64, made
-with the trim bench's ``Bench`` class at 27 C and 1.62, 1.80 and 1.98 V.
-The parts are the mean charging current of the ramp source's cascode
-(xmc1), the ramp capacitance C_eff between 0.25 and 0.50 V on both ramps,
-and the effective swing I T / (2 C_eff), whose change is the switching
-part. The budget gives
-0.10 %/V to the current, 0.05 %/V to the capacitance and 0.15 %/V to the
-switching charge.
+The trimmed frequency rose by 1.41 to 1.84 %/V between 1.62 and 1.98 V,
+as much as the whole temperature range moved it. The trim bench now splits
+each temperature's change at the trimmed code into three parts, from the
+runs at 1.62 and 1.98 V that it makes anyway: the mean ramp current (the
+ramp source cascode's channel current over whole periods), the ramp node's
+capacitance (that current's charge from 0.20 to 0.45 V of each ramp over
+0.25 V), and the switching charge, which is what is left of the total.
+Rows supply_sens (at most 0.3 %/V) and supply_current, supply_capacitance
+and supply_switching (0.10, 0.05 and 0.15 %/V) take the largest magnitude
+over -40, 27 and 85 C. A separate supply-bench run would have repeated the
+trim bench's transients at code 64, so the split is printed by the trim
+bench.
 
-1. Each switching event's share was measured on the whole oscillator in a
-   test copy whose top cell drove the gates of one group of switches
-   through a voltage-controlled source at a fixed 1.8 V swing, with the
-   same edges, so that their charge no longer followed VDD. The share is
-   the figure with the real gates less the figure with the fixed swing.
-   The core's bottom-plate dummies take their gate from local inverters,
-   so the sampling case also fixed those inverters' output swing in a copy
-   of the extracted netlist. The shares at tt are listed below.
+1. The split before the change is listed below, from `signoff sim
+   signoff/minroc.toml trim --corner C` of commit fb8e129, whose circuits
+   are those of the clean-clone CI run of ea15ce0 (codes 64, 114 and 12).
+
+   .. list-table:: Supply sensitivity before the change, %/V
+      :header-rows: 1
+
+      * - Corner, temperature
+        - Total
+        - Current
+        - Capacitance
+        - Switching
+      * - tt, -40 / 27 / 85 C
+        - +1.680 / +1.619 / +1.548
+        - +0.315 / +0.287 / +0.228
+        - +0.110 / +0.124 / +0.150
+        - +1.255 / +1.208 / +1.169
+      * - slow_cold, -40 / 27 / 85 C
+        - +1.598 / +1.541 / +1.481
+        - +0.307 / +0.305 / +0.273
+        - +0.103 / +0.116 / +0.128
+        - +1.188 / +1.120 / +1.080
+      * - fast_hot, -40 / 27 / 85 C
+        - +1.841 / +1.653 / +1.412
+        - +0.278 / +0.203 / -0.011
+        - +0.123 / +0.138 / +0.188
+        - +1.439 / +1.313 / +1.234
+
+2. The current part came from I_P, whose beta multiplier mirror followed
+   the supply (section 1.3, item 7), and the capacitance part from the
+   ramp source cascode's drain junction in a well on vdd (section 1.4,
+   item 6). The comparators' input pairs also sit in a well on vdd, for
+   their headroom (section 1.2, item 4). Their charge on a ramp from 0.15
+   to 0.60 V is 2.44 fF at 1.62 V and moves -0.070 fF/V at tt (-0.070 at
+   slow_cold, -0.078 at fast_hot), from `signoff sim signoff/minroc.toml
+   comp_input --corner C`. On the 1.28 pF ramp node that is 0.006 %/V,
+   against the 0.05 %/V of the capacitance part, so the wells stay on vdd.
+
+3. The switching part was split by event on the whole oscillator at tt,
+   27 C and code 64, in test copies that drove one group of switch gates
+   through a controlled source with a swing fixed at 1.8 V and the same
+   edges. The share of an event is the figure with the real gates less the
+   figure with the fixed swing. The core's bottom-plate dummies take their
+   gate from local inverters, so the sampling case fixed their swing too.
+   Each share is listed below.
 
    .. list-table:: Share of each switching event, tt, 27 C, code 64, %/V
       :header-rows: 1
@@ -1695,147 +1747,144 @@ switching charge.
       * - Event
         - Switches
         - Switching part
-        - Whole figure
       * - discharge opening
         - xdis1, xdis2
         - -0.118
-        - -0.124
       * - Cs joining the ramp
         - xs1r, xs2r (core)
         - +0.754
-        - +0.639
       * - steering on and off
         - xst1, xst2
         - -0.090
-        - -0.008
       * - sampling, bottom plate
         - xs1b, xs2b and their dummies (core)
-        - +0.679
         - +0.679
       * - dump into the integrator
         - xs1s, xs2s (core)
         - +0.721
-        - +0.721
       * - every switch gate above at once
         -
         - +2.002
-        - +1.986
 
-   The shares add up to within 0.06 %/V of the figure with every gate
-   fixed at once. The rest of the switching part, -0.81 %/V at tt, follows
-   no switch gate. About +0.1 %/V of it is the delay line's speed, found by
-   running the logic on a fixed 1.8 V supply, and the remainder most likely
-   lies in the comparators, whose kick on the ramp and whose threshold
-   (V_TH moves +36 mV/V) follow VDD.
+   The top-plate switch's channel and overlap charge lifts the ramp's
+   start as Cs joins, and the dump and bottom-plate charge lands on Cs's
+   top plate, which is dumped into Cint, so it moves the servoed peak
+   C_R / Cs (about 4) times as far as the same charge on the ramp. The
+   steering switch takes its channel charge from one ramp as it closes and
+   gives it back as it opens, and what it leaves on its source node passes
+   to the other ramp, so its charge nets out over each half period.
 
-2. The top-plate switch (4/0.15 um) closes when Cs joins its empty ramp.
-   Its channel and overlap charge, W L C_ox (VDD - V_T - V) and C_ov VDD
-   on each side, is drawn from the ramp and Cs together and lifts the
-   ramp's start, so the ramp is shorter at high VDD. Its share, +0.75 %/V,
-   is 3.5 mV/V of the 461 mV effective swing. The discharge switch left
-   -0.89 mV on its ramp as it opened at 1.62 V and -1.16 mV at 1.98 V.
-   The steering switch takes its channel charge from the ramp as it closes
-   and gives it back as it opens, and the share left on the source node at
-   the opening passes to the other ramp as its steering switch closes. Its
-   charge therefore nets out over each half period. With a fixed gate
-   swing the switching part rose by 0.09 %/V and the capacitance part fell
-   by 0.085 %/V, so the whole figure hardly moved, and the steering was left
-   as it was.
+4. The rest of the switching part does not follow the gate swing. On a
+   testbench of the ramp cell, the logic and the extracted core with an
+   ideal charging current of 12.07 uA (run outside the project), the
+   frequency moved +1.336 %/V, and +0.004 %/V with the logic and the core
+   both on a fixed 1.8 V rail. With only the logic on the fixed rail (and
+   the core's dummy inverters with it) it moved +0.015 %/V, so the
+   comparators and the integrator's op-amp carry almost none of it. With
+   every switch gate at a fixed 1.8 V swing but the logic on VDD it moved
+   -0.53 %/V. That remainder follows the logic's delays and edge rates,
+   not its swing, and no dummy on a gate net takes it out.
 
-3. Each ramp node now carries two NMOS dummies with source and drain on
-   the ramp. A local inverter drives each from its switch's gate net, so
-   the dummy's edge lies on the switch edge. The discharge dummy is
-   0.5/0.15 um, half the switch, since the other half of the switch's
-   channel goes to VSS. The join dummy is 3/0.15 um, which leaves
-   +0.05 %/V of the join's share at tt. At 4 um, the full width of the
-   top-plate switch, it overshot that share by 0.21 %/V (switching part
-   +0.35 %/V). Each dummy's other edge comes when the discharge closes or
-   the top plate opens, after the peak is held, so that edge does not reach
-   the period. minroc_ramp
-   now takes s1ramp, s2ramp and vdd for the inverters. The dummies' own
-   capacitance and the lower start cost 1.4 % of frequency at code 64 at
-   tt, so C1 and C2 went from 22.04 to 21.88 um square (0.985 to
-   0.971 pF). The supply current at tt rose by 0.4 uA. The supply bench
-   counts the ramp cell's inverters with the top cell (idd_top_ua, now
-   0.25 uA), because minroc_ramp has no supply port of its own there.
+5. Three changes were tried on the switching part, each run with the
+   trim bench's ``Bench`` class on the whole oscillator at 1.62 and
+   1.98 V (exploration runs outside the project).
 
-4. The split before and after the dummies is listed below, at 27 C and
-   code 64 at each corner's process and passives. The runs at 1.62 and
-   1.98 V give the parts, and the whole figure is their change over the
-   frequency at 1.80 V.
+   * Attempt 1: a half-size dummy on each ramp for the discharge switch
+     and a 3/0.15 um dummy for the join, each driven by a local inverter
+     from its switch's gate net, so the dummy's edge lies on the switch
+     edge. The switching part fell to +0.61 %/V at tt (+0.59 slow_cold,
+     +0.62 fast_hot, 27 C, code 64, capacitance window 0.25 to 0.50 V),
+     and to +0.75 %/V with the new bias and the 0.20 to 0.45 V window.
+   * Attempt 2: a 0.6/0.15 um dummy on each Cs top plate in the drawn
+     core, on the bottom plate's inverted phase (s1botn, s2botn), drawn and
+     clean in DRC and LVS. It took the core's own share down to +0.08,
+     -0.03 and -0.04 %/V at tt, slow_cold and fast_hot at 27 C, but the
+     whole oscillator was left at -0.79 %/V of switching at tt, since the
+     remainder of item 4 stayed. An earlier 1.8 um trial of it moved the
+     slope by -4.4 %/V at slow_cold and -40 C against -2.1 %/V at tt,
+     because at 0.6 V and 1.62 V it sits near its threshold there. It was
+     not taken, and the drawn core is unchanged.
+   * Attempt 3: the join dummy of attempt 1 sized past the join charge,
+     so that the ramp start takes the dump's, the bottom plate's and the
+     remainder's share as well. At tt, 27 C and code 64 the switching part
+     was +0.748, +0.246 and +0.001 %/V at 3, 5 and 6 um. At 6 um it stayed
+     within 0.12 %/V at every CI corner's process and -40, 27 and 85 C
+     (codes 64, 114 and 12). The join dummy sits on the ramp at its start,
+     near 0.13 V, so it is far from its threshold at every corner. This
+     is the design.
 
-   .. list-table:: Supply sensitivity at 27 C, code 64, %/V
+   The dummies, the lower start and the new bias moved code 64 at tt,
+   27 C and 1.80 V from 10.020 to 9.842 MHz, so C1 and C2 went from 22.04
+   to 21.70 um square, with tt trimming at code 64 again.
+
+6. The split after the change is listed below, from `signoff sim
+   signoff/minroc.toml trim --corner C` of commit 69c9b1c (codes 64, 114
+   and 13). Every row of the trim bench still holds, freq_pvt fell from
+   0.493, 0.777 and 0.792 % to 0.392, 0.507 and 0.581 %, and comp_margin
+   is 179.7, 242.2 and 98.8 mV.
+
+   .. list-table:: Supply sensitivity after the change, %/V
       :header-rows: 1
 
-      * - Corner
-        - Switching before
-        - Switching after
-        - Whole before
-        - Whole after
-        - Current, capacitance after
-      * - tt
-        - +1.197
-        - +0.610
-        - +1.62
-        - +1.03
-        - +0.289, +0.133
-      * - slow_cold
-        - +1.125
-        - +0.591
-        - +1.57
-        - +1.03
-        - +0.324, +0.117
-      * - fast_hot
-        - +1.299
-        - +0.620
-        - +1.70
-        - +1.02
-        - +0.245, +0.155
+      * - Corner, temperature
+        - Total
+        - Current
+        - Capacitance
+        - Switching
+      * - tt, -40 / 27 / 85 C
+        - +0.073 / +0.014 / -0.025
+        - +0.067 / +0.045 / +0.027
+        - -0.021 / -0.017 / -0.017
+        - +0.027 / -0.015 / -0.035
+      * - slow_cold, -40 / 27 / 85 C
+        - +0.051 / -0.004 / -0.047
+        - -0.027 / -0.041 / -0.059
+        - -0.023 / -0.018 / -0.013
+        - +0.100 / +0.055 / +0.025
+      * - fast_hot, -40 / 27 / 85 C
+        - +0.057 / -0.050 / -0.120
+        - +0.071 / +0.045 / +0.012
+        - -0.016 / -0.021 / -0.022
+        - +0.002 / -0.075 / -0.110
 
-5. What is left lies in the core's events, the sampling (+0.68 %/V) and
-   the dump (+0.72 %/V), less the -0.81 %/V that follows no switch gate.
-   Read from the ramp waveforms at tt, the held sample against the summing
-   node after the dump moves +1.1 %/V, the ramp's end against the held
-   sample -0.6 %/V (steering off, the bottom-plate opening and the
-   comparator's kick), and the ramp's start, extrapolated from the line
-   between 0.25 and 0.50 V, -0.35 %/V (+0.29 %/V before). About -0.18 %/V
-   of that start comes from the sampling capacitor's voltage before it
-   joins, which the summing-node switch's opening sets. The switching part
-   stays above its budget of 0.15 %/V until the dump and the sampling
-   switch are balanced in the core.
+7. The temperature curve of the trimmed frequency at 1.80 V, the parabola
+   through the trim bench's points at -40, 27 and 85 C, moved as listed
+   below. The slope fell by 1 to 3.5 ppm/K, mostly from I_P's larger
+   temperature rise (section 1.3, item 7), and the curvature by 0.02 to
+   0.03 ppm/K2. The second trim point is set from the curve after the
+   change.
 
-6. The rows that the change could move were rerun with `signoff sim
-   signoff/minroc.toml BENCH --corner CORNER` on the extracted core. Each
-   still meets its limit. The figures are listed below with those of the
-   clean-clone CI run of ea15ce0.
-
-   .. list-table:: Rows rerun after the change
+   .. list-table:: Temperature curve at 1.80 V, before and after
       :header-rows: 1
 
-      * - Bench, corner
-        - Row
-        - Before
-        - After
-      * - startup, slow_cold
-        - settle, glitch_free
-        - 9.72 us, 65.0 ns
-        - 9.72 us, 64.9 ns
-      * - model, tt
-        - model_match
-        - 0.430 %
-        - 0.419 %
-      * - trim_ends, slow_cold
-        - trim_reach_high
-        - 10.681 MHz
-        - 10.699 MHz
-      * - en_fall, fast_hot
-        - en_fall_first_pulse, restart_pulse
-        - 37.6 ns, 37.6 ns
-        - 37.7 ns, 37.7 ns
-      * - supply, tt
-        - idd, idd_off
-        - 182.5 uA, 10.7 nA
-        - 182.9 uA, 11.4 nA
+      * - Corner (code)
+        - Slope at 27 C, before, after (ppm/K)
+        - Curvature, before, after (ppm/K2)
+      * - tt (64, 64)
+        - -26.23, -29.22
+        - -0.575, -0.593
+      * - slow_cold (114, 114)
+        - -41.71, -42.82
+        - -0.541, -0.571
+      * - fast_hot (12, 13)
+        - -27.73, -31.19
+        - -0.574, -0.597
 
-   Code 64 ran at 10.0125 MHz at tt and 1.80 V, against 10.0198 MHz
-   before.
+8. The DC charging current at code 127 still moves -0.24, -0.18 and
+   -0.60 %/V at tt, slow_cold and fast_hot (bias, reference branch and
+   string, ramp node held at 0.36 V), because M0 and the ramp source sit
+   near the edge of saturation there at 1.62 V and their cascodes' drains
+   differ. No CI corner trims there (the highest trimmed code at the
+   crossing corners was 107), and code 127 is not judged for supply.
+
+9. The first `make crossings` after the change stopped at xss_cold:
+   trim_ends found no operating point for code 127 at -40 C and 1.62 V
+   (gmin and source stepping failed, and the transient fallback hit a
+   too-small time step), where the run before the cascode bias had passed.
+   The trim bench gave guesses only for the bias cell's outer nodes and the
+   reference branch, not for the new cascode bias nodes and the op-amp's
+   inner nodes. It now takes the shared guesses of running_detail as well,
+   with the ready ramp's own guesses set to its initial condition (ready
+   still low). The same point then converged with dynamic gmin stepping,
+   and `signoff sim crossings/minroc.toml trim_ends --corner xss_cold` gave
+   13.736 and 6.980 MHz at codes 127 and 0.

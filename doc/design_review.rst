@@ -14,7 +14,9 @@ from a fresh clone and its sign-off was fitted to CI. Cases D1 to D5 come
 from putting the extracted core into the whole-oscillator benches and from
 the comparator change that came with it, X1 to X5 from the crossing
 corners (MINROC Design Notes, sections 1.10 and 1.11), and X6 from the
-datasheet's noise curve. Cases C1 to C8 come
+datasheet's noise curve. Case T2 comes from the review of the supply
+term and the second trim point (T1, T3 and T5 come with the second trim
+point and T4 with the drawing of the other blocks). Cases C1 to C8 come
 from the change of the charging-current reference (source degeneration of
 M0 and the ramp source, and the ramp source's gate filter): C1 is the
 margin that the change was made for, and C2 to C7 come from a review of the
@@ -396,3 +398,21 @@ has not been made is said to be open.
        holds at fast_hot, by 4 ppm.
      - jitter at tt, slow_cold and fast_hot in the clean-clone CI run of
        commit ea15ce0 (164.7, 141.7 and 196.0 ppm at codes 64, 114 and 12)
+   * - T2
+     - With the switching charge made fully independent of VDD, the DC
+       current (0.28 %/V) and the ramp slope (0.50 %/V together) still
+       exceed the 0.3 %/V of supply sensitivity at tt.
+     - serious
+     - The 0.3 %/V is split into ramp current 0.10, ramp-node capacitance
+       0.05 and switching charge 0.15 %/V, each a row. The beta
+       multiplier's PMOS mirror is cascoded, the ramp source's cascode
+       bias is taken from ground with both cascode wells on their sources,
+       and each ramp carries discharge and join dummies, the join dummies
+       sized past the join charge to balance the integrator's share
+       (design notes, sections 1.3, 1.4 and 1.12). The comparators' pairs
+       stay in their well on vdd (0.006 %/V).
+     - supply_sens, supply_current, supply_capacitance and
+       supply_switching from the trim bench at -40, 27 and 85 C at every
+       CI corner (worst 0.120, 0.071, 0.023 and 0.110 %/V, `signoff sim`
+       of commit 69c9b1c, design notes, section 1.12, item 6); comp_input
+       at every CI corner; the same rows at the four crossing corners

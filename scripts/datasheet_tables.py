@@ -49,7 +49,7 @@ BLOCKS = (
     ("trim", "trim string and its switches"),
     ("core", "integrator and comparators"),
     ("logic", "latch, switch phases and CLK driver"),
-    ("top", "SDO driver gate, top level"),
+    ("top", "ramp dummies' inverters, SDO driver gate, top level"),
 )
 
 # ----------------------------------------------------------------------------
