@@ -40,6 +40,10 @@ SUPPLIES = (1.62, 1.80, 1.98)
 # from a guess. A run that comes out short or unsettled is run again for
 # RUN_TIME_MAX (18 periods at 5 MHz).
 RUN_TIME_MAX = 3.8e-6      # s, whole-oscillator transient
+# An unsettled run has ended its settling within a few periods of the
+# drift limit: the period error falls about four times a period.
+RERUN_PERIODS = 6
+RERUN_SUFFIXES = ("", "_again", "_long")
 PRINT_STEP = 0.2e-9        # s
 MAX_STEP = 0.5e-9          # s, limits the ramps to 80 steps, not 200 at the print step
 MEAN_PERIODS = 4
@@ -52,6 +56,7 @@ STEP_RATIO = STRING_RATIO  # frequency ratio between adjacent codes, the string'
 READY_MARGIN = 0.02        # V, ramp start under the ready trigger
 READY_RUN = 15e-6          # s, bias-only run that finds the trigger
 READY_LIMIT = 0.5e-6       # s, later means the bias restarted from off
+CODES = 2 ** search.BITS    # trim codes
 PARALLEL = 3               # ngspice processes at once for the supply and temperature points
 TIMEOUT = 30 * 60          # s, one ngspice run
 
@@ -265,6 +270,12 @@ def run_time(forecast):
     return min(RUN_TIME_MAX, np.ceil(length / 0.1e-6) * 0.1e-6)
 
 
+def rerun_time(length, forecast):
+    """Length of a run again after `length` left the clock unsettled."""
+    extra = RERUN_PERIODS / (FORECAST_MARGIN * forecast["frequency"])
+    return min(RUN_TIME_MAX, np.ceil((length + extra) / 0.1e-6) * 0.1e-6)
+
+
 def forecast_from(results, code, temp, vdd, default=None):
     """Frequency and ready time at `code`, from the finished run nearest in code.
 
@@ -392,15 +403,22 @@ class Bench:
     # Whole oscillator at one code, temperature and supply
     # ------------------------------------------------------------------------
     def frequency(self, code, temp, vdd, forecast=None, suffix="", **options):
+        """A run sized from the forecast; one that has not settled runs again
+        for RERUN_PERIODS more periods, and then for the longest run."""
         length = run_time(forecast)
-        try:
-            return self.run(code, temp, vdd, length, suffix, **options)
-        except ShortRun as error:
-            if length >= RUN_TIME_MAX:
-                raise
-            progress(f"code {code}{suffix} at {temp:g} C, {vdd:.2f} V: {error} after "
-                     f"{length * 1e6:.1f} us; run again for {RUN_TIME_MAX * 1e6:g} us")
-            return self.run(code, temp, vdd, RUN_TIME_MAX, suffix + "_long", **options)
+        lengths = [length]
+        if forecast is not None:
+            lengths.append(rerun_time(length, forecast))
+        lengths.append(RUN_TIME_MAX)
+        lengths = sorted(set(lengths))
+        for attempt, length in enumerate(lengths):
+            try:
+                return self.run(code, temp, vdd, length, suffix + RERUN_SUFFIXES[attempt], **options)
+            except ShortRun as error:
+                if attempt == len(lengths) - 1:
+                    raise
+                progress(f"code {code}{suffix} at {temp:g} C, {vdd:.2f} V: {error} after "
+                         f"{length * 1e6:.1f} us; run again for {lengths[attempt + 1] * 1e6:.1f} us")
 
     def run(self, code, temp, vdd, length, suffix="", extra=(), averaged=(), split=False):
         """One transient. Lines in `extra` join the deck, and the probes in
@@ -566,17 +584,68 @@ def run_all(bench, points, pool, forecasts, **options):
 
 
 def search_code(bench, **options):
-    """Seven-step search at 27 C and 1.80 V, one run a step."""
+    """The seven-step search's code at 27 C and 1.80 V, from the runs that bracket it.
+
+    Codes rise with frequency, so the seven-step search ends on the highest
+    code whose frequency is at most the keep limit: the code c with
+    f(c) <= limit < f(c + 1), or 127 if f(127) is under the limit, or 0 if
+    f(1) is over it. Code 64 runs first, the string's step forecasts c from
+    the nearest run, and c and c + 1 run together until two adjacent codes
+    bracket the limit. If the runs do not rise with code, the seven-step
+    search itself runs on them, each trial a run. Returns the code, the runs
+    in their order as (code, frequency), and the results.
+    """
     results = {}
+    order = []
 
-    def trial(code):
-        point = (code, TRIM_TEMP, TRIM_VDD)
-        results[point] = run_one(bench, point, forecast_from(results, *point, FIRST_GUESS), **options)
-        return results[point]["frequency"]
+    def point(code):
+        return (code, TRIM_TEMP, TRIM_VDD)
 
-    code, trials = search.binary_search(trial)
-    progress("search trials: " + ", ".join(f"{each} {f / 1e6:.4f} MHz" for each, f in trials))
-    return code, trials, results
+    def run_codes(codes):
+        todo = [code for code in dict.fromkeys(codes) if point(code) not in results]
+        if not todo:
+            return
+        forecasts = {point(code): forecast_from(results, *point(code), FIRST_GUESS) for code in todo}
+        if len(todo) == 1:
+            done = {point(todo[0]): run_one(bench, point(todo[0]), forecasts[point(todo[0])], **options)}
+        else:
+            with ThreadPoolExecutor(max_workers=len(todo)) as pool:
+                done = run_all(bench, list(forecasts), pool, forecasts, **options)
+            failed = [str(result) for result in done.values() if isinstance(result, Exception)]
+            if failed:
+                raise BenchError("; ".join(failed))
+        results.update(done)
+        order.extend(todo)
+
+    def frequency(code):
+        return results[point(code)]["frequency"]
+
+    def bracket():
+        """Highest run code under the limit (0 if none) and lowest over it (128 if none)."""
+        under = [code for code in order if frequency(code) <= search.KEEP_LIMIT_HZ]
+        over = [code for code in order if frequency(code) > search.KEEP_LIMIT_HZ]
+        return max(under, default=0), min(over, default=CODES)
+
+    run_codes([64])
+    low, high = bracket()
+    while high - low > 1:
+        nearest = min(order, key=lambda code: (abs(code - (low + high) / 2), code))
+        steps = np.log(search.KEEP_LIMIT_HZ / frequency(nearest)) / np.log(STEP_RATIO)
+        guess = int(np.clip(nearest + np.floor(steps), low, high - 1))
+        run_codes([code for code in (guess, guess + 1) if low < code < high])
+        low, high = bracket()
+    if high < low:
+        progress("search: the runs do not rise with code, so the seven-step search runs them")
+
+        def trial(code):
+            run_codes([code])
+            return frequency(code)
+
+        low, _ = search.binary_search(trial)
+    runs = [(code, frequency(code)) for code in order]
+    progress("search runs: " + ", ".join(f"{code} {f / 1e6:.4f} MHz" for code, f in runs)
+             + f"; code {low}")
+    return low, runs, results
 
 
 def trim_ends(bench):

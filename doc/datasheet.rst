@@ -762,8 +762,12 @@ SDO changes on rising CLK edges, so the tester samples it on falling edges.
 Where GATE falls close to a CLK edge, the frame can start one edge later,
 so the tester waits for the start bit.
 
-The transistor-level trim bench runs the same seven steps on the simulated
-frequency and keeps a bit where the frequency is at most 10.028 MHz.
+The transistor-level trim bench finds the code that these seven steps end
+on, the highest code whose simulated frequency is at most 10.028 MHz. Since
+the frequency rises with code, it runs code 64 and then the two adjacent
+codes that bracket 10.028 MHz, forecast from the string's step, instead of
+all seven trials; where its runs do not rise with code, it runs the seven
+steps themselves.
 
 8 Core layout and area
 ======================

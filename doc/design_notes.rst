@@ -849,6 +849,42 @@ and fast_hot.
    simulates only the benches that a row names, so the block benches
    (opamp, comp, bias) and en_fall are run with `signoff sim` and recorded,
    not run in CI.
+8. The clean-clone CI run of commit 5f0141d (the supply changes of
+   section 1.12) ended `SIGNOFF PASS` on both configurations but took
+   44.2 minutes and 279.1 core-minutes, against 40 and 200. Three causes
+   were found. Every whole-oscillator run costs more: trim_ends at tt, run
+   alone on the same machine, took 208 s of CPU against 183 s for the
+   design before the change (ea15ce0), for the dummies, their inverters
+   and the cascode bias. The machine was slower: ea15ce0's own CI run had
+   taken about 150 s a corner for the same bench. And the runs at -40 C and
+   1.62 V left the clock unsettled after their forecast length (the first
+   period after ready is 8 % long and the error falls about 4.3 times a
+   period, so the drift check on periods 5 to 8 read 0.013 % against
+   0.0125 %), and each ran again for the longest run, 3.8 us, at
+   slow_cold in the trim bench, trim_ends, the model bench and the model
+   fault. Three changes take work back, none of them a
+   figure's definition:
+
+   * The trim bench brackets the search's code instead of running its
+     seven trials. Codes rise with frequency, so the seven-step search
+     ends on the code c with f(c) <= 10.028 MHz < f(c + 1). Code 64 runs,
+     the string's step forecasts c, and c and c + 1 run together until two
+     adjacent codes bracket the keep limit; if the runs do not rise with
+     code, the seven-step search runs on them itself. At slow_cold the
+     runs were 64, 113, 114 and 115 (four, against seven), code 114 as
+     before, with every figure equal to the CI run's (`signoff sim
+     signoff/minroc.toml trim --corner slow_cold`, 19.9 core-minutes
+     beside other work).
+   * An unsettled run runs again for six more forecast periods (1.2 to
+     1.9 us at slow_cold, -40 C, 1.62 V, 9.99741 MHz against 9.99748 MHz
+     from 3.8 us), and only then for 3.8 us.
+   * The mismatch, loop_ref and bias benches solve with KLU, as the
+     whole-oscillator benches do. The mismatch bench's operating points
+     had each needed true gmin stepping, 3.0 s a point; with KLU dynamic
+     gmin stepping finds the same point in 1.2 s. mismatch_sigma stayed
+     0.8555 % and start_ratio moved from 9.78931 to 9.78954 at tt
+     (`signoff sim` of the three benches at tt). The jitter bench's .noise
+     cannot run with KLU and keeps the default solver.
 
 1.9 Charging-current mismatch and noise
 ---------------------------------------

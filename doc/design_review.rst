@@ -160,8 +160,10 @@ has not been made is said to be open.
        not finish CI in its 120 minutes.
      - serious
      - The startup bench takes its final period from a settled run, the trim
-       search runs one trial a step, runs are sized by period count, and
-       every whole-oscillator transient has a 0.5 ns step limit.
+       search runs only the codes that bracket the seven-step search's
+       code, runs are sized by period count and an unsettled run runs
+       again for six periods more, and every whole-oscillator transient
+       has a 0.5 ns step limit.
      - CPU and wall time of the clean-clone CI run, whole and by bench, in
        the README
    * - N5

@@ -2,7 +2,7 @@
 # ============================================================================
 # datasheet_plots.py   Datasheet curves from doc/data
 # ============================================================================
-"""Plot the datasheet's five curves from the CSV files that datasheet_data.py wrote."""
+"""Plot the datasheet's six curves from the CSV files that datasheet_data.py wrote."""
 
 import argparse
 import csv
@@ -27,6 +27,10 @@ TARGET_MHZ = 10.0
 ACCURACY_PCT = 2.5
 STEP_LIMIT_PCT = 0.6
 SETTLE_PCT = 0.1
+SUPPLY_LIMITS = {"sens": 0.3, "current": 0.1, "capacitance": 0.05, "switching": 0.15}  # %/V
+SUPPLY_STYLES = {"sens": ("o-", "total"), "current": ("s--", "current"),
+                 "capacitance": ("d:", "capacitance"), "switching": ("^-.", "switching")}
+SUPPLY_TEMPS = {"m40c": -40, "27c": 27, "85c": 85}
 
 STYLE = {"font.size": 8, "axes.labelsize": 9, "axes.titlesize": 9, "legend.fontsize": 7}
 COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
@@ -124,6 +128,36 @@ def freq_vs_temp(data, run, path):
     axes[0].set_ylabel("trimmed frequency (MHz)")
     axes[0].set_ylim(low - 0.1, high + 0.1)
     axes[0].legend(loc="lower left", title="supply", title_fontsize=7)
+    finish(figure, run, path)
+
+
+def supply_sensitivity(data, run, path):
+    figures = read_table(data, "figures.csv")
+    names = [name for name in corners_of(figures)
+             if any(row["corner"] == name and row["bench"] == "trim" for row in figures)]
+    if not names:
+        raise PlotError("figures.csv holds no trim bench figures")
+    figure, axes = plt.subplots(1, len(names), sharey=True, figsize=SIZE)
+    limit = SUPPLY_LIMITS["sens"]
+    for name, ax in zip(names, np.atleast_1d(axes)):
+        ax.axhspan(-limit, limit, color="0.93", zorder=0)
+        ax.axhline(0, color="0.5", linewidth=0.6)
+        temps = list(SUPPLY_TEMPS.values())
+        for index, (part, (style, label)) in enumerate(SUPPLY_STYLES.items()):
+            values = [figure_value(figures, name, "trim", f"supply_{part}_{key}_pct_v")
+                      for key in SUPPLY_TEMPS]
+            ax.plot(temps, values, style, color=colour(index), markersize=4,
+                    label=f"{label}, \u00b1{SUPPLY_LIMITS[part]:g} %/V")
+        code = figure_value(figures, name, "trim", "code")
+        ax.set_title(f"{name}, code {code:.0f}")
+        ax.set_xlabel("temperature (°C)")
+        ax.set_xticks(temps)
+        ax.grid(color="0.9", linewidth=0.5)
+    axes[0].set_ylabel("change from 1.62 to 1.98 V (%/V)")
+    axes[0].set_ylim(-limit - 0.05, limit + 0.05)
+    axes[0].annotate(f"supply_sens limit ±{limit:g} %/V", (-40, limit), xytext=(0, -10),
+                     textcoords="offset points", ha="left", fontsize=7, color="0.35")
+    axes[0].legend(loc="lower left", fontsize=6)
     finish(figure, run, path)
 
 
@@ -235,6 +269,7 @@ def noise_density(data, run, path):
 
 PLOTS = (
     ("freq_vs_temp.png",       freq_vs_temp),
+    ("supply_sens.png",        supply_sensitivity),
     ("freq_vs_code.png",       freq_vs_code),
     ("startup.png",            startup),
     ("mismatch_histogram.png", mismatch_histogram),

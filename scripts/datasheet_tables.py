@@ -356,6 +356,12 @@ CURVES = (
     ("freq_vs_temp.png",
      "Trimmed frequency against temperature at 1.62, 1.80 and 1.98 V, holding each corner's "
      "code from the search at 27 C and 1.80 V (trim bench, extracted core)."),
+    ("supply_sens.png",
+     "Supply sensitivity of the trimmed frequency, its change from 1.62 to 1.98 V over its "
+     "1.80 V value, at -40, 27 and 85 C, with the three parts that the trim bench splits it "
+     "into: the mean ramp current, the ramp node's capacitance from 0.20 to 0.45 V, and the "
+     "switching charge left over (trim bench, extracted core). The band is supply_sens's "
+     "limit."),
     ("freq_vs_code.png",
      "Frequency and step against trim code, all 128 codes at each corner. The steps come from "
      "the DC charging current (trim_dc bench, schematic), the frequency is the transient "

@@ -85,22 +85,46 @@ def test_forecast_scales_from_the_nearest_code_at_the_same_point():
     assert trim.forecast_from(results, 67, -40.0, 1.8) is None
 
 
-def test_short_run_is_run_again_at_full_length():
-    class ShortFirst(trim.Bench):
-        def __init__(self):
-            self.lengths = []
+class ShortBench(trim.Bench):
+    """Leaves the clock unsettled in every run shorter than `settled`."""
 
-        def run(self, code, temp, vdd, length, suffix=""):
-            self.lengths.append(length)
-            if length < trim.RUN_TIME_MAX:
-                raise trim.ShortRun("clock not settled")
-            return {"frequency": 10.0e6, "ready": 50e-9}
+    def __init__(self, settled):
+        self.settled = settled
+        self.lengths = []
+        self.suffixes = []
 
-    bench = ShortFirst()
-    result = bench.frequency(64, 27.0, 1.8, {"frequency": 10.0e6, "ready": 50e-9})
+    def run(self, code, temp, vdd, length, suffix=""):
+        self.lengths.append(length)
+        self.suffixes.append(suffix)
+        if length < self.settled:
+            raise trim.ShortRun("clock not settled")
+        return {"frequency": 10.0e6, "ready": 50e-9}
+
+
+def test_short_run_is_run_again_for_a_few_periods_more():
+    bench = ShortBench(1.5e-6)
+    forecast = {"frequency": 10.0e6, "ready": 50e-9}
+    result = bench.frequency(64, 27.0, 1.8, forecast)
     assert result["frequency"] == 10.0e6
-    assert bench.lengths[0] < trim.RUN_TIME_MAX
-    assert bench.lengths[1] == trim.RUN_TIME_MAX
+    first = trim.run_time(forecast)
+    assert bench.lengths == [first, pytest.approx(trim.rerun_time(first, forecast))]
+    assert first + 0.6e-6 <= bench.lengths[1] < trim.RUN_TIME_MAX
+    assert bench.suffixes == ["", "_again"]
+
+
+def test_run_still_short_goes_to_full_length():
+    bench = ShortBench(trim.RUN_TIME_MAX)
+    bench.frequency(64, 27.0, 1.8, {"frequency": 10.0e6, "ready": 50e-9})
+    assert len(bench.lengths) == 3
+    assert bench.lengths[-1] == trim.RUN_TIME_MAX
+    assert bench.suffixes == ["", "_again", "_long"]
+
+
+def test_run_never_settled_fails():
+    bench = ShortBench(1.0)
+    with pytest.raises(trim.ShortRun):
+        bench.frequency(64, 27.0, 1.8, {"frequency": 10.0e6, "ready": 50e-9})
+    assert bench.lengths[-1] == trim.RUN_TIME_MAX
 
 
 # ----------------------------------------------------------------------------
@@ -109,28 +133,45 @@ def test_short_run_is_run_again_at_full_length():
 class TableBench:
     """Stands in for the simulator: a geometric code table, some codes failing."""
 
-    def __init__(self, failing=()):
+    def __init__(self, failing=(), start=6.5e6, step=STEP):
         self.failing = set(failing)
-        self.table = 6.5e6 * STEP ** (np.arange(128) + 0.5)
+        self.table = start * step ** (np.arange(128) + 0.5)
         self.runs = []
 
-    def frequency(self, code, temp, vdd, forecast=None):
+    def frequency(self, code, temp, vdd, forecast=None, **options):
         self.runs.append((code, forecast))
         if code in self.failing:
             raise trim.BenchError(f"code {code} failed")
         return {"frequency": self.table[code], "ready": 60e-9, "vdd": vdd, "temp": temp}
 
 
-def test_search_runs_only_the_trials():
-    bench = TableBench()
-    code, trials, results = trim.search_code(bench)
-    assert (code, trials) == search.binary_search(lambda each: bench.table[each])
-    assert [each for each, _ in bench.runs] == [each for each, _ in trials]
-    assert len(results) == 7
+@pytest.mark.parametrize("start", [6.5e6, 7.3e6, 8.0e6, 9.9e6, 11.0e6, 14.0e6])
+def test_search_ends_on_the_seven_step_code(start):
+    bench = TableBench(start=start)
+    code, runs, results = trim.search_code(bench)
+    assert code == search.binary_search(lambda each: bench.table[each])[0]
+    assert [each for each, _ in runs] == [each for each, _ in bench.runs]
+    assert len(results) == len(runs)
 
 
-def test_search_forecasts_from_the_previous_trial():
-    bench = TableBench()
+def test_search_brackets_the_limit_in_few_runs():
+    bench = TableBench(start=8.0e6)
+    code, runs, _ = trim.search_code(bench)
+    assert bench.table[code] <= search.KEEP_LIMIT_HZ < bench.table[code + 1]
+    assert {code, code + 1} <= {each for each, _ in runs}
+    assert len(runs) <= 3
+
+
+def test_search_at_the_ends_of_the_range():
+    fast = TableBench(start=10.5e6)     # every code over the limit
+    assert trim.search_code(fast)[0] == 0
+    assert max(each for each, _ in fast.runs) == 64
+    slow = TableBench(start=4.0e6)      # every code under it
+    assert trim.search_code(slow)[0] == 127
+
+
+def test_search_forecasts_from_the_first_run():
+    bench = TableBench(start=8.0e6)
     trim.search_code(bench)
     assert bench.runs[0] == (64, trim.FIRST_GUESS)
     second, forecast = bench.runs[1]
@@ -138,9 +179,29 @@ def test_search_forecasts_from_the_previous_trial():
     assert forecast["frequency"] == pytest.approx(expected)
 
 
-def test_failed_trial_stops_the_search():
-    bench = TableBench([96])
-    with pytest.raises(trim.BenchError, match="code 96"):
+def test_search_off_step_still_finds_the_code():
+    # the real step is 20 % larger than the string's, so forecasts miss
+    bench = TableBench(start=7.0e6, step=trim.STEP_RATIO ** 1.2)
+    code, _, _ = trim.search_code(bench)
+    assert code == search.binary_search(lambda each: bench.table[each])[0]
+
+
+def test_search_falls_back_to_seven_steps_on_runs_that_do_not_rise(capsys):
+    bench = TableBench()
+    plain = trim.search_code(TableBench())[0]
+    # the pair that the forecast picks reads falling with code
+    bench.table[plain] = 10.5e6
+    bench.table[plain + 1] = 9.5e6
+    code, runs, _ = trim.search_code(bench)
+    assert code == search.binary_search(lambda each: bench.table[each])[0]
+    trials = [each for each, _ in search.binary_search(lambda each: bench.table[each])[1]]
+    assert set(trials) <= {each for each, _ in runs}
+    assert "do not rise with code" in capsys.readouterr().err
+
+
+def test_failed_run_stops_the_search():
+    bench = TableBench([64])
+    with pytest.raises(trim.BenchError, match="code 64"):
         trim.search_code(bench)
 
 
