@@ -42,7 +42,6 @@ vip      ip_res  ip      0
 * EN is high for 14 us, over 4.5 us longer than the latest ready seen (9.3 us,
 * ss with high passives at -40 C and 1.98 V). The whole oscillator's restart
 * is judged by the en_fall bench.
-.option klu
 .tran 2n 16u
 .meas tran ip_ua          avg   par('1e6*i(vip)')   from=10.5u to=11u
 .meas tran ip_low_ua      avg   par('1e6*i(vip)')   from=11.3u to=11.5u

@@ -57,7 +57,6 @@ xrunning_branch xiref.vg xiref.cf xiref.g1 xiref.d0 sense force bot running_bran
 
 .control
 set num_threads=1
-option klu
 set units=degrees
 set pm_worst = 1000
 op

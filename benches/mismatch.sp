@@ -92,7 +92,6 @@ cc2     c2    0      5f
 * gives exactly the values of a run without mismatch, so one run holds both.
 .control
 set num_threads=1
-option klu
 foreach pass 1 2
   if $pass = 2
     alterparam mc_mm_switch=0

@@ -43,7 +43,6 @@ RUN_TIME_MAX = 3.8e-6      # s, whole-oscillator transient
 # An unsettled run has ended its settling within a few periods of the
 # drift limit: the period error falls about four times a period.
 RERUN_PERIODS = 6
-RERUN_SUFFIXES = ("", "_again", "_long")
 PRINT_STEP = 0.2e-9        # s
 MAX_STEP = 0.5e-9          # s, limits the ramps to 80 steps, not 200 at the print step
 MEAN_PERIODS = 4
@@ -153,7 +152,13 @@ class BenchError(RuntimeError):
 
 
 class ShortRun(BenchError):
-    """The run ended before the clock had settled for long enough."""
+    """The run ended before the clock had settled for long enough.
+
+    `frequency` is the mean over the periods that the run gave, if any."""
+
+    def __init__(self, message, frequency=None):
+        super().__init__(message)
+        self.frequency = frequency
 
 
 def progress(text):
@@ -174,12 +179,13 @@ def sensed_temperature(volts):
 
 def settled_mean(spans):
     """Mean frequency of the last periods, after the settling check."""
+    seen = 1.0 / float(np.mean(spans)) if len(spans) else None
     if len(spans) < LEAST_PERIODS:
-        raise ShortRun(f"{len(spans)} periods after ready, {LEAST_PERIODS} needed")
+        raise ShortRun(f"{len(spans)} periods after ready, {LEAST_PERIODS} needed", seen)
     try:
         return 1.0 / meas.settled_period(spans, MEAN_PERIODS, DRIFT_PERIODS)
     except meas.MeasureError as error:
-        raise ShortRun(str(error)) from None
+        raise ShortRun(str(error), seen) from None
 
 
 def comparator_margins(means):
@@ -403,22 +409,26 @@ class Bench:
     # Whole oscillator at one code, temperature and supply
     # ------------------------------------------------------------------------
     def frequency(self, code, temp, vdd, forecast=None, suffix="", **options):
-        """A run sized from the forecast; one that has not settled runs again
-        for RERUN_PERIODS more periods, and then for the longest run."""
+        """A run sized from the forecast. One that has not settled runs again
+        for RERUN_PERIODS more periods, at the forecast frequency or the
+        slower one that the run showed, and then for the longest run."""
         length = run_time(forecast)
-        lengths = [length]
-        if forecast is not None:
-            lengths.append(rerun_time(length, forecast))
-        lengths.append(RUN_TIME_MAX)
-        lengths = sorted(set(lengths))
-        for attempt, length in enumerate(lengths):
+        again = ""
+        while True:
             try:
-                return self.run(code, temp, vdd, length, suffix + RERUN_SUFFIXES[attempt], **options)
+                return self.run(code, temp, vdd, length, suffix + again, **options)
             except ShortRun as error:
-                if attempt == len(lengths) - 1:
+                if length >= RUN_TIME_MAX:
                     raise
+                if again or forecast is None:
+                    longer = RUN_TIME_MAX
+                else:
+                    seen = min(forecast["frequency"], error.frequency or forecast["frequency"])
+                    longer = rerun_time(length, {**forecast, "frequency": seen})
+                again = "_again" if longer < RUN_TIME_MAX else "_long"
                 progress(f"code {code}{suffix} at {temp:g} C, {vdd:.2f} V: {error} after "
-                         f"{length * 1e6:.1f} us; run again for {lengths[attempt + 1] * 1e6:.1f} us")
+                         f"{length * 1e6:.1f} us; run again for {longer * 1e6:.1f} us")
+                length = longer
 
     def run(self, code, temp, vdd, length, suffix="", extra=(), averaged=(), split=False):
         """One transient. Lines in `extra` join the deck, and the probes in
@@ -501,7 +511,7 @@ def measure(name, vectors, temp, vdd, length, averaged=(), split=False):
     try:
         frequency = settled_mean(spans)
     except ShortRun as error:
-        raise ShortRun(f"{name}: {error}") from None
+        raise ShortRun(f"{name}: {error}", error.frequency) from None
 
     # probes averaged over exactly the measured periods
     start, stop = ends[-MEAN_PERIODS] - spans[-MEAN_PERIODS], ends[-1]

@@ -862,8 +862,8 @@ and fast_hot.
    period, so the drift check on periods 5 to 8 read 0.013 % against
    0.0125 %), and each ran again for the longest run, 3.8 us, at
    slow_cold in the trim bench, trim_ends, the model bench and the model
-   fault. Three changes take work back, none of them a
-   figure's definition:
+   fault. Two changes take work back, neither of them a
+   figure's definition, and a third was tried:
 
    * The trim bench brackets the search's code instead of running its
      seven trials. Codes rise with frequency, so the seven-step search
@@ -878,13 +878,20 @@ and fast_hot.
    * An unsettled run runs again for six more forecast periods (1.2 to
      1.9 us at slow_cold, -40 C, 1.62 V, 9.99741 MHz against 9.99748 MHz
      from 3.8 us), and only then for 3.8 us.
-   * The mismatch, loop_ref and bias benches solve with KLU, as the
-     whole-oscillator benches do. The mismatch bench's operating points
-     had each needed true gmin stepping, 3.0 s a point; with KLU dynamic
-     gmin stepping finds the same point in 1.2 s. mismatch_sigma stayed
-     0.8555 % and start_ratio moved from 9.78931 to 9.78954 at tt
-     (`signoff sim` of the three benches at tt). The jitter bench's .noise
-     cannot run with KLU and keeps the default solver.
+   * KLU was tried in the mismatch, loop_ref and bias benches, as the
+     whole-oscillator benches use it: the mismatch bench's operating point
+     took 1.2 s instead of 3.0 s alone, and mismatch_sigma, pm_reference
+     and the bias rows held at tt. In the clean-clone CI run of commit
+     dcad528 loop_ref at slow_cold and five bias samples at fast_hot,
+     -40 C and 1.98 V took their operating points from the transient
+     fallback, which the benches refuse, and the mismatch bench still
+     took 10.6 core-minutes (why its samples did not gain was not
+     looked into). It was taken out.
+
+   That run took 36.7 minutes and 209.5 core-minutes, with the trim bench
+   at 62.4 core-minutes (99.8 before) and trim_ends at 12.7 (22.7); the
+   benches that did not change took 14 to 17 % less than in the run
+   before, so the machine ran faster too.
 
 1.9 Charging-current mismatch and noise
 ---------------------------------------

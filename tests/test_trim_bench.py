@@ -88,8 +88,9 @@ def test_forecast_scales_from_the_nearest_code_at_the_same_point():
 class ShortBench(trim.Bench):
     """Leaves the clock unsettled in every run shorter than `settled`."""
 
-    def __init__(self, settled):
+    def __init__(self, settled, seen=None):
         self.settled = settled
+        self.seen = seen
         self.lengths = []
         self.suffixes = []
 
@@ -97,7 +98,7 @@ class ShortBench(trim.Bench):
         self.lengths.append(length)
         self.suffixes.append(suffix)
         if length < self.settled:
-            raise trim.ShortRun("clock not settled")
+            raise trim.ShortRun("clock not settled", self.seen)
         return {"frequency": 10.0e6, "ready": 50e-9}
 
 
@@ -118,6 +119,31 @@ def test_run_still_short_goes_to_full_length():
     assert len(bench.lengths) == 3
     assert bench.lengths[-1] == trim.RUN_TIME_MAX
     assert bench.suffixes == ["", "_again", "_long"]
+
+
+def test_run_much_slower_than_forecast_goes_to_full_length():
+    # six periods more at the 1.5 MHz that the run showed pass the longest run
+    bench = ShortBench(trim.RUN_TIME_MAX, seen=1.5e6)
+    bench.frequency(64, 27.0, 1.8, {"frequency": 10.0e6, "ready": 50e-9})
+    assert bench.lengths[1:] == [trim.RUN_TIME_MAX]
+    assert bench.suffixes == ["", "_long"]
+
+
+def test_rerun_sized_from_the_slower_frequency_seen():
+    forecast = {"frequency": 10.0e6, "ready": 50e-9}
+    first = trim.run_time(forecast)
+    slower = trim.rerun_time(first, {**forecast, "frequency": 9.0e6})
+    bench = ShortBench(slower, seen=9.0e6)
+    bench.frequency(64, 27.0, 1.8, forecast)
+    assert bench.lengths == [first, pytest.approx(slower)]
+    assert slower > trim.rerun_time(first, forecast)
+
+
+def test_settled_mean_reports_the_frequency_it_saw():
+    spans = [1e-7] * 5
+    with pytest.raises(trim.ShortRun) as error:
+        trim.settled_mean(spans)
+    assert error.value.frequency == pytest.approx(1e7)
 
 
 def test_run_never_settled_fails():
