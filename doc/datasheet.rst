@@ -127,7 +127,7 @@ and SDO with 100 fF.
 
 .. generated: run
 
-The tables and curves of this datasheet come from the clean-clone CI run of commit ea15ce0.
+The tables and curves of this datasheet come from the clean-clone CI run of commit f685426.
 
 .. end generated: run
 
@@ -164,7 +164,7 @@ The table below holds every row of the specification, with its limit.
    * - ``freq_trimmed_27c``
      - \|f - 10.0 MHz\| / 10.0 MHz at the code found by the seven-step binary search at 27 C and 1.80 V
      - at most 0.5 %
-     - 0.1993
+     - 0.023
      - -
      - -
      - %
@@ -172,31 +172,31 @@ The table below holds every row of the specification, with its limit.
    * - ``freq_pvt``
      - worst \|f - 10.0 MHz\| / 10.0 MHz over 1.62 to 1.98 V and -40 to 85 C, holding the code found at 27 C
      - at most 2.5 %
-     - 0.4929
-     - 0.7769
-     - 0.7915
+     - 0.3908
+     - 0.5074
+     - 0.5806
      - %
      - extracted core
    * - ``trim_reach_low``
      - transient frequency at the slowest code, which must lie 6 % under 10.0 MHz
      - at most 9.4 MHz
-     - 7.097
-     - 5.43
-     - 9.341
+     - 7.081
+     - 5.447
+     - 9.262
      - MHz
      - extracted core
    * - ``trim_reach_high``
      - transient frequency at the fastest code, which must lie 6 % over 10.0 MHz
      - at least 10.6 MHz
-     - 14.07
-     - 10.68
-     - 18.67
+     - 14.04
+     - 10.71
+     - 18.52
      - MHz
      - extracted core
    * - ``trim_span_down``
      - 1 - I(slowest code) / I(nominal code), from DC charging current
      - at least 20 %
-     - 29.17
+     - 29.16
      - 28.92
      - 29.4
      - %
@@ -204,8 +204,8 @@ The table below holds every row of the specification, with its limit.
    * - ``trim_span_up``
      - I(fastest code) / I(nominal code) - 1, from DC charging current
      - at least 25 %
-     - 40.44
-     - 39.79
+     - 40.43
+     - 39.8
      - 41.11
      - %
      - schematic
@@ -213,8 +213,8 @@ The table below holds every row of the specification, with its limit.
      - largest relative change of DC charging current between adjacent codes, over all 128 codes
      - at most 0.6 %
      - 0.5414
-     - 0.5368
-     - 0.5501
+     - 0.5369
+     - 0.5506
      - %
      - schematic
    * - ``trim_monotonic``
@@ -228,7 +228,7 @@ The table below holds every row of the specification, with its limit.
    * - ``trim_step_mismatch``
      - largest step over all codes, in every mismatch sample (worst of 30 mismatch samples)
      - at most 0.6 %
-     - 0.5719
+     - 0.5712
      - -
      - -
      - %
@@ -244,7 +244,7 @@ The table below holds every row of the specification, with its limit.
    * - ``mismatch_sigma``
      - untrimmed frequency shift combined from charging current, ramp capacitance and op-amp offset of one sample (sigma of 30 mismatch samples)
      - at most 1.5 %
-     - 0.7644
+     - 0.8555
      - -
      - -
      - %
@@ -252,47 +252,47 @@ The table below holds every row of the specification, with its limit.
    * - ``pm_reference``
      - phase margin of the current-reference op-amp loop
      - at least 55 deg
-     - 73.98
-     - 72.39
-     - 69.71
+     - 74.13
+     - 72.55
+     - 69.69
      - deg
      - schematic
    * - ``pm_integrator``
      - phase margin of the integrator op-amp loop, the worse of its two switch phases
      - at least 55 deg
-     - 76.15
-     - 78.7
-     - 71.86
+     - 76.1
+     - 78.63
+     - 71.82
      - deg
      - schematic
    * - ``settle``
      - time from enable rising until every later period lies within 0.1 % of the final period
      - at most 20 us
-     - 5.76
-     - 9.721
-     - 3.781
+     - 5.91
+     - 10.57
+     - 3.857
      - us
      - extracted core
    * - ``limit_cycle``
      - peak-to-peak spread of the last 32 periods of the start-up run
      - at most 0.1 %
-     - 0.006579
-     - 0.005103
-     - 0.01208
+     - 0.005692
+     - 0.004676
+     - 0.01303
      - %
      - extracted core
    * - ``glitch_free``
      - narrowest high or low pulse on CLK from enable rising to the end of the run
      - at least 20 ns
-     - 49.77
-     - 65.04
-     - 37.57
+     - 49.87
+     - 64.83
+     - 37.89
      - ns
      - extracted core
    * - ``idd``
      - mean supply current over settled periods of a transient, clock output loaded
      - at most 350 uA
-     - 182.5
+     - 185
      - -
      - -
      - uA
@@ -300,9 +300,9 @@ The table below holds every row of the specification, with its limit.
    * - ``model_match``
      - \|f(model) - f(transistors)\| / f(transistors), model parameters taken from block runs at the same corner
      - at most 1 %
-     - 0.4299
-     - 0.4525
-     - 0.5032
+     - 0.4112
+     - 0.4477
+     - 0.4581
      - %
      - model against extracted core
    * - ``test_count``
@@ -356,17 +356,17 @@ The table below holds every row of the specification, with its limit.
    * - ``freq_temp_stretch``
      - worst \|f - 10.0 MHz\| / 10.0 MHz over -40 to 85 C at 1.80 V, holding the code found at 27 C (stretch row, gates nothing)
      - at most 1 %
-     - 0.1993
-     - 0.5114
-     - 0.5762
+     - 0.3908
+     - 0.5074
+     - 0.5668
      - %
      - extracted core
    * - ``jitter_stretch``
      - period jitter estimated from .noise of the charging current with the charging-current jitter expression (stretch row, gates nothing)
      - at most 200 ppm rms
-     - 164.7
-     - 141.7
-     - 196
+     - 163.8
+     - 133.8
+     - 194.5
      - ppm rms
      - schematic
    * - ``pm_integrator_drawn``
@@ -408,41 +408,61 @@ trimmed frequency at -40, 27 and 85 C and 1.80 V.
      - slow_cold
      - fast_hot
    * - supply current, running at code 64 (uA)
-     - 182.5
-     - 129.0
-     - 250.3
+     - 185.0
+     - 130.7
+     - 253.8
    * - frequency at code 64 (MHz)
-     - 10.020
-     - 7.641
-     - 13.232
+     - 9.998
+     - 7.664
+     - 13.121
    * - supply current with EN low (nA)
-     - 10.7
-     - 0.337
-     - 2002
+     - 12
+     - 0.35
+     - 2369
    * - EN rising to ready (us)
-     - 5.38
-     - 9.22
-     - 3.49
+     - 5.53
+     - 10.07
+     - 3.57
    * - EN rising to the first CLK rising edge (us)
-     - 5.45
-     - 9.32
-     - 3.55
+     - 5.60
+     - 10.16
+     - 3.62
    * - EN rising to settled within 0.1 % (us)
-     - 5.76
-     - 9.72
-     - 3.78
+     - 5.91
+     - 10.57
+     - 3.86
    * - CLK duty cycle (%)
      - 50.1
      - 49.7
      - 50.3
    * - supply sensitivity of the trimmed frequency at 27 C (%/V)
-     - +1.619
-     - +1.541
-     - +1.653
+     - +0.024
+     - -0.001
+     - -0.057
    * - supply sensitivity, largest magnitude from -40 to 85 C (%/V)
-     - +1.680
-     - +1.598
-     - +1.841
+     - +0.049
+     - -0.049
+     - -0.122
+   * - part of the supply sensitivity carried by the ramp current at 27 C (%/V)
+     - +0.046
+     - -0.041
+     - +0.045
+   * - part carried by the ramp node's capacitance at 27 C (%/V)
+     - -0.015
+     - -0.019
+     - -0.021
+   * - part carried by the switching charge at 27 C (%/V)
+     - -0.006
+     - +0.059
+     - -0.081
+   * - temperature slope of the trimmed frequency at 27 C, 1.80 V (ppm/K)
+     - -29.2
+     - -42.8
+     - -31.2
+   * - temperature curvature of the trimmed frequency, 1.80 V (ppm/K2)
+     - -0.590
+     - -0.577
+     - -0.599
 
 .. end generated: corners
 
@@ -464,33 +484,33 @@ at code 64, so it belongs to the untrimmed frequency in the table above.
      - Share (%)
      - EN low at fast_hot (nA)
    * - bias cell and start-up
-     - 5.51
-     - 3.0
+     - 5.94
+     - 3.2
      - 150.4
    * - current reference, ramp source and VREF filter
-     - 53.34
-     - 29.2
-     - 115.6
+     - 55.21
+     - 29.8
+     - 371.9
    * - trim string and its switches
      - 0.00
      - 0.0
      - 258.2
    * - integrator and comparators
-     - 111.88
-     - 61.3
+     - 111.57
+     - 60.3
      - 489.1
    * - latch, switch phases and CLK driver
-     - 11.79
-     - 6.5
+     - 11.88
+     - 6.4
      - 988.6
-   * - SDO driver gate, top level
-     - 0.00
-     - 0.0
-     - 0.0
+   * - ramp dummies' inverters, SDO driver gate, top level
+     - 0.41
+     - 0.2
+     - 110.6
    * - total, from the supply source
-     - 182.53
+     - 185.00
      - 100
-     - 2001.9
+     - 2368.8
 
 .. end generated: supply
 
@@ -520,89 +540,121 @@ and its three parts, and the drawn core.
    * - ``ief_rejection``
      - frequency shift at code 64 when both comparators' bias current is halved or doubled at the bias outputs, the larger of the two
      - at most 0.05 %
-     - 0.0223
-     - 0.0195
-     - 0.0233
+     - 0.0211
+     - 0.0208
+     - 0.02
      - %
      - extracted core
    * - ``idd_off``
      - mean supply current over the last microsecond of a 2 us run with EN held low from the operating point
      - at most 3000 nA
-     - 10.71
-     - 0.3372
-     - 2002
+     - 12.04
+     - 0.3497
+     - 2369
      - nA
      - extracted core
    * - ``comp_margin``
      - \|V_DS\| - \|V_DSAT\| of the thinnest comparator input-pair or tail device, on a bench copy of the comparator at the settled V_TH and bias current, worst of the nine trimmed supply and temperature points
      - at least 50 mV
-     - 181.6
-     - 239.6
-     - 101.4
+     - 179.7
+     - 242.3
+     - 98.8
      - mV
+     - extracted core
+   * - ``supply_sens``
+     - \|f(1.98 V) - f(1.62 V)\| / f(1.80 V) / 0.36 V at the code found at 27 C, largest over -40, 27 and 85 C
+     - at most 0.3 %/V
+     - 0.0488
+     - 0.0494
+     - 0.1216
+     - %/V
+     - extracted core
+   * - ``supply_current``
+     - part of supply_sens carried by the mean ramp current, ln(I(1.98 V) / I(1.62 V)) / 0.36 V, largest over temperature
+     - at most 0.1 %/V
+     - 0.0662
+     - 0.0589
+     - 0.0709
+     - %/V
+     - extracted core
+   * - ``supply_capacitance``
+     - part carried by the ramp node's capacitance, charge over voltage from 0.20 to 0.45 V of each ramp, largest over temperature
+     - at most 0.05 %/V
+     - 0.0207
+     - 0.0215
+     - 0.0219
+     - %/V
+     - extracted core
+   * - ``supply_switching``
+     - part left to the switching events on the ramps (start, end, sample and dump), supply_sens less the other two, largest over temperature
+     - at most 0.15 %/V
+     - 0.0339
+     - 0.0861
+     - 0.1116
+     - %/V
      - extracted core
    * - ``ready_held``
      - EN falling to ready falling; negative where ready fell while EN was still high (worst over -40 and 85 C, 1.62 and 1.98 V)
      - at least 0 ns
      - 0.6188
-     - 0.7295
-     - 0.5428
+     - 0.73
+     - 0.5429
      - ns
      - schematic
    * - ``start_ratio``
      - current the start-up detector can sink over what its pull-up gives, in the running state (worst over -40 and 85 C, 1.62 and 1.98 V)
      - at least 3 x
-     - 9.958
-     - 9.281
-     - 10.64
+     - 9.789
+     - 9.104
+     - 10.48
      - x
      - schematic
    * - ``ready_held_mismatch``
      - ready_held over 30 fixed-seed mismatch samples at -40 C and 1.98 V (at -40 C, 1.98 V, worst of 30 mismatch samples)
      - at least 0 ns
-     - 0.606
-     - 0.6959
-     - 0.5439
+     - 0.6167
+     - 0.7054
+     - 0.5571
      - ns
      - schematic
    * - ``start_ratio_mismatch``
      - start_ratio over 30 fixed-seed mismatch samples at -40 C and 1.98 V (at -40 C, 1.98 V, worst of 30 mismatch samples)
      - at least 3 x
-     - 9.695
-     - 9.03
-     - 10.36
+     - 9.54
+     - 8.866
+     - 10.22
      - x
      - schematic
    * - ``en_fall_first_pulse``
      - narrowest high or low CLK pulse from a period before EN's first fall until EN rises again
      - at least 20 ns
-     - 49.79
-     - 65.12
-     - 37.58
+     - 49.9
+     - 64.92
+     - 37.9
      - ns
      - extracted core
    * - ``en_fall_second_pulse``
      - narrowest high or low CLK pulse from a period before EN's second fall to the end of the run
      - at least 20 ns
-     - 50.27
-     - 65.4
-     - 37.59
+     - 50.39
+     - 65.2
+     - 37.92
      - ns
      - extracted core
    * - ``restart_pulse``
      - narrowest high or low CLK pulse between EN rising again, with the bias restarting from off, and EN's second fall
      - at least 20 ns
-     - 50.27
-     - 66.62
-     - 37.59
+     - 50.39
+     - 66.42
+     - 37.92
      - ns
      - extracted core
    * - ``restart_ready_held``
      - EN's second fall to ready falling, after the restart; negative where ready fell while EN was still high
      - at least 0 ns
-     - 0.9478
-     - 65.3
-     - 32.27
+     - 0.9494
+     - 62.83
+     - 34.3
      - ns
      - extracted core
    * - ``core_comp_delay``
@@ -645,29 +697,33 @@ lifts them, and end at the reference.
 
    Figure 1. CLK, both ramps and V_TH in steady state at tt, code 64, with
    the extracted core, from `make sim` (`scripts/sim.py`) in the
-   clean-clone CI run of commit ea15ce0.
+   clean-clone CI run of commit f685426.
 
 .. generated: curves
 
 .. figure:: freq_vs_temp.png
 
-   Figure 2. Trimmed frequency against temperature at 1.62, 1.80 and 1.98 V, holding each corner's code from the search at 27 C and 1.80 V (trim bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+   Figure 2. Trimmed frequency against temperature at 1.62, 1.80 and 1.98 V, holding each corner's code from the search at 27 C and 1.80 V (trim bench, extracted core). From the clean-clone CI run of commit f685426.
+
+.. figure:: supply_sens.png
+
+   Figure 3. Supply sensitivity of the trimmed frequency, its change from 1.62 to 1.98 V over its 1.80 V value, at -40, 27 and 85 C, with the three parts that the trim bench splits it into: the mean ramp current, the ramp node's capacitance from 0.20 to 0.45 V, and the switching charge left over (trim bench, extracted core). The band is supply_sens's limit. From the clean-clone CI run of commit f685426.
 
 .. figure:: freq_vs_code.png
 
-   Figure 3. Frequency and step against trim code, all 128 codes at each corner. The steps come from the DC charging current (trim_dc bench, schematic), the frequency is the transient frequency at code 64 scaled by that current, and the end codes are marked with their own transients (trim_ends bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+   Figure 4. Frequency and step against trim code, all 128 codes at each corner. The steps come from the DC charging current (trim_dc bench, schematic), the frequency is the transient frequency at code 64 scaled by that current, and the end codes are marked with their own transients (trim_ends bench, extracted core). From the clean-clone CI run of commit f685426.
 
 .. figure:: startup.png
 
-   Figure 4. Period error against time from EN rising, against the settled period, at code 64 at every corner (startup bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+   Figure 5. Period error against time from EN rising, against the settled period, at code 64 at every corner (startup bench, extracted core). From the clean-clone CI run of commit f685426.
 
 .. figure:: mismatch_histogram.png
 
-   Figure 5. Untrimmed frequency at code 64 over the 30 fixed-seed mismatch samples at tt, combined from the charging-current, capacitor and offset shifts of each sample (mismatch bench, extracted core). From the clean-clone CI run of commit ea15ce0.
+   Figure 6. Untrimmed frequency at code 64 over the 30 fixed-seed mismatch samples at tt, combined from the charging-current, capacitor and offset shifts of each sample (mismatch bench, extracted core). From the clean-clone CI run of commit f685426.
 
 .. figure:: noise_density.png
 
-   Figure 6. Charging-current noise density from .noise at the code that each corner is trimmed to, with the period jitter that the charging-current jitter expression gives from it (jitter bench, schematic). It is an estimate, since a transient holds no device noise. From the clean-clone CI run of commit ea15ce0.
+   Figure 7. Charging-current noise density from .noise at the code that each corner is trimmed to, with the period jitter that the charging-current jitter expression gives from it (jitter bench, schematic). It is an estimate, since a transient holds no device noise. From the clean-clone CI run of commit f685426.
 
 .. end generated: curves
 
@@ -817,13 +873,13 @@ the schematics, the core's GDS and the flow's report.
      - Basis
    * - minroc_bias (``xbias``)
      - estimated
-     - 4840
-     - 4840
+     - 4939
+     - 4939
      - device footprints, no spacing or routing
    * - minroc_iref (``xiref``)
      - estimated
-     - 11160
-     - 11160
+     - 11717
+     - 11717
      - device footprints, no spacing or routing
    * - minroc_trim (``xtrim``)
      - estimated
@@ -832,8 +888,8 @@ the schematics, the core's GDS and the flow's report.
      - device footprints, no spacing or routing
    * - minroc_ramp (``xramp``)
      - estimated
-     - 1003
-     - 1003
+     - 994
+     - 994
      - device footprints, no spacing or routing
    * - minroc_core (``xcore``)
      - drawn
@@ -853,7 +909,7 @@ the schematics, the core's GDS and the flow's report.
    * - total
      - 
      - 
-     - 43171
+     - 43818
      - sum of the rows above
 
 .. end generated: area
@@ -905,9 +961,9 @@ whole oscillator on the extracted core (section 4.1).
      - Unit
    * - ``current``
      - charging current at current_code
-     - 1.201647e-05
-     - 1.032029e-05
-     - 1.398080e-05
+     - 1.199445e-05
+     - 1.030031e-05
+     - 1.395625e-05
      - A
    * - ``current_code``
      - code at which current was held
@@ -923,20 +979,20 @@ whole oscillator on the extracted core (section 4.1).
      - 
    * - ``ramp_cap``
      - ramp capacitance, MIM and wiring
-     - 1.273834e-12
-     - 1.430597e-12
-     - 1.125917e-12
+     - 1.255065e-12
+     - 1.408994e-12
+     - 1.109604e-12
      - F
    * - ``sample_cap``
      - sampling capacitance
      - 2.760291e-13
      - 3.097794e-13
-     - 2.443765e-13
+     - 2.443767e-13
      - F
    * - ``integrator_cap``
      - integrating capacitance
      - 4.999126e-13
-     - 5.641341e-13
+     - 5.641340e-13
      - 4.395904e-13
      - F
    * - ``reference``
@@ -947,33 +1003,33 @@ whole oscillator on the extracted core (section 4.1).
      - V
    * - ``offset``
      - integrator input offset
-     - -2.454775e-04
-     - -6.381875e-05
-     - -4.312009e-04
+     - -2.449953e-04
+     - -6.340464e-05
+     - -4.305457e-04
      - V
    * - ``hold_offset``
      - held peak above the summing node
-     - 4.575898e-03
-     - 4.787268e-03
-     - -8.190054e-04
+     - 4.455484e-03
+     - 4.740265e-03
+     - 1.043721e-02
      - V
    * - ``injected_charge``
      - switch charge into a starting ramp
-     - 2.038321e-15
-     - 8.377237e-16
-     - -3.343411e-15
+     - -9.563957e-15
+     - -8.861176e-15
+     - -3.946613e-15
      - C
    * - ``comparator_delay``
      - comparator delay on a ramp charged by current
-     - 7.825344e-09
-     - 1.036436e-08
-     - 6.196337e-09
+     - 7.840107e-09
+     - 1.039100e-08
+     - 6.206510e-09
      - s
    * - ``steering_delay``
      - latch to current steering
-     - 3.751704e-09
-     - 5.295293e-09
-     - 3.014962e-09
+     - 3.751638e-09
+     - 5.295201e-09
+     - 3.014735e-09
      - s
 
 .. end generated: model

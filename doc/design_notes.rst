@@ -891,7 +891,13 @@ and fast_hot.
    That run took 36.7 minutes and 209.5 core-minutes, with the trim bench
    at 62.4 core-minutes (99.8 before) and trim_ends at 12.7 (22.7); the
    benches that did not change took 14 to 17 % less than in the run
-   before, so the machine ran faster too.
+   before, so the machine ran faster too. The clean-clone CI run of commit
+   f685426, with KLU taken out again and each rerun sized from the slower
+   of the forecast and the frequency that the short run showed, ended
+   `SIGNOFF PASS` on both configurations in 33.9 minutes and
+   191.4 core-minutes, with the trim bench at 55.0 core-minutes; the
+   README lists every bench. The margin under 200 core-minutes is smaller
+   than the machine's own spread between runs.
 
 1.9 Charging-current mismatch and noise
 ---------------------------------------
@@ -1860,11 +1866,16 @@ bench.
    27 C and 1.80 V from 10.020 to 9.842 MHz, so C1 and C2 went from 22.04
    to 21.70 um square, with tt trimming at code 64 again.
 
-6. The split after the change is listed below, from `signoff sim
-   signoff/minroc.toml trim --corner C` of commit 69c9b1c (codes 64, 114
-   and 13). Every row of the trim bench still holds, freq_pvt fell from
-   0.493, 0.777 and 0.792 % to 0.392, 0.507 and 0.581 %, and comp_margin
-   is 179.7, 242.2 and 98.8 mV.
+6. The split after the change is listed below, from the clean-clone CI
+   run of commit f685426 (codes 64, 114 and 13). Every row of the
+   specification still holds, freq_pvt fell from 0.493, 0.777 and 0.792 %
+   to 0.391, 0.507 and 0.581 %, and comp_margin is 179.7, 242.3 and
+   98.8 mV. `signoff sim signoff/minroc.toml trim --corner C` of commit
+   69c9b1c, before the shared inner-node guesses (item 9), gave figures
+   within 0.025 %/V of these (tt at -40 C: +0.073 against +0.049 %/V).
+   That is about 0.009 % of frequency over the 0.36 V, the same as the
+   spread of a settled run's last periods, so the rows resolve about
+   0.03 %/V.
 
    .. list-table:: Supply sensitivity after the change, %/V
       :header-rows: 1
@@ -1875,20 +1886,28 @@ bench.
         - Capacitance
         - Switching
       * - tt, -40 / 27 / 85 C
-        - +0.073 / +0.014 / -0.025
-        - +0.067 / +0.045 / +0.027
-        - -0.021 / -0.017 / -0.017
-        - +0.027 / -0.015 / -0.035
+        - +0.049 / +0.024 / -0.023
+        - +0.066 / +0.046 / +0.027
+        - -0.021 / -0.016 / -0.016
+        - +0.003 / -0.006 / -0.034
       * - slow_cold, -40 / 27 / 85 C
-        - +0.051 / -0.004 / -0.047
-        - -0.027 / -0.041 / -0.059
-        - -0.023 / -0.018 / -0.013
-        - +0.100 / +0.055 / +0.025
+        - +0.039 / -0.001 / -0.049
+        - -0.026 / -0.041 / -0.059
+        - -0.022 / -0.019 / -0.012
+        - +0.086 / +0.059 / +0.021
       * - fast_hot, -40 / 27 / 85 C
-        - +0.057 / -0.050 / -0.120
+        - +0.061 / -0.057 / -0.122
         - +0.071 / +0.045 / +0.012
-        - -0.016 / -0.021 / -0.022
-        - +0.002 / -0.075 / -0.110
+        - -0.017 / -0.021 / -0.022
+        - +0.006 / -0.081 / -0.112
+
+   The changes add 2.5 uA at tt (idd 182.5 uA in the clean-clone CI run
+   of commit ea15ce0, 185.0 uA in that of f685426), against the 10 uA
+   allowed: 0.43 uA in the bias cell, 1.87 uA in the reference branch
+   (the ramp source's cascode bias) and 0.41 uA in the dummies' inverters
+   at the top level. idd_off at fast_hot rose from 2002 to 2369 nA (limit
+   3000 nA): 256 nA more in the reference branch and 111 nA in the
+   inverters, the other blocks unchanged.
 
 7. The temperature curve of the trimmed frequency at 1.80 V, the parabola
    through the trim bench's points at -40, 27 and 85 C, moved as listed

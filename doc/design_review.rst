@@ -300,7 +300,7 @@ has not been made is said to be open.
      - serious
      - Ramp capacitors re-centred to 22.04 um (0.985 pF): tt runs at
        10.018 MHz at code 64. Both trim_reach rows hold with 0.7 % margin;
-       the wider aims of 10.9 and 9.1 MHz are not reached (design notes,
+       the wider aims of 10.9 and 9.1 MHz are not reached (MINROC Design Notes,
        section 1.10, item 4).
      - trim_ends at every corner (10.679 MHz at slow_cold, 9.338 MHz at
        fast_hot, `signoff sim`) and at the four crossing corners
@@ -332,7 +332,7 @@ has not been made is said to be open.
      - The detector is two units and the pull-up a stack of four, so the
        detector can sink at least 8 times the pull-up's current at every
        corner, crossing corner, temperature and supply. The two earlier
-       attempts and this one are in design notes, section 1.11, item 3.
+       attempts and this one are in MINROC Design Notes, section 1.11, item 3.
      - rows ready_held and start_ratio (bias bench at -40 and 85 C, 1.62
        and 1.98 V, at every corner in signoff/minroc.toml and at the
        crossing corners in crossings/minroc.toml), ready_held_mismatch and
@@ -365,12 +365,12 @@ has not been made is said to be open.
        0.1 to 0.2 V, and the mirror loads and gain device are 3/1 um with their
        3 um2 kept. Row comp_margin (at least 50 mV) judges a bench copy of
        the comparator at the settled V_TH and bias current in the trim
-       bench (design notes, section 1.2, item 4).
+       bench (MINROC Design Notes, section 1.2, item 4).
      - comp_margin from the trim bench at fast_hot, tt and slow_cold
        (101.4, 181.6 and 239.6 mV, `signoff sim`); comp bench at every CI
        and crossing corner at the measured V_TH, both supply ends; the trim
        bench at the four crossing corners (101.4 to 216.5 mV, third crossing
-       run, design notes, section 1.11, item 4)
+       run, MINROC Design Notes, section 1.11, item 4)
    * - X5
      - Benches that take a DC operating point relied on Newton finding the
        running state of a circuit that also has a zero-current state. With
@@ -384,7 +384,7 @@ has not been made is said to be open.
        and nodesets on missing nodes in every such bench; trim_dc moves its
        guesses to its own first solution, and every whole-oscillator run
        takes its bias guesses from the bias-only run at its own
-       temperature and supply (design notes, section 1.5, item 14).
+       temperature and supply (MINROC Design Notes, section 1.5, item 14).
      - trim_dc at tt, slow_cold, fast_hot and 30 samples (no fallback, 6
        gmin steppings); loop_ref, loop_int and trim_dc at the crossing
        corners; tests/test_oplog.py; the clean-clone CI run
@@ -396,7 +396,7 @@ has not been made is said to be open.
      - moderate
      - The jitter bench finds the corner's trimmed code from a DC sweep of
        every code and one whole-oscillator run at code 64, and runs .noise
-       there (design notes, section 1.9, item 11). jitter_stretch still
+       there (MINROC Design Notes, section 1.9, item 11). jitter_stretch still
        holds at fast_hot, by 4 ppm.
      - jitter at tt, slow_cold and fast_hot in the clean-clone CI run of
        commit ea15ce0 (164.7, 141.7 and 196.0 ppm at codes 64, 114 and 12)
@@ -411,10 +411,11 @@ has not been made is said to be open.
        bias is taken from ground with both cascode wells on their sources,
        and each ramp carries discharge and join dummies, the join dummies
        sized past the join charge to balance the integrator's share
-       (design notes, sections 1.3, 1.4 and 1.12). The comparators' pairs
+       (MINROC Design Notes, sections 1.3, 1.4 and 1.12). The comparators' pairs
        stay in their well on vdd (0.006 %/V).
      - supply_sens, supply_current, supply_capacitance and
        supply_switching from the trim bench at -40, 27 and 85 C at every
-       CI corner (worst 0.120, 0.071, 0.023 and 0.110 %/V, `signoff sim`
-       of commit 69c9b1c, design notes, section 1.12, item 6); comp_input
+       CI corner (worst 0.122, 0.071, 0.022 and 0.112 %/V in the
+       clean-clone CI run of commit f685426, MINROC Design Notes, section
+       1.12, item 6); comp_input
        at every CI corner; the same rows at the four crossing corners

@@ -43,10 +43,10 @@ TEST, GATE ───────────────────────
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit ea15ce0
+The figures below come from the clean-clone CI run of commit f685426
 (`bash .ci/run` with an empty HOME, 2026-12-26, 8 cores). signoff/minroc.toml
 ended `SIGNOFF PASS` with every row met and all three planted faults caught.
-The datasheet (doc/datasheet.rst, section 4) gives every row's figure at
+The datasheet (MINROC Datasheet, section 4) gives every row's figure at
 each corner, written by `scripts/datasheet_tables.py` from the values that
 signoff recorded in this run, with the supply current by block, the current
 with EN low, the wake-up times and the supply sensitivity. The
@@ -67,46 +67,57 @@ corner where the row says so).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |-----|-------|-------|-------|---------|--------|
-| freq_trimmed_27c | at most 0.5 % | 0.199 % (code 64) | tt | extracted core | met |
-| freq_pvt | at most 2.5 % | 0.792 % | fast_hot | extracted core | met (tt 0.493, slow_cold 0.777) |
-| trim_reach_low | at most 9.4 MHz | 9.341 MHz | fast_hot | extracted core | met, 0.6 % margin (tt 7.097, slow_cold 5.430) |
-| trim_reach_high | at least 10.6 MHz | 10.681 MHz | slow_cold | extracted core | met, 0.8 % margin (tt 14.07, fast_hot 18.67) |
+| freq_trimmed_27c | at most 0.5 % | 0.023 % (code 64) | tt | extracted core | met |
+| freq_pvt | at most 2.5 % | 0.581 % | fast_hot | extracted core | met (tt 0.391, slow_cold 0.507) |
+| trim_reach_low | at most 9.4 MHz | 9.262 MHz | fast_hot | extracted core | met, 1.5 % margin (tt 7.081, slow_cold 5.447) |
+| trim_reach_high | at least 10.6 MHz | 10.715 MHz | slow_cold | extracted core | met, 1.1 % margin (tt 14.04, fast_hot 18.52) |
 | trim_span_down | at least 20 % | 28.9 % | slow_cold | schematic | met (tt 29.2, fast_hot 29.4) |
 | trim_span_up | at least 25 % | 39.8 % | slow_cold | schematic | met (tt 40.4, fast_hot 41.1) |
-| trim_step | at most 0.6 % | 0.550 % | fast_hot | schematic | met (tt 0.541, slow_cold 0.537) |
+| trim_step | at most 0.6 % | 0.551 % | fast_hot | schematic | met (tt 0.541, slow_cold 0.537) |
 | trim_monotonic | 0 steps | 0 | all | schematic | met |
-| trim_step_mismatch | at most 0.6 % | 0.572 % | 30 samples | schematic | met |
+| trim_step_mismatch | at most 0.6 % | 0.571 % | 30 samples | schematic | met |
 | trim_monotonic_mismatch | 0 steps | 0 | 30 samples | schematic | met |
-| mismatch_sigma | sigma at most 1.5 % | 0.764 % | 30 samples | extracted core | met |
-| pm_reference | at least 55 deg | 69.7 deg | fast_hot | schematic | met, in both rdy states (tt 74.0, slow_cold 72.4) |
-| pm_integrator | at least 55 deg | 71.9 deg | fast_hot | schematic | met (tt 76.2, slow_cold 78.7) |
-| settle | at most 20 us | 9.72 us | slow_cold | extracted core | met (tt 5.76, fast_hot 3.78) |
-| limit_cycle | at most 0.1 % | 0.0121 % | fast_hot | extracted core | met (tt 0.00658, slow_cold 0.00510) |
-| glitch_free | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65.0) |
-| idd | at most 350 uA | 182.5 uA | tt | extracted core | met |
-| model_match | at most 1 % | 0.503 % | fast_hot | model against extracted core | met (tt 0.430, slow_cold 0.453) |
+| mismatch_sigma | sigma at most 1.5 % | 0.855 % | 30 samples | extracted core | met |
+| pm_reference | at least 55 deg | 69.7 deg | fast_hot | schematic | met, in both rdy states (tt 74.1, slow_cold 72.6) |
+| pm_integrator | at least 55 deg | 71.8 deg | fast_hot | schematic | met (tt 76.1, slow_cold 78.6) |
+| settle | at most 20 us | 10.57 us | slow_cold | extracted core | met (tt 5.91, fast_hot 3.86) |
+| limit_cycle | at most 0.1 % | 0.0130 % | fast_hot | extracted core | met (tt 0.00569, slow_cold 0.00468) |
+| glitch_free | at least 20 ns | 37.9 ns | fast_hot | extracted core | met (tt 49.9, slow_cold 64.8) |
+| idd | at most 350 uA | 185.0 uA | tt | extracted core | met |
+| model_match | at most 1 % | 0.458 % | fast_hot | model against extracted core | met (tt 0.411, slow_cold 0.448) |
 | test_count | at most 1 count | 0.964 | tt | model | met |
 | counter_bench | 0 failed checks | 0 | tt | model | met |
 | counter_reset | 0 unknown outputs | 0 | tt | Icarus, RTL | met |
 | flow_setup | at least 0 ns | 21.3 ns | slow, routed | routed counter | met |
 | flow_hold | at least 0 ns | 0.171 ns | fast, routed | routed counter | met |
 | flow_violations | 0 | 0 | routed | routed counter | met |
-| ief_rejection | at most 0.05 % | 0.0233 % | fast_hot | extracted core | met (tt 0.0223, slow_cold 0.0195) |
-| idd_off | at most 3000 nA | 2002 nA | fast_hot | extracted core | met, EN held low (tt 10.7, slow_cold 0.34) |
-| comp_margin | at least 50 mV | 101.4 mV | fast_hot, 85 C, 1.62 V (pair, V_TH 516 mV) | extracted core, bench copy of the comparator | met (tt 181.6, slow_cold 239.6, tail) |
+| ief_rejection | at most 0.05 % | 0.0211 % | tt | extracted core | met (slow_cold 0.0208, fast_hot 0.0200) |
+| idd_off | at most 3000 nA | 2369 nA | fast_hot | extracted core | met, EN held low (tt 12.0, slow_cold 0.35) |
+| comp_margin | at least 50 mV | 98.8 mV | fast_hot, 85 C, 1.62 V (pair, V_TH 513 mV) | extracted core, bench copy of the comparator | met (tt 179.7, slow_cold 242.3, tail) |
+| supply_sens | at most 0.3 %/V | 0.122 %/V | fast_hot, 85 C | extracted core | met (tt 0.049 at -40 C, slow_cold 0.049 at 85 C) |
+| supply_current | at most 0.1 %/V | 0.071 %/V | fast_hot | extracted core | met (tt 0.066, slow_cold 0.059) |
+| supply_capacitance | at most 0.05 %/V | 0.022 %/V | fast_hot | extracted core | met (tt 0.021, slow_cold 0.022) |
+| supply_switching | at most 0.15 %/V | 0.112 %/V | fast_hot | extracted core | met (tt 0.034, slow_cold 0.086) |
 | ready_held | at least 0 ns | 0.543 ns | fast_hot, 85 C, 1.98 V | schematic | met at -40 and 85 C, 1.62 and 1.98 V |
-| start_ratio | at least 3 | 9.28 | slow_cold, -40 C, 1.98 V | schematic | met (12 points, up to 34.4) |
-| ready_held_mismatch | at least 0 ns | 0.544 ns | fast_hot, -40 C, 1.98 V, sample 7 | schematic | met, 30 samples at each CI corner |
-| start_ratio_mismatch | at least 3 | 9.03 | slow_cold, -40 C, 1.98 V, sample 21 | schematic | met, 30 samples at each CI corner |
-| en_fall_first_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 49.8, slow_cold 65.1) |
-| en_fall_second_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 50.3, slow_cold 65.4) |
-| restart_pulse | at least 20 ns | 37.6 ns | fast_hot | extracted core | met (tt 50.3, slow_cold 66.6) |
-| restart_ready_held | at least 0 ns | 0.948 ns | tt | extracted core | met (slow_cold 65.3, fast_hot 32.3) |
-| freq_temp_stretch (stretch) | at most 1 % | 0.576 % | fast_hot | extracted core | met (tt 0.199, slow_cold 0.511) |
-| jitter_stretch (stretch) | at most 200 ppm | 196.0 ppm | fast_hot | schematic | met, estimate from .noise at each corner's trimmed code (tt 164.7 at code 64, slow_cold 141.7 at code 114, fast_hot at code 12) |
+| start_ratio | at least 3 | 9.10 | slow_cold, -40 C, 1.98 V | schematic | met (12 points, up to 34.2) |
+| ready_held_mismatch | at least 0 ns | 0.557 ns | fast_hot, -40 C, 1.98 V, sample 24 | schematic | met, 30 samples at each CI corner |
+| start_ratio_mismatch | at least 3 | 8.87 | slow_cold, -40 C, 1.98 V, sample 4 | schematic | met, 30 samples at each CI corner |
+| en_fall_first_pulse | at least 20 ns | 37.9 ns | fast_hot | extracted core | met (tt 49.9, slow_cold 64.9) |
+| en_fall_second_pulse | at least 20 ns | 37.9 ns | fast_hot | extracted core | met (tt 50.4, slow_cold 65.2) |
+| restart_pulse | at least 20 ns | 37.9 ns | fast_hot | extracted core | met (tt 50.4, slow_cold 66.4) |
+| restart_ready_held | at least 0 ns | 0.949 ns | tt | extracted core | met (slow_cold 62.8, fast_hot 34.3) |
+| freq_temp_stretch (stretch) | at most 1 % | 0.567 % | fast_hot | extracted core | met (tt 0.391, slow_cold 0.507) |
+| jitter_stretch (stretch) | at most 200 ppm | 194.5 ppm | fast_hot | schematic | met, estimate from .noise at each corner's trimmed code (tt 163.8 at code 64, slow_cold 133.8 at code 114, fast_hot at code 13) |
 
-The trim search codes were 64 at tt, 114 at slow_cold and 12 at fast_hot,
-and the jitter bench chose the same codes.
+The trim search codes were 64 at tt, 114 at slow_cold and 13 at fast_hot,
+and the jitter bench chose the same codes. supply_sens and its three parts
+are the largest magnitude over -40, 27 and 85 C of the change of the
+trimmed frequency from 1.62 to 1.98 V over its 1.80 V value, split by the
+trim bench into the ramp current, the ramp node's capacitance and the
+switching charge (MINROC Design Notes, section 1.12). The temperature
+slope of the trimmed frequency at 27 C and 1.80 V was -29.19, -42.82 and
+-31.18 ppm/K and its curvature -0.590, -0.577 and -0.599 ppm/K2 at tt,
+slow_cold and fast_hot.
 The planted faults were each caught in the same run: the reference Miller
 capacitor at one tenth by pm_reference, Cs1's summing-node phase crossed to
 Cs2's at the top level by model_match, and the counter restarting at 0 by
@@ -130,8 +141,10 @@ and LVS and the missing via from the MIM top plates caught by LVS.
 
 ## Release check
 
-`signoff run --release` was run on both configurations in the same clean
-clone after its CI run, on commit ea15ce0. signoff/minroc.toml ended
+`signoff run --release` was last run on both configurations in the clean
+clone of commit ea15ce0 after its CI run, before the supply changes of
+MINROC Design Notes, section 1.12; it has not been run on the design of
+the figures above. In that run signoff/minroc.toml ended
 `SIGNOFF PASS` (spec 35 of 35, faults 3 of 3) and signoff/minroc_core.toml
 ended `SIGNOFF PASS` (DRC, LVS, pex, spec 5 of 5, fault 1 of 1), in
 27.4 minutes for both on 8 cores. Nothing stands in signoff/pending, and no
@@ -140,39 +153,49 @@ row needed an out-of-reach record.
 ## CI time
 
 `bash .ci/run` of that clean clone, measured with GNU time, took
-29.9 minutes of wall time and 178.7 core-minutes of CPU (10615.7 s user and
-108.2 s system) on 8 cores, against targets of 40 minutes and 200
+33.9 minutes of wall time and 191.4 core-minutes of CPU (11368.7 s user and
+112.4 s system) on 8 cores, against targets of 40 minutes and 200
 core-minutes. The CPU of each bench below was sampled once a second from
 /proc by `scripts/ci_cpu.py`, which wrapped the same run and accounts for
-173.5 of the 178.7 core-minutes (the flow works outside the run folders,
+186.5 of the 191.4 core-minutes (the flow works outside the run folders,
 and processes shorter than a second are missed). signoff ran eight benches
 at once, and the trim bench and ief_rejection up to three simulations of
 their own.
 
 | Bench | Runs | CPU |
 |-------|------|-----|
-| trim | 3 corners | 61.2 core-min (tt 19.9, slow_cold 20.6, fast_hot 20.7) |
-| startup | 3 corners | 24.5 core-min (tt 7.7, slow_cold 9.6, fast_hot 7.2) |
-| ief_rejection | 3 corners | 15.2 core-min (tt 6.5 with five cases, slow_cold 4.3, fast_hot 4.3) |
-| model | 3 corners | 14.1 core-min |
-| faults (three planted faults) | 3 corners each | 11.1 core-min |
-| trim_dc | 3 corners, 30 samples | 8.9 core-min |
-| trim_ends | 3 corners | 7.5 core-min |
-| jitter (sweep, code-64 transient, .noise) | 3 corners | 6.7 core-min |
-| supply (running and EN low) | 3 corners | 5.7 core-min |
-| en_fall | 3 corners | 5.3 core-min |
-| mismatch | 30 samples | 4.2 core-min |
-| bias (12 points and 90 mismatch samples) | 3 corners | 4.1 core-min |
-| make sim, pytest, layout, extraction and set-up | once each | 3.3 core-min |
-| loop_ref, loop_int | 3 corners | 1.3 core-min |
-| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, core_wiring, fault) | 3 corners | 0.6 core-min |
+| trim (search, nine supply and temperature points, supply split) | 3 corners | 55.0 core-min (tt 15.7, slow_cold 21.2, fast_hot 18.2) |
+| startup | 3 corners | 24.0 core-min (tt 8.0, slow_cold 9.1, fast_hot 6.9) |
+| ief_rejection | 3 corners | 16.5 core-min (tt 7.2 with five cases, slow_cold 4.5, fast_hot 4.7) |
+| faults (three planted faults) | 3 corners each | 15.9 core-min |
+| model | 3 corners | 12.1 core-min |
+| trim_ends | 3 corners | 11.8 core-min |
+| trim_dc | 3 corners, 30 samples | 11.3 core-min |
+| mismatch | 30 samples | 10.4 core-min |
+| supply (running and EN low) | 3 corners | 6.2 core-min |
+| jitter (sweep, code-64 transient, .noise) | 3 corners | 6.2 core-min |
+| en_fall | 3 corners | 6.2 core-min |
+| bias (12 points and 90 mismatch samples) | 3 corners | 4.2 core-min |
+| make sim, pytest, layout, extraction and set-up | once each | 3.5 core-min |
+| loop_ref, loop_int | 3 corners | 2.8 core-min |
+| minroc_core.toml (DRC, LVS, pex, core_comp, core_loop, core_wiring, fault) | 3 corners | 0.5 core-min |
+
+The supply split adds no bench: the trim bench reads the ramp current and
+the ramp voltages in the supply and temperature runs that it makes anyway,
+so the split costs no run. comp_input (the comparator's input charge over
+supply) has no row and is not run in CI; it takes well under a
+core-minute a corner with `signoff sim`.
 
 The machine's speed moves by a fifth or more between runs of the same work.
-On a 2-core machine this run needs about 90 minutes of wall time, since the
-CPU is what counts there; that has not been run. The supply bench now runs
-at every corner (for idd_off) and the jitter bench finds its trimmed code
-with a whole-oscillator run, which together added about 9 core-minutes to
-the clean-clone run of commit 7013f9c (167.9 core-minutes, 31.2 minutes).
+The first clean-clone CI run after the supply changes (commit 5f0141d) took
+44.2 minutes and 279.1 core-minutes, over both targets: each
+whole-oscillator run costs about 14 % more for the new devices, the machine
+ran slower, and the runs at -40 C and 1.62 V that had not settled ran again
+for 3.8 us. The trim bench now runs only the codes that bracket the
+seven-step search's code (two to four runs instead of seven), and an
+unsettled run runs again for six periods more (MINROC Design Notes,
+section 1.8, item 8). On a 2-core machine this run needs about 100 minutes
+of wall time, since the CPU is what counts there; that has not been run.
 
 ## Tools
 
@@ -199,11 +222,11 @@ make check    # pytest, then `signoff run` on every configuration in signoff/
 
 `make sim` runs 8 us of the whole oscillator at tt, 27 C and 1.80 V with EN
 rising at 0.5 us, at trim code 64, the code that the trim bench found at tt
-in the clean-clone CI run of commit 7013f9c, with the core as drawn: it
+in the clean-clone CI run of commit f685426, with the core as drawn: it
 first has signoff extract the core's layout (`signoff extract
 signoff/minroc_core.toml minroc_core`, which also matches it against the
 schematic) and simulates that netlist in place of the core's schematic. It
-printed `code 64: 10.0198 MHz over the last 16 periods (extracted core
+printed `code 64: 9.9946 MHz over the last 16 periods (extracted core
 build/extracted/minroc_core.spice)` in that run, after about 3 minutes of
 one core. It needs `PDK_ROOT` to name the folder that holds sky130A. The
 make targets and scripts that read the kit take it from `PDK_ROOT` alone
