@@ -74,6 +74,11 @@ vs2bot  s2bot 0     {vdd}
 vrst    rst   0     0
 .ic v(xcore.vth)=0.55 v(xcore.sum)=0.6
 
+* With two bias cells the operating point at ss, -40 C and 1.62 V failed
+* gmin stepping from the default 1e-12 S and came from the transient
+* fallback; from 1e-13 S source stepping finds it.
+.option gmin=1e-13
+
 .control
 set num_threads=1
 set units=degrees

@@ -1950,3 +1950,18 @@ bench.
    still low). The same point then converged with dynamic gmin stepping,
    and `signoff sim crossings/minroc.toml trim_ends --corner xss_cold` gave
    13.736 and 6.980 MHz at codes 127 and 0.
+
+10. The `make crossings` run of commit c2e7198 lost pm_integrator at
+    xss_cold: five of loop_int's operating points came from the transient
+    fallback, which the bench refuses. Its deck holds two bias cells (one
+    for the loop, one for the transfer core), and with the cascoded bias
+    gmin stepping from ngspice's default 1e-12 S failed on it at ss,
+    -40 C and 1.62 V, while with one bias cell it converged; the design
+    before the change had needed true gmin stepping there. Guesses for the
+    bias cells' inner nodes and for the integrator, more gmin steps and
+    more Newton iterations did not help.
+    loop_int now sets gmin to 1e-13 S, from which source stepping finds
+    the point. `signoff sim` of loop_int then met pm_integrator at the
+    three CI corners (76.13, 78.67 and 71.84 deg) and at the four crossing
+    corners (74.50, 70.19, 69.37 and 82.49 deg at xss_cold, xff_hot_low,
+    xss_passive_low and xff_passive_high).
