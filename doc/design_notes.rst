@@ -1728,6 +1728,102 @@ xss_passive_low (9.109 MHz, 3.1 % under the 9.4 MHz limit), the pair's
 headroom at ff and 85 C (101.4 mV) and start_ratio at xff_passive_high,
 -40 C and 1.98 V (8.01).
 
+5. The fourth run (`make crossings` of commit c2e7198, after the supply
+   changes of section 1.12, on the extracted core, with the operating-point
+   check) made 40 runs in 34.0 minutes of wall time and 113.5 core-minutes
+   on 8 cores. 39 met every row. loop_int at xss_cold gave no figure: five
+   of its operating points came from the transient fallback, which the
+   bench refuses. Section 1.12, item 10, gives the cause and the fix (gmin
+   1e-13 S in loop_int), after which `signoff sim` of loop_int met
+   pm_integrator at all four corners; the whole target was not run again.
+   The supply rows hold at every crossing corner. Before the shared
+   inner-node guesses of section 1.12, item 9, trim_ends at xss_cold had
+   found no operating point at code 127.
+
+.. list-table:: Crossing corners, fourth run
+   :header-rows: 1
+
+   * - Figure
+     - xss_cold
+     - xff_hot_low
+     - xss_passive_low
+     - xff_passive_high
+   * - freq_pvt (trim), at most 2.5 %
+     - 0.592 % (code 67)
+     - 0.581 % (code 13)
+     - 0.243 % (code 19)
+     - 0.279 % (code 107)
+   * - supply_sens (trim), at most 0.3 %/V
+     - 0.081
+     - 0.122
+     - 0.055
+     - 0.121
+   * - supply_current, capacitance, switching (trim), %/V
+     - 0.045, 0.018, 0.055
+     - 0.071, 0.022, 0.112
+     - 0.073, 0.013, 0.055
+     - 0.076, 0.024, 0.070
+   * - comp_margin (trim), at least 50 mV
+     - 219.0
+     - 98.8
+     - 194.5
+     - 110.4
+   * - start_ratio (bias), at least 3
+     - 10.48
+     - 10.48
+     - 12.13
+     - 7.87
+   * - ready_held (bias), at least 0 ns
+     - 0.729
+     - 0.543
+     - 0.729
+     - 0.543
+   * - trim_reach_low, at most 9.4 MHz
+     - 6.980
+     - 9.265
+     - 9.049
+     - 5.599
+   * - trim_reach_high, at least 10.6 MHz
+     - 13.736
+     - 18.559
+     - 17.783
+     - 11.187
+   * - trim_dc span down and up, reversals
+     - 28.93, 39.86 %, 0
+     - 29.41, 41.40 %, 0
+     - 28.91, 39.68 %, 0
+     - 29.38, 41.09 %, 0
+   * - pm_reference (loop_ref), at least 55 deg
+     - 68.72
+     - 68.87
+     - 65.09
+     - 80.71
+   * - pm_integrator (loop_int), at least 55 deg
+     - no figure (74.50 after the fix)
+     - 70.16 (70.19)
+     - 69.34 (69.37)
+     - 82.41 (82.49)
+   * - pm_integrator_drawn (core_loop), at least 55 deg
+     - 77.25
+     - 66.64
+     - 68.01
+     - 82.37
+   * - comparator delay (comp), at most 10 ns
+     - 6.677
+     - 5.692
+     - 6.679
+     - 5.692
+   * - code 64, untrimmed (trim --code 64), no row
+     - 9.822 MHz
+     - 13.126 MHz
+     - 12.730 MHz
+     - 7.928 MHz
+
+The thinnest margins are now trim_reach_low at xff_hot_low (9.265 MHz,
+1.4 % under the 9.4 MHz limit, as at fast_hot), the pair's headroom at ff
+and 85 C (98.8 mV) and start_ratio at xff_passive_high, -40 C and 1.98 V
+(7.87).
+
 1.12 Supply sensitivity
 -----------------------
 

@@ -419,3 +419,5 @@ has not been made is said to be open.
        clean-clone CI run of commit f685426, MINROC Design Notes, section
        1.12, item 6); comp_input
        at every CI corner; the same rows at the four crossing corners
+       (worst supply_sens 0.122 %/V, `make crossings` of commit c2e7198,
+       MINROC Design Notes, section 1.11, item 5)

@@ -277,16 +277,19 @@ CORE=schematic` asks for the schematic outright. The other benches run two
 at a time, and then the four trim searches two at a time, because each
 starts three simulations of its own.
 
-The last run (`make crossings` of commit c212ced, on the start-up and
-comparator of MINROC Design Notes, sections 1.3 and 1.2) met every row at
-every crossing corner, 40 runs with none failed, in 41.2 minutes of wall
-time and 109 core-minutes of CPU on 8 cores. freq_pvt was 0.565, 0.793,
-0.915 and 0.462 % at xss_cold, xff_hot_low, xss_passive_low and
-xff_passive_high, and the start-up held at every temperature and supply,
-with start_ratio at least 8.01 (xff_passive_high, -40 C, 1.98 V), where
-the run before had found ready falling with EN high. That run predates the
-shared nodesets and the operating-point check. MINROC Design Notes,
-section 1.11, lists every figure of the three runs.
+The last run (`make crossings` of commit c2e7198, after the supply changes
+of MINROC Design Notes, section 1.12, on the extracted core) made 40 runs in
+34.0 minutes of wall time and 113.5 core-minutes of CPU on 8 cores. 39 met
+every row; loop_int at xss_cold gave no pm_integrator, because five of its
+operating points came from ngspice's transient fallback, which the bench
+refuses, so the target failed. loop_int now sets gmin to 1e-13 S, and
+`signoff sim` of it then met pm_integrator at all four crossing corners
+(69.4 deg worst, xss_passive_low) and at the three CI corners; the whole
+target has not been run again. freq_pvt was 0.592, 0.581, 0.243 and
+0.279 % at xss_cold, xff_hot_low, xss_passive_low and xff_passive_high
+(codes 67, 13, 19 and 107), supply_sens 0.081, 0.122, 0.055 and
+0.121 %/V, and start_ratio at least 7.87 (xff_passive_high, -40 C,
+1.98 V). MINROC Design Notes, sections 1.11 and 1.12, list the runs.
 
 Each run's log is kept in build/crossings/logs, and the table of every
 figure and signoff's row lines in build/crossings/table.txt. The target
