@@ -875,7 +875,8 @@ and fast_hot.
      before, with every figure equal to the CI run's (`signoff sim
      signoff/minroc.toml trim --corner slow_cold`, 19.9 core-minutes
      beside other work).
-   * An unsettled run runs again for six more forecast periods (1.2 to
+   * An unsettled run runs again for six periods more, at the slower of
+     the forecast frequency and the one that the run showed (1.2 to
      1.9 us at slow_cold, -40 C, 1.62 V, 9.99741 MHz against 9.99748 MHz
      from 3.8 us), and only then for 3.8 us.
    * KLU was tried in the mismatch, loop_ref and bias benches, as the
@@ -897,7 +898,15 @@ and fast_hot.
    `SIGNOFF PASS` on both configurations in 33.9 minutes and
    191.4 core-minutes, with the trim bench at 55.0 core-minutes; the
    README lists every bench. The margin under 200 core-minutes is smaller
-   than the machine's own spread between runs.
+   than the machine's own spread between runs: the clean-clone CI run of
+   commit 9a6d6b5, whose only bench change is loop_int's gmin (section
+   1.12, item 10), made the same runs and reruns but took 44.1 minutes
+   and 259.6 core-minutes, over both targets, and stands in
+   signoff/pending as `ci:time`. Taking back more work needs a run
+   shorter than the trim bench's nine periods after ready, or fewer
+   whole-oscillator runs repeated between the startup, model, supply and
+   ief_rejection benches, which each run code 64 at their corner; neither
+   is done yet.
 
 1.9 Charging-current mismatch and noise
 ---------------------------------------

@@ -197,6 +197,18 @@ unsettled run runs again for six periods more (MINROC Design Notes,
 section 1.8, item 8). On a 2-core machine this run needs about 100 minutes
 of wall time, since the CPU is what counts there; that has not been run.
 
+The clean-clone CI run of commit 9a6d6b5, whose only change to a bench is
+loop_int's gmin (MINROC Design Notes, section 1.12, item 10), ended
+`SIGNOFF PASS` on both configurations but took 44.1 minutes and
+259.6 core-minutes (15434.6 s user and 138.5 s system), over both
+targets. It made the same runs as the run of f685426: the same trim
+search runs, the same reruns (trim, trim_ends and the model bench at
+slow_cold, -40 C, 1.62 V), and ief_rejection's five runs at tt took
+611.5 s of CPU by the bench's own count, against 443.4 s in the run of
+5f0141d. On this machine the same work has taken 191.4 to 259.6
+core-minutes, so the margin under 200 core-minutes is not held; the
+target stands in signoff/pending as `ci:time`.
+
 ## Tools
 
 The project needs these tools, all present on the build machine:
@@ -299,5 +311,7 @@ unmeasured or missed a row, or if the drawn core failed LVS.
 ## Open items
 
 Every row of the specification that is not met yet, and every part that is not
-built yet, stands in [signoff/pending](signoff/pending), which CI prints. The
-list is empty: every row of both configurations is met at every CI corner.
+built yet, stands in [signoff/pending](signoff/pending), which CI prints. Every
+row of both configurations is met at every CI corner, so the list holds no
+signoff row. It holds one of the project's own: `ci:time`, CI's CPU and wall
+time, which the run of commit 9a6d6b5 exceeded (section CI time above).
