@@ -1,6 +1,6 @@
-MINROC core_loop: integrator loop gain through the drawn core's pins
+MINROC core_loop: integrator loop phase margin estimated through the drawn core's pins
 * ============================================================================
-* core_loop.sp   Integrator loop gain on the core as drawn
+* core_loop.sp   Integrator loop phase margin, estimated on the core as drawn
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -12,6 +12,8 @@ vrefs    vrefs  0      dc 0.6 ac 1
 rref     vrefs  vref   10k
 xcf      vref   0      sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
+* A fixed 15 uA, not the PTAT bias cell, so the op-amp's current does not
+* follow the corner as it does at the top level.
 ibias    vaux   sink   15u
 xsink_d  sink   sink   0    0    sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsink_i  ib_int sink   0    0    sky130_fd_pr__nfet_01v8 w=4  l=2 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -63,9 +65,13 @@ rdc      xcore.vth xcore.sum 10g
 * Analysis
 * ----------------------------------------------------------------------------
 * The loop stays closed. Its feedback is capacitive, so the closed-loop gain
-* H = V_TH / V_REF tends to a flat 1/beta (H0) and the loop gain is
-* H / (H0 - H). H0 is the real part of H at 10 kHz, and the sweep starts a
-* decade higher, because near 10 kHz H0 - H is tiny and its phase is noise.
+* H = V_TH / V_REF tends to a flat 1/beta (H0), and the loop gain is
+* estimated as H / (H0 - H). H0 is the real part of H at 10 kHz, and the
+* sweep starts a decade higher, because near 10 kHz H0 - H is tiny and its
+* phase is noise. V_REF drives both op-amp inputs, so the estimate also
+* counts the op-amp's common-mode response and the wiring's coupling from
+* V_REF as loop gain, and it reads above a loop gain opened by double
+* injection. The integrator's loop gain itself is loop_int's.
 * Phases: Cs1 on the summing node, Cs2 on it, and neither.
 
 .control

@@ -146,6 +146,9 @@ because it is set at tt alone.
 -----------------
 
 The table below holds every row of the specification, with its limit.
+The integrator's loop gain is the schematic row pm_integrator, opened at
+the op-amp output by double injection; pm_integrator_drawn is the estimate
+that its description names.
 
 .. generated: characteristics
 
@@ -370,7 +373,7 @@ The table below holds every row of the specification, with its limit.
      - ppm rms
      - schematic
    * - ``pm_integrator_drawn``
-     - phase margin of the integrator loop on the extracted core, the worse of its two switch phases
+     - integrator loop phase margin on the extracted core, the worse of its two switch phases, estimated from the closed-loop response to V_REF with a fixed 15 uA bias, which reads above a double-injection loop gain
      - at least 55 deg
      - 75.69
      - 83.21
@@ -789,10 +792,15 @@ internal clock is low, and only then is the bias released.
 The tester trims at 27 C and 1.80 V with the counter in test mode. TEST is
 held high and GATE opens a 100 us window; the counter counts the CLK cycles
 that see GATE high and then shifts the count out on SDO. The bits are set
-from TRIM[6] to TRIM[0]: each bit is set, the count is read, and the bit is
-kept where the count is at most 1002. After seven steps the frequency lies
-between -0.27 % and +0.30 % of 10.0 MHz, before the count's own uncertainty
-of one cycle.
+from TRIM[6] to TRIM[0]: each bit is set, and after EN rises and after each
+TRIM change the tester waits at least 40 us before GATE opens; then the
+count is read, and the bit is kept where the count is at most 1002. The
+wait is needed because the ramp source follows a new code through its
+30 kHz gate filter (section 6.3). 40 us is 7.5 time constants of that
+filter, which leaves bit 6's 41 % step well under a tenth of a count.
+With that wait, after seven steps the frequency lies between
+-0.27 % and +0.30 % of 10.0 MHz, before the count's own uncertainty of one
+cycle.
 
 The counter (rtl/minroc_counter.sv) runs on CLK. GATE passes a two-flop
 synchroniser, and the 16-bit count holds at all ones rather than wrapping.
@@ -824,6 +832,8 @@ the frequency rises with code, it runs code 64 and then the two adjacent
 codes that bracket 10.028 MHz, forecast from the string's step, instead of
 all seven trials; where its runs do not rise with code, it runs the seven
 steps themselves.
+Each of its runs starts at its own code and measures the frequency once
+it has settled, so it stands for a tester that keeps the wait above.
 
 8 Core layout and area
 ======================

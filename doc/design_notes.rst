@@ -530,14 +530,15 @@ and fast_hot.
 3. The integrator loop is judged on the core as drawn by core_loop, in
    signoff/minroc_core.toml, because loop_int's replica is a schematic.
    The bench drives the core's vref pin with AC and reads V_TH, and since
-   the feedback network is capacitive the loop gain is T = H / (H0 - H),
-   with H = V_TH / V_REF and H0 its value at 10 kHz. A 10 GOhm resistor from
-   V_TH to the summing node gives the open reset switch's node a DC level
-   (without it the summing node sat 567 mV under V_REF and the op-amp was
-   saturated). The bench takes the worst of three states: Cs1 on the
-   summing node, Cs2 on it, and neither. On the extracted core it gave the
-   values below (`signoff sim signoff/minroc_core.toml core_loop` at each
-   corner, about 3.4 s of CPU each).
+   the feedback network is capacitive it estimates the loop gain as
+   T = H / (H0 - H), with H = V_TH / V_REF and H0 its value at 10 kHz. A
+   10 GOhm resistor from V_TH to the summing node gives the open reset
+   switch's node a DC level (without it the summing node sat 567 mV under
+   V_REF and the op-amp was saturated). The bench takes the worst of three
+   states: Cs1 on the summing node, Cs2 on it, and neither. On the
+   extracted core it gave the values below (`signoff sim
+   signoff/minroc_core.toml core_loop` at each corner, about 3.4 s of CPU
+   each).
 
    .. list-table:: Integrator loop on the extracted core
       :header-rows: 1

@@ -13,9 +13,10 @@ later work changed the architecture, and N3 to N7 when the project was run
 from a fresh clone and its sign-off was fitted to CI. Cases D1 to D5 come
 from putting the extracted core into the whole-oscillator benches and from
 the comparator change that came with it, X1 to X5 from the crossing
-corners (MINROC Design Notes, sections 1.10 and 1.11), and X6 from the
-datasheet's noise curve. Case T2 comes from the review of the supply
-term and the second trim point (T1, T3 and T5 come with the second trim
+corners (MINROC Design Notes, sections 1.10 and 1.11), X6 from the
+datasheet's noise curve and X7 from its trim procedure and a row's
+description. Case T2 comes from the review of the supply term and the
+second trim point (T1, T3 and T5 come with the second trim
 point and T4 with the drawing of the other blocks). Cases C1 to C8 come
 from the change of the charging-current reference (source degeneration of
 M0 and the ramp source, and the ramp source's gate filter): C1 is the
@@ -182,7 +183,8 @@ has not been made is said to be open.
        judged with the drawn core's wiring.
      - serious
      - core_loop drives the extracted core's vref pin with AC and reads V_TH;
-       the loop gain is H / (H0 - H) because the feedback is capacitive.
+       the loop gain is estimated as H / (H0 - H) because the feedback is
+       capacitive.
      - core_loop at every corner on the extracted core (pm_integrator_drawn);
        the method checked against loop_int on the schematic at tt
    * - N7
@@ -400,6 +402,13 @@ has not been made is said to be open.
        holds at fast_hot, by 4 ppm.
      - jitter at tt, slow_cold and fast_hot in the clean-clone CI run of
        commit ea15ce0 (164.7, 141.7 and 196.0 ppm at codes 64, 114 and 12)
+   * - X7
+     - The trim procedure gave no wait after a TRIM change, and
+       pm_integrator_drawn was called the loop's phase margin.
+     - serious
+     - Datasheet, section 7: wait 40 us. The row's description names its
+       closed-loop, fixed-bias estimate.
+     - None: documents alone
    * - T2
      - With the switching charge made fully independent of VDD, the DC
        current (0.28 %/V) and the ramp slope (0.50 %/V together) still

@@ -135,7 +135,7 @@ and LVS and the missing via from the MIM top plates caught by LVS.
 | Row | Limit | Worst | Where | Netlist | Status |
 |-----|-------|-------|-------|---------|--------|
 | core_comp_delay | at most 10 ns | 9.14 ns | slow_cold | extracted core | met (tt 8.11, fast_hot 7.44) |
-| pm_integrator_drawn | at least 55 deg | 67.8 deg | fast_hot | extracted core | met (tt 75.7, slow_cold 83.2) |
+| pm_integrator_drawn | at least 55 deg | 67.8 deg | fast_hot | extracted core, closed-loop estimate, fixed bias | met (tt 75.7, slow_cold 83.2) |
 | ramp_wiring | at most 20 fF | 4.57 fF | extraction | extracted core | met |
 | ramp_wiring_skew | at most 5 fF | 0.00 fF | extraction | extracted core | met |
 
