@@ -209,6 +209,20 @@ slow_cold, -40 C, 1.62 V), and ief_rejection's five runs at tt took
 core-minutes, so the margin under 200 core-minutes is not held; the
 target stands in signoff/pending as `ci:time`.
 
+The clean-clone CI run of commit dd0083d, which changes documents and
+bench comments alone, ended `SIGNOFF PASS` on both configurations
+(signoff/minroc.toml spec 39 of 39 and faults 3 of 3; signoff/minroc_core.toml
+DRC, LVS, pex, spec 5 of 5 and fault 1 of 1) and exited 0, but took
+98.3 minutes and 539.5 core-minutes (32165.6 s user and 205.4 s system),
+far over both targets. Its recorded values equal those of the run of
+f685426 in doc/data, but for pm_integrator, which moved by under
+0.05 degrees with loop_int's gmin. It made the same reruns (trim,
+trim_ends and the model bench at slow_cold, -40 C, 1.62 V), and
+ief_rejection's five runs at tt took 1204.7 s of CPU by the bench's own
+count, against 611.5 s in the run of 9a6d6b5, so this machine ran about
+twice as slow for the same work. At that speed a 2-core machine would
+need some 270 minutes, over CI's 120.
+
 ## Tools
 
 The project needs these tools, all present on the build machine:
